@@ -1,0 +1,78 @@
+"""Operating-point runs for the command benches (trim, linearity)."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.decks import LEVELS, buffered, trim_nodes, trim_pins  # noqa: E402
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise SimulationError(f"SIGNOFF_{name} is not set; run through signoff")
+    return value
+
+
+def preamble(vdd=None, vddd=None, temp=None):
+    lines = [f".include {environment('HEADER')}", f".include {environment('NETLIST')}"]
+    lines += [f".include {ROOT / 'spice' / name}" for name in LEVELS]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    if vddd is not None:
+        lines.append(f".param vddd={vddd}")
+    return lines
+
+
+def run(name, netlist, probes):
+    """Run an operating point and return {probe: value} for each 'print' expression."""
+    folder = Path(environment("DIR"))
+    deck = folder / f"{name}.sp"
+    prints = [f"let p{i} = {expression}" for i, expression in enumerate(probes)]
+    prints += [f'echo "value p{i} $&p{i}"' for i in range(len(probes))]
+    text = [f"{name} operating point"] + netlist + [
+        ".control",
+        "set num_threads=1",
+        "op",
+    ] + prints + [".endc", ".end"]
+    deck.write_text("\n".join(text) + "\n")
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800
+    )
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", result.stdout + result.stderr, re.M):
+        raise SimulationError(f"ngspice failed on {deck}, see {name}.log")
+    values = dict(re.findall(rf"^value p(\d+) ({NUMBER})\s*$", result.stdout, re.M))
+    if len(values) != len(probes):
+        raise SimulationError(f"{name}: read {len(values)} of {len(probes)} values, see {name}.log")
+    return [float(values[str(i)]) for i in range(len(probes))]
+
+
+def supplies():
+    return ["vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vtb vtb 0 {vddd}"]
+
+
+def macro_in_reset(trim):
+    """The macro with RST_N low, so the register holds code 0 at DC."""
+    lines = supplies()
+    lines += buffered("clk", "dc 0", "clk") + buffered("rst", "dc 0", "rst_n")
+    for bit in range(10):
+        lines += buffered(f"d{bit}", "dc 0", f"d{bit}")
+    lines += trim_pins("", trim)
+    data = " ".join(f"d{bit}" for bit in range(10))
+    lines += [f"xdut clk rst_n {data}", f"+ {trim_nodes('')} ioutp ioutn vdda vddd 0 flexsteer"]
+    lines += ["rlp vdda ioutp 200", "rln vdda ioutn 200"]
+    return lines

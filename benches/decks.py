@@ -1,0 +1,203 @@
+"""Writes the transient decks of the macro into build/benches.
+
+Usage: python3 benches/decks.py OUTDIR
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from flexsteer import stimulus as st  # noqa: E402
+
+LEVELS = [
+    "flexsteer.spice",
+    "flexsteer_core.spice",
+    "flexsteer_register.spice",
+    "flexsteer_bias.spice",
+    "flexsteer_master_array.spice",
+    "flexsteer_slave_array.spice",
+]
+LOAD = "200"
+LOAD_CAP = "2p"
+NOMINAL_TRIM = 16
+
+
+def includes():
+    return [f".include $ROOT/spice/{name}" for name in LEVELS]
+
+
+def supplies(vdda="vdda", vddd="vddd"):
+    return [
+        f"vdda {vdda} 0 {{vdd}}",
+        f"vddd {vddd} 0 {{vddd}}",
+        "vtb vtb 0 {vddd}",
+    ]
+
+
+def buffered(name, source, node, supply="vtb"):
+    """A pin fed through a kit buffer, as a real source would drive it."""
+    return [
+        f"v{name} {name}_src 0 {source}",
+        f"xb{name} {name}_src 0 0 {supply} {supply} {node} sky130_fd_sc_hd__buf_2",
+    ]
+
+
+def trim_pins(prefix, code=NOMINAL_TRIM, supply="vtb"):
+    lines = []
+    for bit in range(5):
+        level = "{vddd}" if (code >> bit) & 1 else "0"
+        lines += buffered(f"{prefix}t{bit}", f"dc {level}", f"{prefix}trim{bit}", supply)
+    return lines
+
+
+def trim_nodes(prefix):
+    return " ".join(f"{prefix}trim{bit}" for bit in range(5))
+
+
+def loads(prefix, vdda="vdda"):
+    return [
+        f"rl{prefix}p {vdda} {prefix}ioutp {LOAD}",
+        f"rl{prefix}n {vdda} {prefix}ioutn {LOAD}",
+        f"cl{prefix}p {vdda} {prefix}ioutp {LOAD_CAP}",
+        f"cl{prefix}n {vdda} {prefix}ioutn {LOAD_CAP}",
+    ]
+
+
+def macro(codes):
+    lines = buffered("clk", st.clock_pulse(), "clk")
+    lines += buffered("rst", st.reset_pwl(), "rst_n")
+    for bit in range(10):
+        lines += buffered(f"d{bit}", f"pwl({st.data_pwl(codes, bit)})", f"d{bit}")
+    lines += trim_pins("")
+    data = " ".join(f"d{bit}" for bit in range(10))
+    lines += [f"xdut clk rst_n {data}", f"+ {trim_nodes('')} ioutp ioutn vdda vddd 0 flexsteer"]
+    return lines + loads("")
+
+
+def held_core(prefix, code, vdda="vdda", vddd="vddd", supply="vtb"):
+    """A core with its Q and QN held at one code: the DC final value."""
+    lines = trim_pins(prefix, supply=supply)
+    for bit in range(10):
+        high = (code >> bit) & 1
+        lines += buffered(f"{prefix}q{bit}", "dc {vddd}" if high else "dc 0", f"{prefix}q{bit}", supply)
+        lines += buffered(f"{prefix}qn{bit}", "dc 0" if high else "dc {vddd}", f"{prefix}qn{bit}", supply)
+    q = " ".join(f"{prefix}q{bit}" for bit in range(10))
+    qn = " ".join(f"{prefix}qn{bit}" for bit in range(10))
+    lines += [
+        f"x{prefix}core {trim_nodes(prefix)}",
+        f"+ {q}",
+        f"+ {qn}",
+        f"+ {prefix}ioutp {prefix}ioutn {vdda} {vddd} 0 flexsteer_core",
+    ]
+    return lines + loads(prefix, vdda)
+
+
+def gate_measures(name, start, stop, prefix="xdut.xcore"):
+    """Instant where each pair's gates cross, which is when its current moves."""
+    return [
+        f"meas tran {name}{bit} when v({prefix}.gp{bit})=v({prefix}.gn{bit}) cross=1"
+        f" from={start:.4e} to={stop:.4e}"
+        for bit in range(10)
+    ]
+
+
+def control(body):
+    head = [".csparam vddd_level={vddd}", ".control", "set num_threads=1", "option noinit", "let half = vddd_level / 2"]
+    return head + body + [".endc", ".end"]
+
+
+def function_deck():
+    codes = st.FUNCTION_CODES
+    stop = st.stop_time(codes)
+    random_from = st.edge(len(st.TOGGLES))
+    body = [
+        "save ioutp ioutn vdda#branch vddd#branch",
+        f"tran 100p {stop:.4e} 0 100p",
+        f"meas tran ia avg i(vdda) from={random_from:.4e} to={st.edge(len(codes)):.4e}",
+        f"meas tran id avg i(vddd) from={random_from:.4e} to={st.edge(len(codes)):.4e}",
+        "let idd_ma = -(ia + id) * 1000",
+        'echo "idd_ma = $&idd_ma"',
+        "let diff = v(ioutn) - v(ioutp)",
+        "wrdata function.txt diff",
+    ]
+    return ["flexsteer function bench, 100 MS/s"] + includes() + supplies() + macro(codes) + control(body)
+
+
+def settling_deck():
+    codes = st.SETTLING_CODES
+    stop = st.stop_time(codes)
+    saves = "save ioutp ioutn hiioutp hiioutn loioutp loioutn " + " ".join(
+        f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn"
+    )
+    body = [saves, f"tran 5p {stop:.4e} 0 20p"]
+    body += gate_measures("gate", st.edge(0), st.edge(1))
+    body += [
+        "let diff = v(ioutn) - v(ioutp)",
+        "let high = v(hiioutn) - v(hiioutp)",
+        "let low = v(loioutn) - v(loioutp)",
+        "wrdata settling.txt diff high low",
+    ]
+    lines = ["flexsteer settling bench, full-scale steps"] + includes() + supplies() + macro(codes)
+    lines += held_core("hi", 1023) + held_core("lo", 0)
+    return lines + control(body)
+
+
+def glitch_deck():
+    codes = st.GLITCH_CODES
+    stop = st.stop_time(codes)
+    saves = "save ioutp ioutn " + " ".join(f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn")
+    body = [saves, f"tran 5p {stop:.4e} 0 20p"]
+    for name, k in (("up", 1), ("down", 3)):
+        body += gate_measures(name, st.edge(k), st.edge(k + 1))
+    body += [
+        "let diff = v(ioutn) - v(ioutp)",
+        "wrdata glitch.txt diff",
+    ]
+    return ["flexsteer glitch bench, midscale"] + includes() + supplies() + macro(codes) + control(body)
+
+
+def startup_deck():
+    """Core with both supplies ramped over {ramp}, against a core on steady supplies."""
+    lines = ["flexsteer start-up bench, supplies ramped over {ramp}"] + includes()
+    lines += [
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vtb vtb 0 {vddd}",
+        "vrampa rvdda 0 pwl(0 0 {ramp} {vdd})",
+        "vrampd rvddd 0 pwl(0 0 {ramp} {vddd})",
+    ]
+    lines += held_core("st", 1023) + held_core("rp", 1023, "rvdda", "rvddd", "rvddd")
+    lines.append(".csparam ramp_time={ramp}")
+    body = [
+        "save stioutp rpioutp rvdda vdda",
+        "let stop = ramp_time + 40e-6",
+        "let step_limit = ramp_time / 2000",
+        "if step_limit < 20e-9",
+        "let step_limit = 20e-9",
+        "end",
+        "tran 1n $&stop 0 $&step_limit",
+        "let steady = (v(vdda) - v(stioutp)) / 200",
+        "let ramped = (v(rvdda) - v(rpioutp)) / 200",
+        "wrdata startup.txt steady ramped",
+    ]
+    return lines + control(body)
+
+
+DECKS = {
+    "function": function_deck,
+    "settling": settling_deck,
+    "glitch": glitch_deck,
+    "startup": startup_deck,
+}
+
+
+def main(outdir):
+    out = Path(outdir)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, make in DECKS.items():
+        (out / f"{name}.sp").write_text("\n".join(make()) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/benches")

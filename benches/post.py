@@ -1,0 +1,93 @@
+"""Figures from the transient decks' records, run by signoff after each deck.
+
+Usage: python3 benches/post.py function|settling|glitch|startup
+Reads the record in $SIGNOFF_DIR and prints "name = value" lines.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from flexsteer import measure as ms  # noqa: E402
+from flexsteer import stimulus as st  # noqa: E402
+
+LOAD_TAU = 200 * (2e-12 + 0.08e-12)
+FULL_SCALE_A = 2.0e-3
+
+
+def record(name, columns):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    return ms.read_columns(folder / name, columns)
+
+
+def function():
+    t, diff = record("function.txt", 1)
+    codes = st.FUNCTION_CODES
+    samples = np.interp([st.sample_time(k) for k in range(len(codes))], t, diff)
+    error, rule = ms.code_error(codes, samples)
+    print(f"code_error_lsb = {error:.4f}")
+    print(f"line: {rule}")
+
+
+def settling():
+    t, diff, high, low = record("settling.txt", 3)
+    band = ms.LSB_V / 2
+    up_final, down_final = high[-1], low[-1]
+    window = t <= st.edge(2)
+    up = ms.settling_time(t[window], diff[window], st.edge(0), up_final, band)
+    down = ms.settling_time(t, diff, st.edge(2), down_final, band)
+    print(f"settle_up_ns = {up * 1e9:.4f}")
+    print(f"settle_down_ns = {down * 1e9:.4f}")
+    print(f"settle_ns = {max(up, down) * 1e9:.4f}")
+    print(f"gate_ns = {(max(crossings('gate')) - st.edge(0)) * 1e9:.4f}")
+
+
+def crossings(name):
+    """Gate crossing times that the deck's measures wrote into run.log."""
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    number = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
+    found = dict(re.findall(rf"^{name}(\d)\s*=\s*({number})", log.read_text(), re.M))
+    if sorted(found) != [str(bit) for bit in range(10)]:
+        raise ms.MeasureError(f"switch crossings {name}0..9 missing from run.log")
+    return [float(found[str(bit)]) for bit in range(10)]
+
+
+def glitch():
+    t, diff = record("glitch.txt", 1)
+    up, down = crossings("up"), crossings("down")
+    areas = []
+    for k, start in ((1, up[9]), (3, down[9])):
+        before = np.interp(st.edge(k), t, diff)
+        after = np.interp(st.edge(k + 1) - st.SAMPLE_LEAD, t, diff)
+        areas.append(ms.glitch_area(t, diff, st.edge(k), start, before, after, LOAD_TAU))
+    print(f"glitch_up_pvs = {areas[0] * 1e12:.4f}")
+    print(f"glitch_down_pvs = {areas[1] * 1e12:.4f}")
+    print(f"glitch_pvs = {max(abs(a) for a in areas) * 1e12:.4f}")
+    skew = max(max(up) - min(up), max(down) - min(down))
+    print(f"skew_ps = {skew * 1e12:.2f}")
+
+
+def startup():
+    t, steady, ramped = record("startup.txt", 2)
+    final = steady[-1]
+    if ms.is_dead(final, FULL_SCALE_A):
+        raise ms.MeasureError(f"steady core's full scale {final * 1e3:.3f} mA: bias dead")
+    ramp = float(os.environ.get("SIGNOFF_RAMP", "nan").replace("u", "e-6").replace("n", "e-9").replace("m", "e-3"))
+    if not np.isfinite(ramp):
+        raise ms.MeasureError("SIGNOFF_RAMP is not set")
+    time = ms.settling_time(t, ramped, ramp, final, 0.01 * final)
+    print(f"full_scale_ma = {final * 1e3:.4f}")
+    print(f"startup_us = {time * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        {"function": function, "settling": settling, "glitch": glitch, "startup": startup}[sys.argv[1]]()
+    except (ms.MeasureError, KeyError, IndexError) as error:
+        print(f"post failed: {error}", file=sys.stderr)
+        sys.exit(1)

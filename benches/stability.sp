@@ -1,0 +1,98 @@
+flexsteer bias generator loop stability
+.include $ROOT/spice/flexsteer_bias.spice
+.include $ROOT/spice/flexsteer_master_array.spice
+.include $ROOT/spice/flexsteer_slave_array.spice
+.option num_threads=1
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vout outs 0 {vdd-0.5}
+
+* trim code 16
+vtrimlow tlow 0 0
+vtrimhigh thigh 0 {vddd}
+xtrim0 tlow 0 0 vddd vddd trim0 sky130_fd_sc_hd__buf_2
+xtrim1 tlow 0 0 vddd vddd trim1 sky130_fd_sc_hd__buf_2
+xtrim2 tlow 0 0 vddd vddd trim2 sky130_fd_sc_hd__buf_2
+xtrim3 tlow 0 0 vddd vddd trim3 sky130_fd_sc_hd__buf_2
+xtrim4 thigh 0 0 vddd vddd trim4 sky130_fd_sc_hd__buf_2
+
+xbias trim0 trim1 trim2 trim3 trim4 vr1 vr2 vcas vslv vdda vddd 0
++ vga vg repout repin vfa vfg flexsteer_bias_loops
+vfg vfg vfa dc 0
+
+* reference loop opened between the amplifier output and the mirror gates
+vref vg vga dc 0 ac 0
+iref 0 vg dc 0 ac 0
+
+* servo loop opened at the amplifier input, which is a gate
+vservo repin repout dc 0 ac 0
+
+* array load, unit 0 into the slave array
+xarray u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 vr1 vr2 vcas vdda vdda 0 flexsteer_master_array
+xslave outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs u0 vslv 0 flexsteer_slave_array
+xsw1 outs vddd u1 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw2 outs vddd u2 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw3 outs vddd u3 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw4 outs vddd u4 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw5 outs vddd u5 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw6 outs vddd u6 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw7 outs vddd u7 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw8 outs vddd u8 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw9 outs vddd u9 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw10 outs vddd u10 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw11 outs vddd u11 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw12 outs vddd u12 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw13 outs vddd u13 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw14 outs vddd u14 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw15 outs vddd u15 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw16 outs vddd u16 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw17 outs vddd u17 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw18 outs vddd u18 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw19 outs vddd u19 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw20 outs vddd u20 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw21 outs vddd u21 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw22 outs vddd u22 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw23 outs vddd u23 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw24 outs vddd u24 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw25 outs vddd u25 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw26 outs vddd u26 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw27 outs vddd u27 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw28 outs vddd u28 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw29 outs vddd u29 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw30 outs vddd u30 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw31 outs vddd u31 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+
+.control
+set num_threads=1
+op
+print v(vr1) v(vr2) v(vcas) v(vslv)
+
+alter @vref[acmag] = 1
+alter @vservo[acmag] = 1
+ac dec 40 10 1g
+let tref = -v(vga) / v(vg)
+let tservo = -v(repout) / v(repin)
+alter @vref[acmag] = 0
+alter @vservo[acmag] = 0
+alter @iref[acmag] = 1
+ac dec 40 10 1g
+
+* the mirror gates are not a pure gate load, so the reference loop takes both injections
+let iy = i(vref)
+let ti = iy / (1 - iy)
+let tv = ac1.tref
+let tref = (tv * ti - 1) / (tv + ti + 2)
+
+let gref = db(tref)
+let pref = 180 + 180 / pi * cph(tref)
+let gservo = db(ac1.tservo)
+let pservo = 180 + 180 / pi * cph(ac1.tservo)
+meas ac fu_ref when gref = 0 fall = 1
+meas ac pm_ref find pref when gref = 0 fall = 1
+meas ac fu_servo when gservo = 0 fall = 1
+meas ac pm_servo find pservo when gservo = 0 fall = 1
+let pm = min(pm_ref, pm_servo)
+echo "pm_deg = $&pm"
+.endc
+.end

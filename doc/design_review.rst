@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was read against the specification before design work. Each finding
+below is a fault shown with a concrete failing case, the fix taken into the
+design, and the test or run that covers it. Findings 11 and 12 came from a
+second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The unit-matching budget left out the Mp current term. Since
+       VA = VR1 + Vgs(Mc), a 1 % error in Ip moves VA by at least 0.36 mV,
+       and with the first sizes the unit sigma becomes 0.24 %, giving a
+       0.43 LSB midscale DNL sigma.
+     - high
+     - Mp term included, sigma(Ip)/Ip <= 0.25 % (Mp >= 140 um2), Mc in weak
+       inversion, unit sigma <= 0.14 %.
+     - linearity bench (dnl and inl rows, 30 samples), which also prints
+       the unit sigma
+   * - 2
+     - At ss, -40 C and 1.62 V an nfet_01v8 switch puts its source near
+       0.70 to 0.79 V, too low for M2, the cascode and unit 0's slave device
+       in series.
+     - high
+     - nfet_01v8_lvt switches, unit 0's cascode closed through VCAS0 so the
+       slave sub-units are its cascode, VSLV from a replica stack.
+     - function bench at ss, and the headroom bench, which prints
+       Vds - Vdsat of every stacked device of both paths (the project's
+       headroom row)
+   * - 3
+     - A met1 strap carrying the array's current drops 0.47 mV along VSS,
+       a 0.27 % bow that common-centroid order does not cancel and a
+       capacitance-only extraction cannot show.
+     - high
+     - VSS and VR1 fed from the array centre through equal met3 and met4
+       straps, <= 0.05 mV between units.
+     - not covered yet, because the master array is not drawn. The strap
+       resistance check comes with the layout script, and the linearity
+       bench then reads the extracted array.
+   * - 4
+     - At the kit's slow Liberty corner the flop's clock-to-output delay and
+       the clock buffer make the clock-to-gate path 1.4 to 1.9 ns, which
+       ngspice's ss corner does not show.
+     - medium
+     - 1.9 ns allowance, equal light loads on every flop output, macro
+       output capacitance <= 0.1 pF.
+     - the settling bench prints the latest switch-gate edge. The Liberty
+       slow-corner figure goes into the datasheet, which does not exist yet.
+   * - 5
+     - Weight-scaled drivers hung directly on the flops load bit 9's flop
+       with about 16 fF against 2 fF, delaying it by about 90 ps, about
+       19 pV-s of glitch at midscale.
+     - medium
+     - one identical small input stage on every Q and QN, a cross-coupled
+       pair aligning them, tapered stages of equal delay.
+     - glitch bench, which prints the gate skew across bits
+   * - 6
+     - In dfrbp_1 one latch always holds at DC, so an operating point of the
+       macro at code 1023 settles to an arbitrary state.
+     - medium
+     - settling finals from a core held at each code in the same deck,
+       full scale read at IOUTN with RST_N low.
+     - settling and trim benches
+   * - 7
+     - With the outputs swapped or GP fed from the wrong flop output every
+       code lies on an endpoint line of negative slope, so the error is 0.
+     - medium
+     - the error is taken against the nominal line when the endpoint gain has
+       the wrong sign or is more than 25 % off.
+     - function bench, its measurement tests, and a planted fault that
+       swaps the outputs
+   * - 8
+     - A trim step that is a fixed share of I_REF grows to 1.64 % of full
+       scale at low resistance, so the residue can reach 0.82 % of the 1 %
+       window.
+     - medium
+     - I_SET = I_REF (67 + TRIM)/83, step 1.2 %, range -19 % to +18 %.
+     - trim bench at every corner (fs_trimmed)
+   * - 9
+     - A start-up that needs a capacitive kick passes a ramp but lets an
+       operating point sit at zero reference current.
+     - medium
+     - a DC start-up path that conducts below the release level, the startup
+       row at three ramps, and DC benches that exit non-zero when the bias
+       is dead.
+     - startup bench, the bias check in the trim, linearity and rout
+       benches
+   * - 10
+     - If the bit sums assume index order while the core wires a
+       common-centroid order, the model's bit 9 differs from the
+       transistors' by 0.3 LSB at code 512.
+     - medium
+     - one assignment table for the core netlist, the benches and the
+       layout script.
+     - pytest of the core netlist against the table

@@ -1,0 +1,63 @@
+"""Code sequences and timing shared by the transient decks and their post scripts."""
+
+PERIOD = 10e-9
+RESET_END = 4e-9
+FIRST_EDGE = 10e-9
+EDGE_TIME = 100e-12
+SAMPLE_LEAD = 0.5e-9
+TOGGLES = [0, 1023, 0, 1023, 682, 341, 682, 341, 0, 512, 511, 512]
+
+
+def lfsr_codes(count, seed=0x2A5):
+    """Pseudo-random 10-bit codes from a maximal-length LFSR (taps 10, 7)."""
+    state, codes = seed, []
+    for _ in range(count):
+        codes.append(state)
+        for _ in range(10):
+            bit = ((state >> 9) ^ (state >> 6)) & 1
+            state = ((state << 1) | bit) & 0x3FF
+    return codes
+
+
+FUNCTION_CODES = TOGGLES + lfsr_codes(32)
+SETTLING_CODES = [1023, 1023, 0, 0]
+GLITCH_CODES = [511, 512, 512, 511, 511]
+
+
+def edge(k):
+    """Rising clock edge that loads code k."""
+    return FIRST_EDGE + k * PERIOD
+
+
+def sample_time(k):
+    return edge(k) + PERIOD - SAMPLE_LEAD
+
+
+def stop_time(codes):
+    return edge(len(codes)) + 1e-9
+
+
+def _level(value, level):
+    return f"{{{level}}}" if value else "0"
+
+
+def data_pwl(codes, bit, level="vddd"):
+    """PWL points for one data pin; data moves half a period before its edge."""
+    points = ["0 0"]
+    state = 0
+    for k, code in enumerate(codes):
+        new = (code >> bit) & 1
+        if new != state:
+            t = edge(k) - PERIOD / 2
+            points.append(f"{t:.4e} {_level(state, level)}")
+            points.append(f"{t + EDGE_TIME:.4e} {_level(new, level)}")
+            state = new
+    return " ".join(points)
+
+
+def clock_pulse(level="vddd"):
+    return f"pulse(0 {{{level}}} {FIRST_EDGE - EDGE_TIME / 2:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} {PERIOD / 2 - EDGE_TIME:.4e} {PERIOD:.4e})"
+
+
+def reset_pwl(level="vddd"):
+    return f"pwl(0 0 {RESET_END:.4e} 0 {RESET_END + EDGE_TIME:.4e} {{{level}}})"
