@@ -101,3 +101,25 @@ second reading of the plan.
      - one assignment table for the core netlist, the benches and the
        layout script.
      - pytest of the core netlist against the table
+   * - 11
+     - At 1.62 V the reference sums Vbe/R1 and delta-Vbe/R0 as currents, and
+       until the PNPs conduct both amplifier inputs sit on equal resistors,
+       which lasts to about 45 % of I_REF at -40 C. A start-up that releases
+       on total I_REF at 30 % can then leave the bias stuck near 30 % when
+       the amplifier offset has the wrong sign.
+     - high
+     - the start-up compares the Q1 branch node with a copy of the branch
+       current in 0.75 R1, so it releases only once Q1 carries a quarter of
+       the branch current, beyond the resistor-only state.
+     - startup bench at ss (-40 C) for three ramps. The run with the
+       amplifier offset inserted in both signs was made outside the
+       configuration and is listed as open.
+   * - 12
+     - The startup row timed full scale to within 1 % of the last value of
+       the run, so a bias stuck at 30 % of nominal through the whole ramp
+       reads as a start-up time of 0.
+     - high
+     - the final value comes from a second core on steady supplies in the
+       same deck, and the run fails when that core's full scale is more than
+       30 % off nominal.
+     - startup bench and its post script

@@ -175,7 +175,7 @@ slave sub-unit of unit 0            0.211 V   0.080 V
 M2 has Vov_eff + 0.15 V at ss and Vov_eff + 0.105 V at ff, and the cascode
 keeps 0.19 V.
 
-Loop stability from ``benches/stability.sp`` (32 units of
+Loop stability from the stability bench (32 units of
 ``flexsteer_master_array`` as load, unit 0 into ``flexsteer_slave_array``).
 The reference loop is opened between the OTA output and the mirror gates
 with a voltage and a current injection (Middlebrook), the servo loop at the
@@ -191,11 +191,11 @@ ss models, 85 C  1.37 MHz       78.6 deg     106 kHz      72.4 deg
 ff models, -40 C 2.96 MHz       72.4 deg     208 kHz      67.1 deg
 ================ ============== ============ ============ ============
 
-Start-up from ``benches/startup_dev.sp`` (the generator with
-``flexsteer_master_array`` and ``flexsteer_slave_array`` as load), both
-supplies ramped together, time from full supply to the output current within
-1 % of its final value. With a 1 ms ramp the current is within 1 % before the
-supplies are full, which counts as zero.
+Start-up from the startup bench of the models configuration (a core held at
+code 1023 with both supplies ramped together, against a second core on
+steady supplies in the same deck), time from full supply to full-scale
+current within 1 % of the steady core's. With a 1 ms ramp the current is
+within 1 % before the supplies are full, which counts as zero.
 
 ============ ========== ========== ==========
 Ramp         tt         ss         ff
@@ -205,8 +205,9 @@ Ramp         tt         ss         ff
 1 ms         0          0          0
 ============ ========== ========== ==========
 
-The start-up was run at -40 C with a +5 mV and a -5 mV source in series with
-one input of the reference OTA (a development copy of the reference netlist),
+The start-up was also run outside the configuration at -40 C with a +5 mV and
+a -5 mV source in series with one input of the reference OTA (a development
+copy of the reference netlist that is not kept in the project),
 at tt and ss models, from an operating point, from a 10 us ramp, and with a
 DC sweep of VDDA from 0 to 1.98 V and back. In every case the reference
 comes up between 0.96 and 1.0 V of VDDA, with no state that depends on the
@@ -235,34 +236,6 @@ One fixed-seed mismatch operating point of the generator with 32 units
 (mismatch on every device) gave a unit-to-unit spread of 0.078 % at tt (seed 7)
 and 0.103 % at ss (seed 11), close to the 0.086 % and 0.113 % of the table
 above.
-
-Attempts that failed
---------------------
-
-============================================== ============================================== ==========================================
-Attempt                                        Cause                                          Fix
-============================================== ============================================== ==========================================
-pfet_01v8 for mirrors and OTA loads            long pfet_01v8 needs about 1.2 V of Vsg, so    pfet_01v8_lvt for every bias PMOS except
-                                               the servo pair had no Vds and VR1 fell to      Mp and its VR2 diode
-                                               0.05 V
-Mp at 7 / 20                                   ff models stop with a negative Pclm in that    W 8
-                                               bin
-high-impedance replica output                  VR1 to REPOUT gain near 100, PM 34 deg with    RL and RX with a matched sink
-                                               6.8 pF
-5T servo OTA                                   output could not reach the follower gate at ff mirrored OTA with a rail-to-rail output
-NMOS trim legs into the PMOS diode             leg Vds moved with VDDA and the PMOS feed had  cascoded diode and legs, MPD drain held
-                                               0.22 V against 0.6 V on the diode, 6.4 %       at VREFS, drift 1.8 %
-                                               drift of the unit current at tt
-OTA mirrors at L 1 and 2                       11 mV systematic offset (0.7 % of I_M)         L 4 and 8, offset 1.3 mV
-VCAS from a fixed resistor drop                M2 drain stayed near 0.5 V while Vov_eff       follower from the replica VA plus RC
-                                               rose to 0.64 V at ff
-M2 18 / 17, Mc 300 um2                         unit sigma 0.15 % at ss (Vov_eff 0.33 V)       M2 15.3 / 20, Mc 450 um2
-slave replica as one 16 / 8 device             unit 0 M2 drain 41 mV below the others         four 4 / 8 devices and a closed cascode
-                                                                                              replica, 7 mV
-wide single and multi-finger trim legs         code 15 to 16 stepped 1.5 codes, small legs    one W 2, L 2 device per unit
-                                               differ in width and finger effects
-trim switches with one 1 um finger per unit    ss models stop on the 1 um, L 0.15 finger bin  one finger per switch
-============================================== ============================================== ==========================================
 
 Open points
 -----------

@@ -143,42 +143,3 @@ corners.
 
 At ss the crossing reaches 0.99 of VDDD for a driver with one gate, so both
 switches of such a pair are fully on together for a short time.
-
-Failed attempts
----------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Result and cause
-     - Fix
-   * - Cross-coupled pair of 0.42 um devices
-     - Crossing fell to 0.39 of VDDD on 0 to 1 edges at tt. QN lags Q by 35 to
-       50 ps, and the weak pair let the early falling side lead.
-     - Pair with a 1.68 um pull-up and a 0.42 um pull-down.
-   * - Cross-coupled pair of 1.26/0.84 um, equal to the input stage
-     - Crossing 0.65 to 0.73, but 1 to 0 edges 55 ps later than 0 to 1 edges,
-       because the late QN edge had to overcome the pair.
-     - Strong pull-up only, as above.
-   * - Stacked NMOS of 6 um in two fingers
-     - ngspice stopped at ff, 85 C, in the BSIM4 parameter check of the
-       nfet_01v8 bin it selects (negative u0). Every L = 0.15 um nfet_01v8
-       with a total width of 5.6 to 7 um and more than one finger failed the
-       same way, while one finger of the same width passed.
-     - 5 um in two fingers, which passes at all three corners.
-   * - Output stage doubled (24 um PMOS, 12 um NMOS)
-     - The gap between one and 16 gates fell from about 45 to 25 ps, but the
-       crossing dropped to 0.24 to 0.56 with one gate and the current rose by
-       half.
-     - Kept the 12 um stage.
-   * - Symmetric middle stages
-     - 1 to 0 edges were 40 ps later at tt and 100 ps later at ss.
-     - Skewed middle stages with an hvt PMOS, as described above.
-   * - nfet_01v8_lvt for the INN-side middle NMOS
-     - The ss difference fell from 33 to about 25 ps, and tt grew by 4 ps.
-     - Not adopted.
-   * - hvt PMOS in the cross-coupled pair
-     - With equal loads the skew was 5.3 ps at tt and 37 ps at ss, no better
-       than without.
-     - Not adopted.

@@ -1,0 +1,76 @@
+# flexsteer
+
+flexsteer is a 10-bit, 100 MS/s current-steering DAC hard macro on sky130 for
+a microcontroller's waveform and video output. Its five most significant bits
+come from a master array of 32 cascoded, threshold-voltage-compensated current
+sources. In each source a diode Mc, fed by a small PMOS current Mp, sets the
+gate of M2, so the unit current follows Vth(Mc) - Vth(M2) of two neighbouring
+devices and not the threshold gradient across the die (Chin and Wu, "A 10-b
+125-MHz CMOS digital-to-analog converter with threshold-voltage compensated
+current sources", sections II.B to II.D). One master unit feeds a slave array
+of 32 sub-units that splits it into the five least significant bits. NMOS
+switches steer the currents into two 200 ohm loads, and three-transistor
+drivers with a high crossing level keep at least one switch of a pair on. A
+resistor-programmed bias generator with a 5-bit trim sets full scale.
+
+```
+ D[9:0] ──►┌──────────┐ Q, QN ┌──────────┐ GP, GN ┌────────────────────┐ IOUTP
+ CLK ─────►│ register │──────►│ drivers  │───────►│ switches           │──────►
+ RST_N ───►│ 10 dfrbp │       │ 10 x 3T  │        │ 10 pairs and dump  │ IOUTN
+           └──────────┘       └──────────┘        └─────▲────────▲─────┘──────►
+                                         bits 9..5 (U31..1)│        │bits 4..0 (S31..1)
+ TRIM[4:0] ┌────────────┐ VR1 VR2 VCAS ┌──────────────┐ U0 ┌┴────────────┐
+ ─────────►│ bias       │─────────────►│ master array │───►│ slave array │
+           │ generator  │ VSLV ───────────────────────────►│ 32 sub-units│
+           └────────────┘              │ 32 Vth-comp. │    └─────────────┘
+                                       └──────────────┘
+```
+
+## Results
+
+Every figure below comes from one `signoff run` of the models configuration
+on schematics with junction areas and estimated wire loads (source:
+schematic). No block is drawn yet, so no figure comes from an extraction. The
+corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and
+capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA | supply, 1.62 to 1.98 V | bias generator and arrays; the loads return here |
+| VDDD | supply, 1.62 to 1.98 V | register and drivers |
+| VSS | ground | the one ground and substrate tap |
+| CLK | input | data is sampled on the rising edge, 100 MHz at most |
+| RST_N | input | asynchronous, active low, loads code 0 |
+| D[9:0] | input | offset binary code |
+| TRIM[4:0] | input, static | full-scale trim, nominal code 16, I_SET = I_REF (67 + TRIM)/83 |
+| IOUTP, IOUTN | output | IOUTP sinks code x I_LSB, IOUTN sinks (1023 - code) x I_LSB, I_LSB = 1.955 uA |
+
+## Use
+
+The project needs the sky130 PDK under `PDK_ROOT`, ngspice, xschem, Python 3
+with the packages in `requirements.txt`, and `signoff`, the project's sign-off
+tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item is on the pending list (`signoff/pending`),
+which CI prints.
+
+    make          # netlists from xschem, decks, and every bench at the typical corner
+    make check    # pytest, then signoff run on every configuration in signoff/
+
+The full-scale trim is done on the tester by the procedure in
+`flexsteer/trim.py`, which reads full scale at trim codes 4, 16 and 28, picks
+the code from the line through them and measures that code again.
+
+## Sources
+
+| Path | Contents |
+|---|---|
+| `cells/` | xschem leaf cells |
+| `spice/` | SPICE levels above the leaves, and the unit-to-bit assignment table |
+| `benches/` | ngspice decks and the scripts of the command benches |
+| `flexsteer/` | assignment table reader, measurements, trim procedure, stimuli |
+| `tests/` | pytest cases and the planted faults |
+| `doc/` | block descriptions, design notes and the design review |
