@@ -6,65 +6,8 @@ flexsteer headroom of the bit 9 and unit 0 stacks
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
 
-* trim code 16
-vtrimlow TLOW 0 0
-vtrimhigh THIGH 0 {vddd}
-xtrim0 TLOW 0 0 VDDD VDDD TRIM0 sky130_fd_sc_hd__buf_2
-xtrim1 TLOW 0 0 VDDD VDDD TRIM1 sky130_fd_sc_hd__buf_2
-xtrim2 TLOW 0 0 VDDD VDDD TRIM2 sky130_fd_sc_hd__buf_2
-xtrim3 TLOW 0 0 VDDD VDDD TRIM3 sky130_fd_sc_hd__buf_2
-xtrim4 THIGH 0 0 VDDD VDDD TRIM4 sky130_fd_sc_hd__buf_2
-
-xbias TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VR1 VR2 VCAS VSLV VDDA VDDD 0 flexsteer_bias
-
-* code 1023, units in index order
-xarray U0 B5 B6 B6 B7 B7 B7 B7 B8 B8 B8 B8 B8 B8 B8 B8
-+ B9 B9 B9 B9 B9 B9 B9 B9 B9 B9 B9 B9 B9 B9 B9 B9
-+ VR1 VR2 VCAS VDDA VDDA 0 flexsteer_master_array
-xslave D B0 B1 B1 B2 B2 B2 B2 B3 B3 B3 B3 B3 B3 B3 B3
-+ B4 B4 B4 B4 B4 B4 B4 B4 B4 B4 B4 B4 B4 B4 B4 B4
-+ U0 VSLV 0 flexsteer_slave_array
-
-* switches, all steered to OUTP
 vlow OUTP 0 {vdd-0.4}
-vbit9 OUTP OUT9 0
-xs5_0 B5 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs6_0 B6 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs6_1 B6 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs7_0 B7 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs7_1 B7 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs7_2 B7 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs7_3 B7 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs8_0 B8 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs8_1 B8 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs8_2 B8 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs8_3 B8 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs8_4 B8 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs8_5 B8 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs8_6 B8 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs8_7 B8 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs9_0 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_1 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_2 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_3 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_4 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_5 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_6 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_7 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_8 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_9 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_10 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_11 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_12 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_13 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_14 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs9_15 B9 VDDD 0 OUT9 VDDA 0 flexsteer_switch
-xs0_0 B0 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs1_0 B1 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs2_0 B2 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs3_0 B3 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xs4_0 B4 VDDD 0 OUTP VDDA 0 flexsteer_switch
-xdump D VDDD 0 VDDA VDDA 0 flexsteer_switch
+.include $ROOT/benches/bit_paths.spice
 
 .control
 set num_threads=1

@@ -65,34 +65,47 @@ xsw31 outs vddd u31 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0
 
 .control
 set num_threads=1
+
+* a failed operating point leaves the current at zero, so the check below stops the run
+let unit_ua = 0
 op
 print v(vr1) v(vr2) v(vcas) v(vslv)
+let unit_ua = -i(vout) * 1e6 / 32
+echo "unit_ua = $&unit_ua"
+if abs(unit_ua - 62.56) > 18.77
+  echo "bias dead, unit current $&unit_ua uA"
+  quit 1
+end
 
+* one injection a run, so neither loop's ratio picks up the other's source
 alter @vref[acmag] = 1
-alter @vservo[acmag] = 1
 ac dec 40 10 1g
 let tref = -v(vga) / v(vg)
-let tservo = -v(repout) / v(repin)
 alter @vref[acmag] = 0
-alter @vservo[acmag] = 0
 alter @iref[acmag] = 1
 ac dec 40 10 1g
+let iy = i(vref)
+alter @iref[acmag] = 0
+alter @vservo[acmag] = 1
+ac dec 40 10 1g
+let tservo = -v(repout) / v(repin)
 
 * the mirror gates are not a pure gate load, so the reference loop takes both injections
-let iy = i(vref)
-let ti = iy / (1 - iy)
+let ti = ac2.iy / (1 - ac2.iy)
 let tv = ac1.tref
-let tref = (tv * ti - 1) / (tv + ti + 2)
-
-let gref = db(tref)
-let pref = 180 + 180 / pi * cph(tref)
-let gservo = db(ac1.tservo)
-let pservo = 180 + 180 / pi * cph(ac1.tservo)
+let tloop = (tv * ti - 1) / (tv + ti + 2)
+let gref = db(tloop)
+let pref = 180 + 180 / pi * cph(tloop)
+let gservo = db(tservo)
+let pservo = 180 + 180 / pi * cph(tservo)
 meas ac fu_ref when gref = 0 fall = 1
 meas ac pm_ref find pref when gref = 0 fall = 1
 meas ac fu_servo when gservo = 0 fall = 1
 meas ac pm_servo find pservo when gservo = 0 fall = 1
-let pm = min(pm_ref, pm_servo)
+let pm = pm_ref
+if pm_servo < pm_ref
+  let pm = pm_servo
+end
 echo "pm_deg = $&pm"
 .endc
 .end

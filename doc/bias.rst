@@ -176,20 +176,24 @@ M2 has Vov_eff + 0.15 V at ss and Vov_eff + 0.105 V at ff, and the cascode
 keeps 0.19 V.
 
 Loop stability from the stability bench (32 units of
-``flexsteer_master_array`` as load, unit 0 into ``flexsteer_slave_array``).
-The reference loop is opened between the OTA output and the mirror gates
-with a voltage and a current injection (Middlebrook), the servo loop at the
-OTA input, which is a pure gate.
+``flexsteer_master_array`` as load, unit 0 into ``flexsteer_slave_array``),
+one ``signoff sim`` at each corner. The reference loop is opened between the
+OTA output and the mirror gates with a voltage and a current injection
+(Middlebrook), the servo loop at the OTA input, which is a pure gate. Each
+injection has an AC run of its own. The servo's dominant pole is the 34 pF
+MOS capacitor on the OTA output, reached through RZ (10 kohm), whose zero
+sits near the servo crossover.
 
-================ ============== ============ ============ ============
-Corner           reference fu   reference PM servo fu     servo PM
-================ ============== ============ ============ ============
-tt               2.02 MHz       75.5 deg     143 kHz      70.2 deg
-ss               2.43 MHz       74.1 deg     179 kHz      69.3 deg
-ff               1.73 MHz       77.1 deg     119 kHz      72.6 deg
-ss models, 85 C  1.37 MHz       78.6 deg     106 kHz      72.4 deg
-ff models, -40 C 2.96 MHz       72.4 deg     208 kHz      67.1 deg
-================ ============== ============ ============ ============
+====== ============== ============ ============ ============
+Corner reference fu   reference PM servo fu     servo PM
+====== ============== ============ ============ ============
+tt     2.02 MHz       75.7 deg     185 kHz      75.5 deg
+ss     2.43 MHz       74.3 deg     256 kHz      76.9 deg
+ff     1.73 MHz       77.1 deg     144 kHz      76.0 deg
+====== ============== ============ ============ ============
+
+Past the crossover the servo loop gain stays at least 13 dB below unity up
+to 1 GHz, and the reference loop gain at least 6 dB below unity from 5 MHz.
 
 Start-up from the startup bench of the models configuration (a core held at
 code 1023 with both supplies ramped together, against a second core on
@@ -240,8 +244,8 @@ above.
 Open points
 -----------
 
-The servo sets the start-up time (10.8 to 14.8 us against 20 us), with its
-unity-gain frequency at 106 to 208 kHz. The replica current differs from
+The servo sets the start-up time (about 11 to 15 us against 20 us), with its
+unity-gain frequency at 144 to 256 kHz. The replica current differs from
 I_SET by -0.8 % at ss and +1.4 % at ff, a static error that the trim
 removes. The reference has no separate mismatch run for its offset, which
 adds to the corner spread that the trim range must cover (+16.3 % at ff

@@ -32,6 +32,13 @@ wide single and multi-finger trim legs         code 15 to 16 stepped 1.5 codes, 
 trim switches with one 1 um finger per unit    ss models stop on the 1 um, L 0.15 finger bin  one finger per switch
 ============================================== ============================================== ==========================================
 
+- The first stability bench excited the reference and servo loops in the
+  same AC run. The reference injection reached the replica through I_SET, so
+  the servo ratio read 69 to 73 degrees. With one injection a run the servo
+  margin was 57 (tt), 52 (ss) and 63 (ff) degrees. A 10 kohm resistor in
+  series with the 34 pF compensation capacitor puts a zero near the
+  crossover and gives 75 to 77 degrees.
+
 Arrays and switches
 -------------------
 
