@@ -192,8 +192,9 @@ ss     2.43 MHz       74.3 deg     256 kHz      76.9 deg
 ff     1.73 MHz       77.1 deg     144 kHz      76.0 deg
 ====== ============== ============ ============ ============
 
-Past the crossover the servo loop gain stays at least 13 dB below unity up
-to 1 GHz, and the reference loop gain at least 6 dB below unity from 5 MHz.
+A development run of the same deck with two more measures found the servo
+loop gain at least 13 dB below unity from 1 MHz to 1 GHz, and the reference
+loop gain at least 6 dB below unity from 5 MHz to 1 GHz.
 
 Start-up from the startup bench of the models configuration (a core held at
 code 1023 with both supplies ramped together, against a second core on
@@ -204,8 +205,8 @@ within 1 % before the supplies are full, which counts as zero.
 ============ ========== ========== ==========
 Ramp         tt         ss         ff
 ============ ========== ========== ==========
-100 ns       14.8 us    13.8 us    14.0 us
-10 us        12.5 us    11.8 us    10.8 us
+100 ns       13.6 us    12.5 us    14.6 us
+10 us        11.3 us    10.6 us    11.3 us
 1 ms         0          0          0
 ============ ========== ========== ==========
 
@@ -244,7 +245,7 @@ above.
 Open points
 -----------
 
-The servo sets the start-up time (about 11 to 15 us against 20 us), with its
+The servo sets the start-up time (10.6 to 14.6 us against 20 us), with its
 unity-gain frequency at 144 to 256 kHz. The replica current differs from
 I_SET by -0.8 % at ss and +1.4 % at ff, a static error that the trim
 removes. The reference has no separate mismatch run for its offset, which

@@ -91,8 +91,9 @@ second reading of the plan.
      - a DC start-up path that conducts below the release level, the startup
        row at three ramps, and DC benches that exit non-zero when the bias
        is dead.
-     - startup bench, the bias check in the trim, linearity and rout
-       benches
+     - startup bench, the bias sweep bench (a DC sweep of both supplies up
+       from zero, the project's bias_sweep row), and the bias check in the
+       trim, linearity, rout, headroom and stability benches
    * - 10
      - If the bit sums assume index order while the core wires a
        common-centroid order, the model's bit 9 differs from the

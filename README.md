@@ -38,16 +38,16 @@ capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
 |---|---|---|---|---|
 | Full scale after trim (trim bench) | 1.98 to 2.02 mA | 1.9917 to 2.0137 mA | tt, ss, ff at 1.8 V, 27 C | schematic |
 | Full scale, trim code held (trim bench) | 1.92 to 2.08 mA | 1.9579 to 2.0355 mA | every corner at 1.62 and 1.98 V, -40 and 85 C | schematic |
-| DNL, worst of 30 mismatch samples (linearity bench) | <= 0.9 LSB | 0.440 LSB | tt | schematic (the master array is not drawn yet) |
-| Endpoint INL, worst of 30 samples (linearity bench) | <= 1.5 LSB | 0.283 LSB | tt | schematic (the master array is not drawn yet) |
+| DNL, worst of 30 mismatch samples (linearity bench) | <= 0.9 LSB | 0.305 LSB | tt | schematic (the master array is not drawn yet) |
+| Endpoint INL, worst of 30 samples (linearity bench) | <= 1.5 LSB | 0.239 LSB | tt | schematic (the master array is not drawn yet) |
 | Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.02 / 4.43 / 3.93 ns | tt / ss / ff | schematic (the master array is not drawn yet) |
 | Glitch at midscale, stretch (glitch bench) | <= 5 pV-s | 2.34 / 14.2 / 3.97 pV-s, missed at ss | tt / ss / ff | schematic |
 | Master unit output resistance with its switch (rout bench) | >= 5 Mohm | 41.0 Mohm | ss at 85 C | schematic |
 | Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.49 mA | tt | schematic |
 | Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.054 LSB | tt | schematic |
-| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.054 / 0.103 / 0.046 LSB | tt / ss / ff | schematic |
-| Worst phase margin of the bias loops (stability bench) | >= 60 deg | 70.2 / 69.3 / 72.6 deg | tt / ss / ff | schematic |
-| Start-up, ramps of 100 ns, 10 us, 1 ms (startup bench) | <= 20 us | 14.8 us worst (100 ns ramp) | tt, ss, ff | schematic |
+| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.054 / 0.102 / 0.045 LSB | tt / ss / ff | schematic |
+| Worst phase margin of the bias loops (stability bench) | >= 60 deg | 75.5 / 74.3 / 76.0 deg | tt / ss / ff | schematic |
+| Start-up, ramps of 100 ns, 10 us, 1 ms (startup bench) | <= 20 us | 14.6 us worst (ff, 100 ns ramp) | tt, ss, ff | schematic |
 | Model INL against transistors | <= 0.15 LSB | none yet | | the error model is not built |
 | SFDR at 4.9 MHz, stretch | >= 60 dBc | none yet | | the error model is not built |
 | Register bench failures and reset unknowns | 0 | none yet | | the register's RTL is not built |
@@ -61,7 +61,7 @@ ramps both supplies up from zero in a DC sweep and reads the unit current at
 full supply, 0.999 / 0.884 / 1.162 of nominal at tt / ss / ff (limit 0.7 to
 1.3). At ss the latest switch-gate edge comes 1.03 ns after the clock edge
 (settling bench), and the worst unit-current sigma over the mismatch run is
-0.106 % (linearity bench).
+0.114 % (linearity bench).
 
 ## Pins
 
