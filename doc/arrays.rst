@@ -28,7 +28,8 @@ switch side (nfet_01v8_lvt) 2.75 / 0.15   sized for one master unit, so bit 9
 The slave area could be four times smaller within the budget. It is kept at
 32 um2 because the whole slave array is only about 1,000 um2, and the margin
 keeps the slave share of the DNL small. A mismatch run of the slave array
-alone at ss (62.56 uA into ``IN``, outputs at 1.0 V, three seeds) gave a
+alone at ss (a development run outside the configuration, schematic,
+62.56 uA into ``IN``, outputs at 1.0 V, three seeds) gave a
 sub-unit sigma of 0.69 %, 0.81 % and 0.64 % over 32 sub-units each. The lvt
 switch at L = 0.15 um and W = 2.75 um lies inside the model bins at every
 corner.

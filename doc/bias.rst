@@ -133,7 +133,12 @@ ss.
 Results
 -------
 
-The table below is a DC operating point of ``flexsteer_bias`` with 32 master
+Every figure in this chapter comes from schematic netlists (source:
+schematic), either from a bench of the models configuration named beside it
+or from a development run outside the configuration, which says so.
+
+The table below is a DC operating point, from a development run, of
+``flexsteer_bias`` with 32 master
 units and their lvt switches as load (outputs at VDDA - 0.5 V) and trim code
 16. The stability bench prints ``VR1``, ``VR2``, ``VCAS`` and ``VSLV`` of the
 same circuit. The bias supply current, replica included, stays under the
@@ -160,7 +165,9 @@ inside the trim range of -19 % to +18 %. Trim codes 0, 1, 15, 16, 17 and 31
 give 80.5, 81.7, 98.8, 100, 101.2 and 118.4 % of the code 16 current at tt,
 monotonic with steps of 1.2 %.
 
-Headroom at ss, -40 C, both supplies at 1.62 V, outputs at VDDA - 0.4 V:
+Headroom at ss, -40 C, both supplies at 1.62 V, outputs at VDDA - 0.4 V, from
+a development run. The headroom bench, which takes the slave figure from a bit
+4 sub-unit, gives margins within 6 mV of these.
 
 =================================== ========= ==========
 Device                              Vds       Vds - Vdsat
@@ -221,7 +228,8 @@ moves I_REF by about 6 % per 5 mV, because 5 mV is a tenth of delta-Vbe.
 The trim absorbs it. The input pair (24 / 3) and loads (8 / 4) are sized for
 an estimated 1 mV of offset sigma, which is about 1 % of I_REF.
 
-Unit current over temperature and supply with code 16 held, relative to 1.8 V
+Unit current over temperature and supply with code 16 held (development
+runs), relative to 1.8 V
 and 27 C of the same process corner (VDDA at 1.62, 1.8 and 1.98 V, VDDD at
 1.62 and 1.98 V, -40 to 85 C):
 
@@ -237,7 +245,8 @@ The supply moves the unit current by less than 0.05 %, so nearly all of the
 spread is temperature, and it stays inside the 2 % allocated to the
 reference.
 
-One fixed-seed mismatch operating point of the generator with 32 units
+One fixed-seed mismatch operating point of the generator with 32 units (a
+development run)
 (mismatch on every device) gave a unit-to-unit spread of 0.078 % at tt (seed 7)
 and 0.103 % at ss (seed 11), close to the 0.086 % and 0.113 % of the table
 above.
