@@ -34,10 +34,11 @@ trim switches with one 1 um finger per unit    ss models stop on the 1 um, L 0.1
 
 - The first stability bench excited the reference and servo loops in the
   same AC run. The reference injection reached the replica through I_SET, so
-  the servo ratio read 69 to 73 degrees. With one injection a run the servo
+  the servo margin read 69 to 73 degrees. With one injection a run the servo
   margin was 57 (tt), 52 (ss) and 63 (ff) degrees. A 10 kohm resistor in
   series with the 34 pF compensation capacitor puts a zero near the
-  crossover and gives 75 to 77 degrees.
+  crossover and gives 75 to 77 degrees. All of these are from the stability
+  bench at tt, ss and ff on schematics.
 
 Arrays and switches
 -------------------
@@ -100,8 +101,9 @@ Macro and benches
 -----------------
 
 - The first function bench asked ngspice for a 10 ps step, which also capped
-  the internal step, and one corner took 15 minutes. A 100 ps step limit gave
-  the same code error within 0.01 LSB in under 2 minutes, because the
+  the internal step, and the tt run took 15 minutes. A 100 ps step limit gave
+  the same code error within 0.01 LSB (0.052 against 0.057 LSB, function
+  bench at tt on schematics) in under 2 minutes, because the
   samples are taken 0.5 ns before the next edge, long after the output has
   settled.
 - The settling deck first took the latest gate edge with nested ``max()``

@@ -61,7 +61,7 @@ ramps both supplies up from zero in a DC sweep and reads the unit current at
 full supply, 0.999 / 0.884 / 1.162 of nominal at tt / ss / ff (limit 0.7 to
 1.3). At ss the latest switch-gate edge comes 1.03 ns after the clock edge
 (settling bench), and the worst unit-current sigma over the mismatch run is
-0.114 % (linearity bench).
+0.114 % (linearity bench at tt).
 
 ## Pins
 
