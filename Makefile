@@ -1,4 +1,5 @@
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 CONFIG := signoff/flexsteer.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -8,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(addprefix build/benches/,function.sp settling.sp glitch.sp startup.sp)
 BENCHES := function trim linearity settling glitch rout stability startup headroom bias_sweep
 
-.PHONY: all netlists decks typical test check clean
+.PHONY: all netlists decks typical test check crossings records clean
 
 all: netlists decks typical
 
@@ -24,13 +25,15 @@ decks: $(DECKS)
 $(DECKS) &: benches/decks.py flexsteer/stimulus.py
 	$(PYTHON) benches/decks.py build/benches
 
-# one bench at the typical corner each, then the rows they gave
+# every bench at the typical corner in one run, side by side on the cores;
+# a bench that fails or prints no figure line fails the target
 typical: netlists decks
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical.$$bench.log 2>&1 \
-	    || echo "$$bench: signoff sim failed, see build/typical.$$bench.log"; \
-	done
-	@grep -h '^row ' $(BENCHES:%=build/typical.%.log) || true
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) > build/typical.log 2>&1; \
+	  status=$$?; grep '^row ' build/typical.log; \
+	  for bench in $(BENCHES); do \
+	    grep -q "^$$bench tt" build/typical.log || { echo "$$bench: no figures, see build/typical.log"; status=1; }; \
+	  done; \
+	  [ $$status -eq 0 ] || echo "signoff sim failed, see build/typical.log"; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -40,6 +43,22 @@ check: netlists decks test
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# each block's benches once at the crossings of the specification's ranges;
+# misses are recorded, a case that cannot run fails the target
+CROSSINGS := ss,ff_hot_low,tt_vdda_low,tt_vddd_low,ss_rc_low,ff_rc_high
+crossings: netlists decks
+	signoff sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 \
+	  || { echo "a crossing case did not run, see build/crossings.log"; exit 1; }
+	@grep '^row ' build/crossings.log; cat build/crossings/spec/table.md
+
+# 300-sample linearity records at tt and ss
+records: netlists
+	signoff sim $(CONFIG) linearity --corner tt,ss --samples 300 -j $(JOBS) \
+	  --out build/records > build/records.log 2>&1 \
+	  || { echo "the record run failed, see build/records.log"; exit 1; }
+	$(PYTHON) benches/records.py build/records/spec/linearity tt ss
 
 clean:
 	rm -rf build

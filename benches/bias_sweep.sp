@@ -1,6 +1,5 @@
 flexsteer bias generator, supplies swept up from zero
 .include $ROOT/spice/flexsteer_bias.spice
-.include $ROOT/spice/flexsteer_master_array.spice
 .include $ROOT/spice/flexsteer_slave_array.spice
 
 vdda VDDA 0 {vdd}

@@ -15,7 +15,6 @@ LEVELS = [
     "flexsteer_core.spice",
     "flexsteer_register.spice",
     "flexsteer_bias.spice",
-    "flexsteer_master_array.spice",
     "flexsteer_slave_array.spice",
 ]
 LOAD = "200"

@@ -1,6 +1,5 @@
 flexsteer headroom of the bit 9 and unit 0 stacks
 .include $ROOT/spice/flexsteer_bias.spice
-.include $ROOT/spice/flexsteer_master_array.spice
 .include $ROOT/spice/flexsteer_slave_array.spice
 
 vdda VDDA 0 {vdd}
@@ -31,12 +30,15 @@ let unit0_drain_v = v(U0)
 print vr1_v vcas_v vslv_v bit9_source_v unit0_drain_v
 
 * bit 9 stack, unit 16
-let m2_vds = @m.xarray.xu16.xm2a.msky130_fd_pr__nfet_01v8[vds]
-let m2_vdsat = @m.xarray.xu16.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+* the array may be an extraction, whose devices are renumbered, so its nodes
+* are read by net name and each Vdsat is taken from the bias generator's
+* replica unit, which is the same schematic cell at the same current
+let m2_vds = v(xarray.xu16.d2)
+let m2_vdsat = @m.xbias.xloops.xreplica.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
 let m2_margin_mv = 1000*(m2_vds - m2_vdsat)
 print m2_vds m2_vdsat m2_margin_mv
-let cas_vds = @m.xarray.xu16.xmcas.msky130_fd_pr__nfet_01v8[vds]
-let cas_vdsat = @m.xarray.xu16.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
+let cas_vds = v(B9) - v(xarray.xu16.d2)
+let cas_vdsat = @m.xbias.xloops.xreplica.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 let cas_margin_mv = 1000*(cas_vds - cas_vdsat)
 print cas_vds cas_vdsat cas_margin_mv
 let sw_vds = @m.xs9_0.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]
@@ -45,8 +47,8 @@ let sw_margin_mv = 1000*(sw_vds - sw_vdsat)
 print sw_vds sw_vdsat sw_margin_mv
 
 * unit 0 stack, bit 4 sub-unit and switch
-let unit0_m2_vds = @m.xarray.xu0.xm2a.msky130_fd_pr__nfet_01v8[vds]
-let unit0_m2_vdsat = @m.xarray.xu0.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
+let unit0_m2_vds = v(xarray.xu0.d2)
+let unit0_m2_vdsat = m2_vdsat
 let unit0_m2_margin_mv = 1000*(unit0_m2_vds - unit0_m2_vdsat)
 print unit0_m2_vds unit0_m2_vdsat unit0_m2_margin_mv
 let slave_vds = @m.xslave.xs16.xm1.msky130_fd_pr__nfet_01v8[vds]

@@ -1,6 +1,5 @@
 flexsteer master unit output resistance with its switch
 .include $ROOT/spice/flexsteer_bias.spice
-.include $ROOT/spice/flexsteer_master_array.spice
 .include $ROOT/spice/flexsteer_slave_array.spice
 
 vdda VDDA 0 {vdd}

@@ -1,6 +1,5 @@
 flexsteer bias generator loop stability
 .include $ROOT/spice/flexsteer_bias.spice
-.include $ROOT/spice/flexsteer_master_array.spice
 .include $ROOT/spice/flexsteer_slave_array.spice
 .option num_threads=1
 
