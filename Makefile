@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(addprefix build/benches/,function.sp settling.sp glitch.sp startup.sp)
 BENCHES := function trim linearity settling glitch rout stability startup headroom bias_sweep
 
-.PHONY: all netlists decks typical test check crossings records clean
+.PHONY: all netlists decks typical test check crossings records layout clean
 
 all: netlists decks typical
 
@@ -38,7 +38,7 @@ typical: netlists decks
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists decks test
+check: netlists decks layout test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -59,6 +59,21 @@ records: netlists
 	  --out build/records > build/records.log 2>&1 \
 	  || { echo "the record run failed, see build/records.log"; exit 1; }
 	$(PYTHON) benches/records.py build/records/spec/linearity tt ss
+
+# master array drawn in Magic, its PNG for the documents, and its LVS schematic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/gds/flexsteer_master_array.gds
+
+layout: $(LAYOUT) doc/flexsteer_master_array.png build/netlist/flexsteer_master_array.spice
+
+$(LAYOUT): layout/flexsteer_master_array.tcl spice/assignment.csv
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+
+doc/flexsteer_master_array.png: layout/plot.py $(LAYOUT)
+	$(PYTHON) layout/plot.py $(LAYOUT) $@
+
+build/netlist/flexsteer_master_array.spice: spice/flexsteer_master_array.spice build/netlist/flexsteer_master_unit.spice
+	cat $^ > $@
 
 clean:
 	rm -rf build
