@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(addprefix build/benches/,function.sp settling.sp glitch.sp startup.sp)
 BENCHES := function trim linearity settling glitch rout stability startup headroom bias_sweep
 
-.PHONY: all netlists decks typical test check crossings records layout clean
+.PHONY: all netlists decks typical test check crossings records layout supply-drops clean
 
 all: netlists decks typical
 
@@ -64,7 +64,8 @@ records: netlists
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/gds/flexsteer_master_array.gds
 
-layout: $(LAYOUT) doc/flexsteer_master_array.png build/netlist/flexsteer_master_array.spice
+# the analog configuration's bench takes the bias generator from build/netlist
+layout: $(LAYOUT) doc/flexsteer_master_array.png build/netlist/flexsteer_master_array.spice netlists
 
 $(LAYOUT): layout/flexsteer_master_array.tcl spice/assignment.csv
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
@@ -74,6 +75,20 @@ doc/flexsteer_master_array.png: layout/plot.py $(LAYOUT)
 
 build/netlist/flexsteer_master_array.spice: spice/flexsteer_master_array.spice build/netlist/flexsteer_master_unit.spice
 	cat $^ > $@
+
+# VSS and VR1 of the array extracted with resistance, the largest difference
+# between two units against the 0.05 mV budget, then one linearity run on it
+DROPS := build/supply_drops
+supply-drops: layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/supply_drops.tcl > $(DROPS).log 2>&1 \
+	  || { echo "the resistance extraction failed, see $(DROPS).log"; exit 1; }
+	$(PYTHON) layout/rc_netlist.py $(DROPS)/flexsteer_master_array_rc.spice \
+	  spice/flexsteer_master_array.spice $(DROPS)/flexsteer_master_array.spice
+	signoff sim benches/supply_drops.toml supply_drops linearity --corner tt --samples 0 -j 2 \
+	  --out $(DROPS)/sim > $(DROPS)/sim.log 2>&1 \
+	  || { echo "a supply-drop run failed, see $(DROPS)/sim.log"; exit 1; }
+	@grep -E '^(supply_drops|linearity) tt' $(DROPS)/sim.log
+	@grep -q '^supply_drops tt' $(DROPS)/sim.log || { echo "no supply-drop figures, see $(DROPS)/sim.log"; exit 1; }
 
 clean:
 	rm -rf build

@@ -22,8 +22,8 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=D2}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=VA}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mc L=3 W=150 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {mc: 450 um2 for 0.16 mV sigma, w/l 50 keeps 1.5 uA in weak inversion} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Mc L=3 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mc: 450 um2 for 0.16 mV sigma, w/l 50 keeps 1.5 uA in weak inversion, six fingers as drawn} 940 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=VA}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=VA}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=VR1}
@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=VR2}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=VA}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mcas L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {cascode: 0.11 V vdsat at ss, l 0.5 for rout} 1540 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mcas L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode: 0.11 V vdsat at ss, l 0.5 for rout, two fingers as drawn} 1540 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 lab=OUT}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 lab=VCAS}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 lab=D2}

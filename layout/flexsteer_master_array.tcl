@@ -242,6 +242,15 @@ proc pin {name layer x y} {
     port make
 }
 
+# inner nets named as the schematic flattens them, so benches can probe them;
+# Magic writes no label where the top cell has no paint of its layer, so a
+# patch of the tile's own metal is painted under it
+proc net_label {name layer x y width} {
+    square $layer $x $y $width
+    box $x $y $x $y
+    label $name c $layer
+}
+
 load flexsteer_master_array
 
 # tiles: 4 x 8 units inside a ring of dummies
@@ -260,6 +269,8 @@ for {set row -1} {$row <= 4} {incr row} {
         set index $owner($row,$column)
         set unit_x($index) $x
         set unit_y($index) $y
+        net_label xu${index}_d2 metal2 [expr {$x + $drain_x}] [expr {$y + $m2c_y + 5.0}] 0.3
+        net_label va$index metal3 [expr {$x + $exit_x + 0.2}] [expr {$y + $va_y}] 0.4
 
         # VA and OUT to their tracks in the channel on the right
         set va_track [expr {$x + $track_x + 0.8 * $row}]

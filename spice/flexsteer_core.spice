@@ -99,9 +99,6 @@ cw_gp8 gp8 VSS 10f
 cw_gn8 gn8 VSS 10f
 cw_gp9 gp9 VSS 10f
 cw_gn9 gn9 VSS 10f
-cw_vr1 vr1 VSS 100f
-cw_vr2 vr2 VSS 50f
-cw_vcas vcas VSS 50f
 cw_vslv vslv VSS 20f
 cw_ioutp IOUTP VSS 50f
 cw_ioutn IOUTN VSS 50f
