@@ -3,8 +3,11 @@ Design review
 
 The plan was read against the specification before design work. Each finding
 below is a fault shown with a concrete failing case, the fix taken into the
-design, and the test or run that covers it. Findings 11 and 12 came from a
-second reading of the plan.
+design, and the test or run that covers it. Findings 11 to 21 are numbered
+as in the review of the first landing and the review of the plan for the
+corners, the layout and the model. Findings 18 and 19 concern the error
+model, which is not built yet, and have no row until it is. Findings 22 and 23 came from a second reading of the
+plan, and 24 from drawing the master array.
 
 .. list-table::
    :header-rows: 1
@@ -103,6 +106,87 @@ second reading of the plan.
        layout script.
      - pytest of the core netlist against the table
    * - 11
+     - The midscale glitch at ss was +14.2 and +14.0 pV-s up and down, the
+       same sign, so it came from two causes. One driver size served 1 to 16
+       switch pairs (a load skew of up to 25 ps at tt), and at ss the flop's
+       Q and QN edges made bit 9's 1 to 0 edge cross 79 ps late against 4 ps
+       early on its 0 to 1 edge.
+     - medium
+     - every driver carries the same load, and the complementary gate
+       signals cross at the same time in both edge directions.
+     - glitch bench at every corner on the extracted array, which prints the
+       load skew and the edge-direction skew apart (glitch row)
+   * - 12
+     - Mismatch was run at tt alone, where the units match best. At ss the
+       unit sigma is 0.113 % against 0.086 % at tt, and the worst DNL of 30
+       samples rises by about 30 %.
+     - medium
+     - the linearity bench's 30-sample run is also judged at ss.
+     - the project's dnl_ss and inl_ss rows
+   * - 13
+     - The start-up with the reference amplifier's offset was shown once on
+       a netlist copy that the project did not keep, so a later change to the
+       reference or its start-up was not checked against it.
+     - medium
+     - a bench copies the reference netlist into its run folder and inserts
+       a 3-sigma offset, worked out from the amplifier's device areas, in
+       each sign.
+     - STARTUP_OFFSET_ROW
+   * - 14
+     - ``make typical`` printed a failed bench and still exited 0, and ran
+       the benches one after another.
+     - low
+     - one ``signoff sim`` over all typical benches, side by side, and a
+       non-zero exit when any bench fails or prints no row.
+     - ``make`` in a clean clone, run by CI
+   * - 15
+     - The 30-sample linearity run spread untrimmed full scale by sigma
+       3.4 % at tt, while the ss part already needed code 25 of 31, so a
+       part about 2 sigma low could not be trimmed to 1 %.
+     - high
+     - TRIM_FIX
+     - TRIM_ROWS
+   * - 16
+     - The trim and servo schematics placed every unit device as its own
+       symbol (972 and 833 symbols, no wires) and could not be read.
+     - low
+     - one vector instance for each group of identical units, with wires.
+     - xschem netlisting in ``make``, and the device-count check named in
+       the bias generator document
+   * - 17
+     - A trim row over 30 samples stays green while 0.4 to 1.2 % of ss
+       parts cannot be trimmed, because 30 draws rarely land outside the
+       window.
+     - high
+     - the margin itself is judged, as the 3-sigma spread of the
+       procedure's unrounded code and the sigma of untrimmed full scale.
+     - TRIM_MARGIN_ROWS
+   * - 20
+     - The headroom bench read Vds and Vdsat by device path, and the bias
+       sweep included the array's SPICE file, so neither could run on the
+       extracted array, whose devices are renumbered.
+     - medium
+     - voltages read by net name, which the extraction keeps, and Vdsat from
+       the bias generator's replica unit, which stays schematic.
+     - headroom and bias_sweep rows on the extraction
+   * - 21
+     - Crossings and 300-sample records taken before the layout and the
+       driver repair would test circuits that are then changed.
+     - medium
+     - both are run last, on the extraction and the final drivers.
+     - ``make crossings`` and ``make records``, with their results in the
+       design notes
+   * - 24
+     - A layout slip that keeps every device but breaks the matching, such
+       as one piece of M2 left unconnected, is invisible to the schematic
+       benches.
+     - high
+     - the master array is drawn once by a Magic script on the kit's device
+       generators, checked for DRC and LVS, and its capacitance extraction
+       replaces the schematic in every bench that uses it.
+     - the master array's configuration of kind analog (DRC, LVS and the
+       unit-sigma row at ss) and its planted fault, an open M2 piece
+   * - 22
      - At 1.62 V the reference sums Vbe/R1 and delta-Vbe/R0 as currents, and
        until the PNPs conduct both amplifier inputs sit on equal resistors,
        which lasts to about 45 % of I_REF at -40 C. A start-up that releases
@@ -115,7 +199,7 @@ second reading of the plan.
      - startup bench at ss (-40 C) for three ramps. The run with the
        amplifier offset inserted in both signs was made outside the
        configuration and is listed as open.
-   * - 12
+   * - 23
      - The startup row timed full scale to within 1 % of the last value of
        the run, so a bias stuck at 30 % of nominal through the whole ramp
        reads as a start-up time of 0.
