@@ -4,115 +4,158 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {input stage, same few ff on q and qn} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input stage, same few ff on q and qn} 40 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M3 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {strong, early side pulls the other up} 340 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak, input stage overrides it} 340 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {strong, speeds the late 1 to 0 edge} 640 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak, delays the early 0 to 1 edge} 640 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M7 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {fast rise into 16 switch gates} 940 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=M8 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {two in series, slow fall for high crossing} 940 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=M9 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {same size, 6 um in two fingers fails the ff model at 85 c} 940 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M10 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {input stage, same few ff on q and qn} 40 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {input stage, same few ff on q and qn} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M12 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {strong, early side pulls the other up} 340 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {weak, input stage overrides it} 340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 400 0 0 {name=M14 L=0.15 W=3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {hvt, tracks the flop's slow qn rise} 640 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=M15 L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {strong, speeds the late 1 to 0 edge} 640 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=M16 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {fast rise into 16 switch gates} 940 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M17 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {two in series, slow fall for high crossing} 940 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M18 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {same size, 6 um in two fingers fails the ff model at 85 c} 940 580 0 0 0.2 0.2 {}
-T {the middle stages are skewed on purpose. qn of the flop rises late, so the 1 to 0 path is made faster and the 0 to 1 path slower. the hvt device makes the correction grow at cold ss like the flop's own hvt pull-up.} 560 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input stage, same small load on q and qn} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input stage} 40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {second stage, so the own flop edge arrives after the other inverted one} 290 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 100 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input stage, same small load on q and qn} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input stage} 40 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 250 500 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {second stage, so the own flop edge arrives after the other inverted one} 290 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 600 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M9 L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {nq low before qnd falls} 540 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 100 0 0 {name=M10 L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {qn falling sets the p side; stack twice the nand pull-up} 540 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {q falling clears the p side} 540 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=M13 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {q falling sets the n side} 540 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=M14 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 700 0 0 {name=M15 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {qn falling clears the n side; stack twice the nor pull-down} 540 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=M16 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 0 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak, the falling gate starts late so the pair crosses high} 890 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 100 0 0 {name=M18 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {strong, rising gate edge} 890 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 0 0 0 {name=M19 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fast rise into 16 switch gates} 1190 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 100 0 0 {name=M20 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two in series, slow fall for high crossing} 1190 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 200 0 0 {name=M21 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same size, 6 um in two fingers fails the ff model at 85 c} 1190 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 850 500 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak, the falling gate starts late so the pair crosses high} 890 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 600 0 0 {name=M23 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {strong, rising gate edge} 890 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 500 0 0 {name=M24 L=0.15 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fast rise into 16 switch gates} 1190 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 600 0 0 {name=M25 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two in series, slow fall for high crossing} 1190 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 700 0 0 {name=M26 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {same size, 6 um in two fingers fails the ff model at 85 c} 1190 680 0 0 0.2 0.2 {}
+T {gp and gn move on the falling flop edge in both directions, qn for 0 to 1 and q for 1 to 0. those two edges come through the same nfet kind in the flop and track over the corners, while the rising edges do not.} 500 -180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=INP}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=AP}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=NQN}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDD}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l5 lab=AP}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l5 lab=NQN}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l9 lab=VDDD}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l10 lab=AP}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l11 lab=AN}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l12 lab=VDDD}
-C {devices/lab_pin.sym} 320 70 0 0 {name=l13 lab=AN}
-C {devices/lab_pin.sym} 280 100 0 0 {name=l14 lab=AP}
-C {devices/lab_pin.sym} 320 130 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 320 100 0 0 {name=l16 lab=VSS}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l17 lab=VDDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l18 lab=AP}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l19 lab=BP}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l20 lab=VDDD}
-C {devices/lab_pin.sym} 620 70 0 0 {name=l21 lab=BP}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l22 lab=AP}
-C {devices/lab_pin.sym} 620 130 0 0 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 620 100 0 0 {name=l24 lab=VSS}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l25 lab=VDDD}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l26 lab=BP}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l27 lab=OUTP}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l28 lab=VDDD}
-C {devices/lab_pin.sym} 920 70 0 0 {name=l29 lab=OUTP}
-C {devices/lab_pin.sym} 880 100 0 0 {name=l30 lab=BP}
-C {devices/lab_pin.sym} 920 130 0 0 {name=l31 lab=XP}
-C {devices/lab_pin.sym} 920 100 0 0 {name=l32 lab=VSS}
-C {devices/lab_pin.sym} 920 170 0 0 {name=l33 lab=XP}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l34 lab=BP}
-C {devices/lab_pin.sym} 920 230 0 0 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 920 200 0 0 {name=l36 lab=VSS}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l37 lab=VDDD}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l38 lab=INN}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l39 lab=AN}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l40 lab=VDDD}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l41 lab=AN}
-C {devices/lab_pin.sym} -20 500 0 0 {name=l42 lab=INN}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l43 lab=VSS}
-C {devices/lab_pin.sym} 20 500 0 0 {name=l44 lab=VSS}
-C {devices/lab_pin.sym} 320 370 0 0 {name=l45 lab=VDDD}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l46 lab=AN}
-C {devices/lab_pin.sym} 320 430 0 0 {name=l47 lab=AP}
-C {devices/lab_pin.sym} 320 400 0 0 {name=l48 lab=VDDD}
-C {devices/lab_pin.sym} 320 470 0 0 {name=l49 lab=AP}
-C {devices/lab_pin.sym} 280 500 0 0 {name=l50 lab=AN}
-C {devices/lab_pin.sym} 320 530 0 0 {name=l51 lab=VSS}
-C {devices/lab_pin.sym} 320 500 0 0 {name=l52 lab=VSS}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l53 lab=VDDD}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l54 lab=AN}
-C {devices/lab_pin.sym} 620 430 0 0 {name=l55 lab=BN}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l56 lab=VDDD}
-C {devices/lab_pin.sym} 620 470 0 0 {name=l57 lab=BN}
-C {devices/lab_pin.sym} 580 500 0 0 {name=l58 lab=AN}
-C {devices/lab_pin.sym} 620 530 0 0 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 620 500 0 0 {name=l60 lab=VSS}
-C {devices/lab_pin.sym} 920 370 0 0 {name=l61 lab=VDDD}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l62 lab=BN}
-C {devices/lab_pin.sym} 920 430 0 0 {name=l63 lab=OUTN}
-C {devices/lab_pin.sym} 920 400 0 0 {name=l64 lab=VDDD}
-C {devices/lab_pin.sym} 920 470 0 0 {name=l65 lab=OUTN}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l66 lab=BN}
-C {devices/lab_pin.sym} 920 530 0 0 {name=l67 lab=XN}
-C {devices/lab_pin.sym} 920 500 0 0 {name=l68 lab=VSS}
-C {devices/lab_pin.sym} 920 570 0 0 {name=l69 lab=XN}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l70 lab=BN}
-C {devices/lab_pin.sym} 920 630 0 0 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 920 600 0 0 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} 270 -30 0 0 {name=l9 lab=VDDD}
+C {devices/lab_pin.sym} 230 0 0 0 {name=l10 lab=NQN}
+C {devices/lab_pin.sym} 270 30 0 0 {name=l11 lab=QND}
+C {devices/lab_pin.sym} 270 0 0 0 {name=l12 lab=VDDD}
+C {devices/lab_pin.sym} 270 70 0 0 {name=l13 lab=QND}
+C {devices/lab_pin.sym} 230 100 0 0 {name=l14 lab=NQN}
+C {devices/lab_pin.sym} 270 130 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 270 100 0 0 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l17 lab=VDDD}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l18 lab=INN}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l19 lab=NQ}
+C {devices/lab_pin.sym} 20 500 0 0 {name=l20 lab=VDDD}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l21 lab=NQ}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l22 lab=INN}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 270 470 0 0 {name=l25 lab=VDDD}
+C {devices/lab_pin.sym} 230 500 0 0 {name=l26 lab=NQ}
+C {devices/lab_pin.sym} 270 530 0 0 {name=l27 lab=QD}
+C {devices/lab_pin.sym} 270 500 0 0 {name=l28 lab=VDDD}
+C {devices/lab_pin.sym} 270 570 0 0 {name=l29 lab=QD}
+C {devices/lab_pin.sym} 230 600 0 0 {name=l30 lab=NQ}
+C {devices/lab_pin.sym} 270 630 0 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 270 600 0 0 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l33 lab=VDDD}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l34 lab=NQ}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l35 lab=RS}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l36 lab=VDDD}
+C {devices/lab_pin.sym} 520 70 0 0 {name=l37 lab=RS}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l38 lab=QND}
+C {devices/lab_pin.sym} 520 130 0 0 {name=l39 lab=CP}
+C {devices/lab_pin.sym} 520 100 0 0 {name=l40 lab=VDDD}
+C {devices/lab_pin.sym} 520 170 0 0 {name=l41 lab=CP}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l42 lab=NQ}
+C {devices/lab_pin.sym} 520 230 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 520 200 0 0 {name=l44 lab=VSS}
+C {devices/lab_pin.sym} 520 270 0 0 {name=l45 lab=CP}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l46 lab=QND}
+C {devices/lab_pin.sym} 520 330 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 520 300 0 0 {name=l48 lab=VSS}
+C {devices/lab_pin.sym} 520 470 0 0 {name=l49 lab=VDDD}
+C {devices/lab_pin.sym} 480 500 0 0 {name=l50 lab=QD}
+C {devices/lab_pin.sym} 520 530 0 0 {name=l51 lab=CN}
+C {devices/lab_pin.sym} 520 500 0 0 {name=l52 lab=VDDD}
+C {devices/lab_pin.sym} 520 570 0 0 {name=l53 lab=VDDD}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l54 lab=NQN}
+C {devices/lab_pin.sym} 520 630 0 0 {name=l55 lab=CN}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l56 lab=VDDD}
+C {devices/lab_pin.sym} 520 670 0 0 {name=l57 lab=CN}
+C {devices/lab_pin.sym} 480 700 0 0 {name=l58 lab=NQN}
+C {devices/lab_pin.sym} 520 730 0 0 {name=l59 lab=AS}
+C {devices/lab_pin.sym} 520 700 0 0 {name=l60 lab=VSS}
+C {devices/lab_pin.sym} 520 770 0 0 {name=l61 lab=AS}
+C {devices/lab_pin.sym} 480 800 0 0 {name=l62 lab=QD}
+C {devices/lab_pin.sym} 520 830 0 0 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 520 800 0 0 {name=l64 lab=VSS}
+C {devices/lab_pin.sym} 870 -30 0 0 {name=l65 lab=VDDD}
+C {devices/lab_pin.sym} 830 0 0 0 {name=l66 lab=CP}
+C {devices/lab_pin.sym} 870 30 0 0 {name=l67 lab=BP}
+C {devices/lab_pin.sym} 870 0 0 0 {name=l68 lab=VDDD}
+C {devices/lab_pin.sym} 870 70 0 0 {name=l69 lab=BP}
+C {devices/lab_pin.sym} 830 100 0 0 {name=l70 lab=CP}
+C {devices/lab_pin.sym} 870 130 0 0 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 870 100 0 0 {name=l72 lab=VSS}
+C {devices/lab_pin.sym} 1170 -30 0 0 {name=l73 lab=VDDD}
+C {devices/lab_pin.sym} 1130 0 0 0 {name=l74 lab=BP}
+C {devices/lab_pin.sym} 1170 30 0 0 {name=l75 lab=OUTP}
+C {devices/lab_pin.sym} 1170 0 0 0 {name=l76 lab=VDDD}
+C {devices/lab_pin.sym} 1170 70 0 0 {name=l77 lab=OUTP}
+C {devices/lab_pin.sym} 1130 100 0 0 {name=l78 lab=BP}
+C {devices/lab_pin.sym} 1170 130 0 0 {name=l79 lab=XP}
+C {devices/lab_pin.sym} 1170 100 0 0 {name=l80 lab=VSS}
+C {devices/lab_pin.sym} 1170 170 0 0 {name=l81 lab=XP}
+C {devices/lab_pin.sym} 1130 200 0 0 {name=l82 lab=BP}
+C {devices/lab_pin.sym} 1170 230 0 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1170 200 0 0 {name=l84 lab=VSS}
+C {devices/lab_pin.sym} 870 470 0 0 {name=l85 lab=VDDD}
+C {devices/lab_pin.sym} 830 500 0 0 {name=l86 lab=CN}
+C {devices/lab_pin.sym} 870 530 0 0 {name=l87 lab=BN}
+C {devices/lab_pin.sym} 870 500 0 0 {name=l88 lab=VDDD}
+C {devices/lab_pin.sym} 870 570 0 0 {name=l89 lab=BN}
+C {devices/lab_pin.sym} 830 600 0 0 {name=l90 lab=CN}
+C {devices/lab_pin.sym} 870 630 0 0 {name=l91 lab=VSS}
+C {devices/lab_pin.sym} 870 600 0 0 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 1170 470 0 0 {name=l93 lab=VDDD}
+C {devices/lab_pin.sym} 1130 500 0 0 {name=l94 lab=BN}
+C {devices/lab_pin.sym} 1170 530 0 0 {name=l95 lab=OUTN}
+C {devices/lab_pin.sym} 1170 500 0 0 {name=l96 lab=VDDD}
+C {devices/lab_pin.sym} 1170 570 0 0 {name=l97 lab=OUTN}
+C {devices/lab_pin.sym} 1130 600 0 0 {name=l98 lab=BN}
+C {devices/lab_pin.sym} 1170 630 0 0 {name=l99 lab=XN}
+C {devices/lab_pin.sym} 1170 600 0 0 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 1170 670 0 0 {name=l101 lab=XN}
+C {devices/lab_pin.sym} 1130 700 0 0 {name=l102 lab=BN}
+C {devices/lab_pin.sym} 1170 730 0 0 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1170 700 0 0 {name=l104 lab=VSS}
 C {devices/iopin.sym} -300 -180 0 0 {name=p1 lab=INP}
 C {devices/iopin.sym} -300 -160 0 0 {name=p2 lab=INN}
 C {devices/iopin.sym} -300 -140 0 0 {name=p3 lab=OUTP}

@@ -66,6 +66,101 @@ xdrv2 QN2 Q2 gp2 gn2 VDDD VSS flexsteer_driver
 xdrv1 QN1 Q1 gp1 gn1 VDDD VSS flexsteer_driver
 xdrv0 QN0 Q0 gp0 gn0 VDDD VSS flexsteer_driver
 
+* dummy switch pairs, so every driver sees the load of bit 9
+* a pair with its channel on VSS takes more gate charge than a steering pair,
+* so each driver gets about 0.73 dummy pairs for each switch it lacks
+xdummy0_0 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_1 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_2 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_3 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_4 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_5 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_6 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_7 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_8 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_9 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy0_10 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
+xdummy1_0 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_1 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_2 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_3 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_4 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_5 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_6 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_7 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_8 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_9 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy1_10 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
+xdummy2_0 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_1 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_2 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_3 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_4 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_5 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_6 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_7 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_8 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_9 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy2_10 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
+xdummy3_0 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_1 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_2 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_3 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_4 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_5 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_6 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_7 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_8 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_9 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy3_10 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
+xdummy4_0 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_1 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_2 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_3 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_4 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_5 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_6 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_7 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_8 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_9 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy4_10 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
+xdummy5_0 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_1 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_2 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_3 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_4 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_5 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_6 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_7 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_8 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_9 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy5_10 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
+xdummy6_0 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy6_1 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy6_2 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy6_3 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy6_4 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy6_5 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy6_6 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy6_7 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy6_8 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy6_9 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
+xdummy7_0 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
+xdummy7_1 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
+xdummy7_2 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
+xdummy7_3 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
+xdummy7_4 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
+xdummy7_5 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
+xdummy7_6 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
+xdummy7_7 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
+xdummy7_8 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
+xdummy8_0 VSS gp8 gn8 VSS VSS VSS flexsteer_switch
+xdummy8_1 VSS gp8 gn8 VSS VSS VSS flexsteer_switch
+xdummy8_2 VSS gp8 gn8 VSS VSS VSS flexsteer_switch
+xdummy8_3 VSS gp8 gn8 VSS VSS VSS flexsteer_switch
+xdummy8_4 VSS gp8 gn8 VSS VSS VSS flexsteer_switch
+xdummy8_5 VSS gp8 gn8 VSS VSS VSS flexsteer_switch
+
 * estimated wire loads
 cw_ub9 ub9 VSS 40f
 cw_ub8 ub8 VSS 25f
