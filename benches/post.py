@@ -71,6 +71,12 @@ def glitch():
     skew = max(max(up) - min(up), max(down) - min(down))
     print(f"skew_ps = {skew * 1e12:.2f}")
 
+    codes = st.GLITCH_CODES
+    rising = [(codes[1] >> bit) & 1 and not (codes[0] >> bit) & 1 for bit in range(10)]
+    load, direction = ms.crossing_skews(up, down, st.edge(1), st.edge(3), rising)
+    print(f"load_skew_ps = {load * 1e12:.2f}")
+    print(f"edge_skew_ps = {direction * 1e12:.2f}")
+
 
 def startup():
     t, steady, ramped = record("startup.txt", 2)

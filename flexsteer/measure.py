@@ -127,6 +127,31 @@ def glitch_area(times, values, edge, start, before, after, tau, window=10e-9):
     return float(np.trapezoid(actual - ideal, grid))
 
 
+def crossing_skews(first, second, first_edge, second_edge, rising_first):
+    """Load skew and edge-direction skew of the switch-gate crossings.
+
+    first and second hold each bit's crossing time after the clock edges
+    first_edge and second_edge, where every bit toggles once each way, and
+    rising_first[bit] is true where the bit goes 0 to 1 at the first edge.
+    The load skew is the spread over the bits of the mean of the two delays.
+    The edge-direction skew is the largest |0 to 1 delay - 1 to 0 delay| of
+    one bit, with the signed value of that bit (positive where 0 to 1 is later).
+    """
+    first = _finite(first, "first crossings") - first_edge
+    second = _finite(second, "second crossings", first.size) - second_edge
+    rising = np.asarray(rising_first, dtype=bool)
+    if rising.shape != first.shape:
+        raise MeasureError("rising_first must name every bit")
+    if np.any(first < 0) or np.any(second < 0):
+        raise MeasureError("a crossing comes before its clock edge")
+    rise = np.where(rising, first, second)
+    fall = np.where(rising, second, first)
+    load = (rise + fall) / 2
+    direction = rise - fall
+    worst = int(np.argmax(np.abs(direction)))
+    return float(load.max() - load.min()), float(direction[worst])
+
+
 def read_columns(path, columns):
     """Read an ngspice wrdata file, keeping every second column (values)."""
     try:

@@ -145,3 +145,33 @@ def test_read_columns(tmp_path):
 def test_dead_bias():
     assert measure.is_dead(0.6, 2.0) and measure.is_dead(float("nan"), 2.0)
     assert not measure.is_dead(2.1, 2.0)
+
+
+def test_crossing_skews_known_answer():
+    rising = [False] * 9 + [True]
+    # bits 0 to 8 fall at 500 ps and rise at 480 ps, bit 9 rises at 540 and falls at 510
+    first = [10e-9 + 500e-12] * 9 + [10e-9 + 540e-12]
+    second = [30e-9 + 480e-12] * 9 + [30e-9 + 510e-12]
+    load, direction = measure.crossing_skews(first, second, 10e-9, 30e-9, rising)
+    assert load == pytest.approx(35e-12, abs=1e-15)
+    assert direction == pytest.approx(30e-12, abs=1e-15)
+
+
+def test_crossing_skews_sign_and_order():
+    rising = [True, False]
+    late_rise = measure.crossing_skews([0.6e-9, 0.5e-9], [0.5e-9, 0.5e-9], 0, 0, rising)
+    early_rise = measure.crossing_skews([0.5e-9, 0.6e-9], [0.5e-9, 0.5e-9], 0, 0, rising)
+    assert late_rise == pytest.approx((50e-12, 100e-12))
+    assert early_rise == pytest.approx((50e-12, -100e-12))
+    # the worst bit is found wherever it stands
+    swapped = measure.crossing_skews([0.5e-9, 0.6e-9], [0.5e-9, 0.5e-9], 0, 0, rising[::-1])
+    assert swapped == pytest.approx((50e-12, 100e-12))
+
+
+def test_crossing_skews_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.crossing_skews([1e-9] * 10, [1e-9] * 9, 0, 0, [True] * 10)
+    with pytest.raises(MeasureError):
+        measure.crossing_skews([1e-9, float("nan")], [1e-9, 1e-9], 0, 0, [True, False])
+    with pytest.raises(MeasureError):
+        measure.crossing_skews([1e-9, 1e-9], [1e-9, 1e-9], 2e-9, 0, [True, False])
