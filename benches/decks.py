@@ -101,6 +101,15 @@ def gate_measures(name, start, stop, prefix="xdut.xcore"):
     ]
 
 
+def level_measures(name, start, stop, prefix="xdut.xcore"):
+    """Gate voltage where each pair's gates cross."""
+    return [
+        f"meas tran {name}level{bit} find v({prefix}.gp{bit}) when v({prefix}.gp{bit})=v({prefix}.gn{bit}) cross=1"
+        f" from={start:.4e} to={stop:.4e}"
+        for bit in range(10)
+    ]
+
+
 def control(body):
     head = [".csparam vddd_level={vddd}", ".control", "set num_threads=1", "option noinit", "let half = vddd_level / 2"]
     return head + body + [".endc", ".end"]
@@ -149,7 +158,9 @@ def glitch_deck():
     body = [saves, f"tran 5p {stop:.4e} 0 20p"]
     for name, k in (("up", 1), ("down", 3)):
         body += gate_measures(name, st.edge(k), st.edge(k + 1))
+        body += level_measures(name, st.edge(k), st.edge(k + 1))
     body += [
+        'echo "vddd_level = $&vddd_level"',
         "let diff = v(ioutn) - v(ioutp)",
         "wrdata glitch.txt diff",
     ]

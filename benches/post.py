@@ -47,11 +47,23 @@ def settling():
     print(f"gate_ns = {(max(crossings('gate')) - st.edge(0)) * 1e9:.4f}")
 
 
+NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
+
+
+def run_log():
+    return (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()
+
+
+def logged(name):
+    found = re.findall(rf"^{name}\s*=\s*({NUMBER})", run_log(), re.M)
+    if len(found) != 1:
+        raise ms.MeasureError(f"{name} missing from run.log")
+    return float(found[0])
+
+
 def crossings(name):
-    """Gate crossing times that the deck's measures wrote into run.log."""
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    number = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
-    found = dict(re.findall(rf"^{name}(\d)\s*=\s*({number})", log.read_text(), re.M))
+    """Gate crossing times (or levels) that the deck's measures wrote into run.log."""
+    found = dict(re.findall(rf"^{name}(\d)\s*=\s*({NUMBER})", run_log(), re.M))
     if sorted(found) != [str(bit) for bit in range(10)]:
         raise ms.MeasureError(f"switch crossings {name}0..9 missing from run.log")
     return [float(found[str(bit)]) for bit in range(10)]
@@ -76,6 +88,10 @@ def glitch():
     load, direction = ms.crossing_skews(up, down, st.edge(1), st.edge(3), rising)
     print(f"load_skew_ps = {load * 1e12:.2f}")
     print(f"edge_skew_ps = {direction * 1e12:.2f}")
+
+    levels = np.array(crossings("uplevel") + crossings("downlevel")) / logged("vddd_level")
+    print(f"crossing_low = {levels.min():.3f}")
+    print(f"crossing_high = {levels.max():.3f}")
 
 
 def startup():

@@ -68,7 +68,9 @@ xdrv0 QN0 Q0 gp0 gn0 VDDD VSS flexsteer_driver
 
 * dummy switch pairs, so every driver sees the load of bit 9
 * a pair with its channel on VSS takes more gate charge than a steering pair,
-* so each driver gets about 0.73 dummy pairs for each switch it lacks
+* so each driver gets about 0.73 dummy pairs for each switch it lacks.
+* never tie a dummy channel to a bit's current node: its charge is then
+* steered into the outputs, 18 to 43 pV-s at midscale
 xdummy0_0 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
 xdummy0_1 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
 xdummy0_2 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
