@@ -97,6 +97,122 @@ Drivers and input register
      - With equal loads the skew was 5.3 ps at tt and 37 ps at ss, no better
        than without.
      - Not adopted.
+
+Midscale glitch on the extracted array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure in this table comes from the glitch bench on the extracted
+master array, without mismatch. The load skew is the spread over the bits of
+the mean of a bit's 0 to 1 and 1 to 0 gate crossing delays. The edge skew is
+the 0 to 1 delay less the 1 to 0 delay of the bit where it is largest, with
+its sign. Glitch, load skew and edge skew are given as tt / ss / ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 24 32
+
+   * - Driver
+     - Glitch (pV-s)
+     - Load / edge skew (ps)
+     - Result and cause
+   * - Both gates moved by the falling flop outputs, 0.73 dummy pair with
+       its channel on VSS for each switch a bit lacks (the driver before
+       this work)
+     - 0.91 / 6.47 / 3.03
+     - 6.8 / 19.8 / 1.8 and -10.3 / -25.2 / +6.0
+     - Missed at ss. On the schematic array the same driver gave 2.32 /
+       4.88 / 4.91. Bits 0 to 8 cross 25 ps earlier on 0 to 1 than on
+       1 to 0 at ss, bit 9 3 ps later.
+   * - Dummy channels on the bit's own current node (sb0 to sb4, ub5 to
+       ub8)
+     - 18.0 / 26.7 / not run
+     - 12.4 / 22.0 and -11.8 / -24.8
+     - The dummy channel charge comes and goes on the current node at the
+       fast and the slow gate edge and is steered into the outputs in
+       between. The skews hardly moved. Not adopted.
+   * - Every dummy channel on ub9
+     - 32.6 / 42.6 / not run
+     - 11.4 / 17.0 and -10.9 / -24.3
+     - The same charge now passes through the bit 9 switches. Not adopted.
+   * - B-stage PMOS from 1 to 1.6 um
+     - 2.58 / 8.69 / not run
+     - 1.4 / 7.1 and -7.5 / -23.9
+     - The gates crossed at 0.94 to 0.98 of VDDD. A copy of the ss deck that
+       also saved the driver nodes showed the cause: the falling gate only
+       leaves VDDD after the rising one arrives, and the bit 9 switches
+       couple GN9 up to 1.68 V (GN8 1.65 V), so the bit 9 crossing waits
+       for that bump.
+   * - M9 and M10 from 3.5 to 2.4 um as well
+     - 4.78 / 8.07 / not run
+     - 1.1 / 5.1 and +13.8 / +12.4
+     - The edge skew changed sign, by 17 ps at tt and 25 ps at ss.
+   * - B-stage PMOS 2.5 um, M9 and M10 2.6 um
+     - 2.74 / 3.64 / 5.92
+     - 2.1 / 1.3 / 3.0 and +12.3 / +6.3 / +16.0
+     - Crossing at 0.75 to 0.89 of VDDD, where both gates move, so bit 9
+       keeps step with the others. The 0 to 1 edges are 9 to 15 ps late at
+       tt and ff. Missed at ff.
+   * - M15 and M16 from 1.68 to 2.2 um as well (final)
+     - 1.58 / 3.40 / 4.59
+     - 2.1 / 1.2 / 2.9 and +10.0 / +4.3 / +13.3
+     - Met at all three corners. Crossing at 0.74 to 0.86 (tt), 0.71 to
+       0.79 (ss) and 0.77 to 0.86 (ff) of VDDD. The bit-to-bit skew is
+       10.2 / 1.6 / 15.5 ps, so the 10 ps allowance is still exceeded at
+       tt and ff, by an edge skew that is common to every bit.
+
+Crossings with the final driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The glitch and settling benches were run once at each case of
+``benches/crossings.toml`` with the final driver, on the extracted master
+array and without mismatch. Settling is met in every case. The glitch misses
+the stretch goal of 5 pV-s at ff, 85 C and 1.62 V, where the 0 to 1 crossing
+of every bit comes 19 ps after its 1 to 0 crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Glitch up / down (pV-s)
+     - Load / edge skew (ps)
+     - Crossing level
+     - Settling (ns)
+     - Latest gate crossing (ns)
+   * - ff, 85 C, 1.62 V
+     - -5.76 / -5.32
+     - 1.3 / +18.6
+     - 0.80 to 0.89
+     - 4.58
+     - 0.74
+   * - tt, VDDA 1.62 V, VDDD 1.98 V
+     - -0.44 / -0.71
+     - 2.5 / +7.3
+     - 0.74 to 0.84
+     - 4.39
+     - 0.64
+   * - tt, VDDA 1.98 V, VDDD 1.62 V
+     - -4.77 / -1.50
+     - 1.3 / +14.9
+     - 0.76 to 0.86
+     - 4.34
+     - 0.89
+   * - ss, -40 C, 1.62 V, low resistance and capacitance
+     - -3.18 / +3.32
+     - 1.1 / +4.3
+     - 0.71 to 0.79
+     - 4.71
+     - 1.13
+   * - ff, 85 C, 1.98 V, high resistance and capacitance
+     - -1.70 / -3.96
+     - 3.0 / +13.3
+     - 0.78 to 0.86
+     - 3.87
+     - 0.57
+
+M15 and M16 at 2.8 um instead of 2.2 um were then tried in the ff, 85 C,
+1.62 V case alone. The glitch fell only to 5.37 pV-s (edge skew +16.5 ps), and
+the change was neither run at tt, ss and ff nor adopted.
+
 Macro and benches
 -----------------
 
