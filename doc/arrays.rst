@@ -72,3 +72,77 @@ rout bench (1 Hz ``.ac`` at the operating point, output at VDDA - 0.4 V), is
 
 The supply and temperature crossings (VDDA and VDDD apart, slow and hot,
 fast and cold) have not been run on this bias generator yet.
+
+Layout
+------
+
+Only the master array is drawn. ``layout/flexsteer_master_array.tcl`` places
+the kit's own device generators in Magic and draws the wires between them,
+and ``make layout`` writes ``build/gds/flexsteer_master_array.gds`` and the
+plot below.
+
+.. image:: flexsteer_master_array.png
+   :width: 100%
+
+Every master unit is the same tile of 45.06 by 44.64 um. M2 is drawn as three
+pieces of W 15.3 / L 20 around Mc (the 4-cell unit of Chin and Wu, "A 10-b
+125-MHz CMOS digital-to-analog converter with threshold-voltage compensated
+current sources", section II.D). M2a and M2b form the upper row, M2c sits
+under M2a, and Mc (six fingers of 25 / 3) fills the lower right cell with its
+drains brought up into the VA plate between the rows. The cascode (two
+fingers of 5 / 0.5) lies under M2c. A p+ tap ring on li and met1 surrounds the
+tile, a tap strip runs between the two device columns, and the rings of
+neighbouring tiles are joined across the channel. Every substrate tap is on
+VSS.
+
+The units sit on a pitch of 53.06 by 44.64 um. The 8 um channel to the right
+of each tile carries its VA track and its output track on met2, which leave
+the array at the top edge as ports ``U0`` to ``U31``. Units take their places
+from ``spice/assignment.csv``, the table that the core netlist and the
+benches read, so the bits below are centred on the array (row 3 at the top,
+S is unit 0, which feeds the slave array). The script stops with a message
+when the table is missing, names a unit twice or leaves one out.
+
+===== === === === === === === === ===
+Row   0   1   2   3   4   5   6   7
+===== === === === === === === === ===
+3     8   9   8   9   7   9   8   9
+2     9   7   9   5   9   6   9   8
+1     8   9   6   9   S   9   7   9
+0     9   8   9   7   9   8   9   8
+===== === === === === === === === ===
+
+A ring of 28 dummy tiles surrounds the 4 by 8 units. A dummy is the same
+drawing with a met2 plate that ties every terminal to VSS, so LVS drops its
+devices. The 32 Mp devices (W 8 / L 20, each in its own guard ring) form one
+block of 6 by 10 devices under the array. Rows 1 to 4 of the block hold the
+Mp of array rows 0 to 3 in the same columns, and the outer rows and columns
+are dummies with drain and gate on VDDA. Each Mp drain runs on met2 to its
+unit's VA track, and VR2 reaches the Mp gates on met1 bars.
+
+VSS and VR1 reach every unit from the centre of the array through H-trees of
+equal length, VSS on met4 (3 um) and VR1 on met5 (1.6 um). In each unit the
+VSS leaf lands on a met3 collector that reaches the three M2 source strips
+through via arrays, and the VR1 leaf drops onto a met2 bar across the Mc
+sources. The collector is kept off met4 because it would join the tree's
+branches and undo the equal lengths. The cascode gates share one met3 bus per row, and unit 0's gate has
+its own bus to ``VCAS0``. Every port is labelled on metal in the top cell,
+and the inner nets ``va<i>`` (met3) and ``xu<i>_d2`` (met2) carry the
+schematic's flattened names, so benches probe them by name on the
+extraction.
+
+The figures below come from one ``signoff run`` of the analog configuration
+of the array (capacitance extraction, bias generator as schematic).
+
+============================================ ===================================
+Check                                        Result
+============================================ ===================================
+DRC, Magic full rules and the kit's KLayout  no violation
+deck
+LVS                                          192 devices and 38 ports match
+Area                                         1.839e5 um2
+Extracted wiring capacitance                 9029 fF
+Unit 16 current over the mean of units 1 to  sigma/mean 0.096 %, limit 0.14 %
+31, 30 mismatch samples at ss
+Planted fault, M2c drain via left out        caught by LVS
+============================================ ===================================

@@ -59,6 +59,48 @@ Arrays and switches
   did not change the mismatch draw. The seed has to be changed in the header's
   own ``.option`` line.
 
+Master array layout
+-------------------
+
+The supply drops come from ``make supply-drops``, which extracts VSS and VR1
+of the array with resistance and runs the supply_drops bench at tt with every
+unit at full current (source: resistance extraction of the array, bias
+generator and slave array as schematics, no mismatch). The budget is a
+difference of 0.05 mV between any two units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result and cause
+     - Fix
+   * - VSS leaf on the left side of each tile's tap ring
+     - VSS differed by 0.280 mV (unit 1 against unit 31). M2b's source
+       reached the leaf only around the met1 ring or through the ring of the
+       next tile, so the columns at the array's edges, whose neighbours are
+       dummies, took a different share.
+     - Via arrays from every M2 source strip to a collector joined to the
+       leaf.
+   * - Collector on met4
+     - 0.551 mV (unit 12 against unit 31). The met4 collector touched the
+       tree's upper branches and, in every other column, met the tree away
+       from the leaf, so the tree no longer had equal lengths.
+     - Collector on met3, joined to met4 only at the leaf by a via array.
+   * - Collector on met3
+     - 0.028 mV (unit 1 against unit 31), within the budget.
+     - Adopted.
+
+VR1 differs by less than 1e-10 mV between units in every attempt, because its
+tree on met5 is the only path and every unit draws the same Mc current.
+
+The linearity bench on the same resistance extraction (tt, no mismatch) gives
+DNL 0.055 LSB and INL 0.032 LSB, as on the capacitance extraction (0.055 and
+0.031 LSB), but full scale reads 1.977 mA against 1.999 mA. The common VSS
+drop from the array's centre to the units lowers every unit's gate drive,
+while the bias generator's replica unit sees no such drop. The 1.1 % lies
+within one trim step and is removed by the tester's trim, at the cost of part
+of the trim range.
+
 Drivers and input register
 --------------------------
 

@@ -188,6 +188,23 @@ proc tile {name dummy} {
         square via3 $x $y 0.4
         square m4 $x $y 1.0
 
+        # every M2 source strip up to a met3 collector on the leaf, because
+        # through the ring alone part of M2b's current took the next tile's
+        # leaf; on met4 the collector would short the equal-length tree
+        foreach {x1 x2 y1 y2} [list 0.75 1.25 12.5 18.5 0.75 1.25 29.0 41.0 \
+                43.75 44.35 29.0 41.0] {
+            rect via1 $x1 $y1 $x2 $y2
+            rect m2 [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+            rect via2 $x1 $y1 $x2 $y2
+            rect m3 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+        }
+        rect m3 0.5 12.25 1.5 41.25
+        rect m3 0.5 18.5 43.1 21.5
+        rect m3 42.2 18.5 43.1 41.25
+        rect m3 42.2 28.75 44.6 41.25
+        rect via3 1.3 18.8 2.5 21.2
+        rect m4 0.5 18.5 3.0 21.5
+
         # VR1 leaf: Mc source bar up to met5
         lassign $vr1_leaf x y
         square via2 [expr {$x - 2.4}] $y 0.4
