@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPC L=2 W=100.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {i_m / 4} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPC L=7 W=175 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {i_m / 4, l 7 as mpd} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VPSET}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VCAS}
@@ -16,8 +16,8 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VCAS}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=VCAS}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=NC}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPS L=2 W=50.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {i_m / 8 = 4 i_lsb} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPS L=7 W=87.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {i_m / 8 = 4 i_lsb, l 7 as mpd} 640 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=VPSET}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=VSLV}

@@ -4,32 +4,32 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPA L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {branch pair: w 8 l 2 at 10 uA, 0.3 V overdrive} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPA L=16 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {branch pair: w 40 l 16, 640 um2, sets most of the untrimmed spread} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=NA}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MPB L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MPB L=16 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {branch pair: same as mpa} 340 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDDA}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=VG}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=NB}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPS L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {sense leg: copy of the branch current} 640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPS L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {sense leg: copy of the branch current, w/l of mpa} 640 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l10 lab=VG}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l11 lab=NS}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MPT L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {amplifier bias leg: 10 uA} 940 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MPT L=4 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {amplifier bias leg: 10 uA, w/l of mpa} 940 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDDA}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=VG}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l15 lab=NT}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPO L=2 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {output: 6.25 x branch gives i_ref} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPO L=16 W=250 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {output: 6.25 x branch gives i_ref, l 16 as mpa} 1240 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=VG}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 lab=IREF}
@@ -99,11 +99,23 @@ T {r1 of branch b, lower half} 340 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 570 0 0 {name=l57 lab=NB2}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R0 W=0.69 L=21.35 model=res_high_po spiceprefix=X mult=1}
-T {r0: sets the ptat share against r1 tc} 640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 600 0 0 {name=R0A W=0.69 L=21.35 model=res_high_po spiceprefix=X mult=1}
+T {r0: sets the ptat share against r1 tc, drawn as two strings of two for matching} 640 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 570 0 0 {name=l60 lab=NB}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l61 lab=NQ}
+C {devices/lab_pin.sym} 600 630 0 0 {name=l61 lab=N0A}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l62 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=R0B W=0.69 L=21.35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1470 0 0 {name=l200 lab=N0A}
+C {devices/lab_pin.sym} 600 1530 0 0 {name=l201 lab=NQ}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l202 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 1500 0 0 {name=R0C W=0.69 L=21.35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 1470 0 0 {name=l203 lab=NB}
+C {devices/lab_pin.sym} 900 1530 0 0 {name=l204 lab=N0C}
+C {devices/lab_pin.sym} 880 1500 0 0 {name=l205 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=R0D W=0.69 L=21.35 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1470 0 0 {name=l206 lab=N0C}
+C {devices/lab_pin.sym} 1200 1530 0 0 {name=l207 lab=NQ}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l208 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 900 600 0 0 {name=RS W=0.69 L=120.3 model=res_high_po spiceprefix=X mult=1}
 T {rs: 0.75 r1, start-up release point} 940 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l63 lab=NS}
@@ -126,25 +138,25 @@ C {devices/lab_pin.sym} 1820 570 0 0 {name=l73 lab=TAIL}
 C {devices/lab_pin.sym} 1780 600 0 0 {name=l74 lab=NT}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MN1 L=3 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {input pair lvt: 72 um2 for offset, 0.5 V common mode at 85 C} 2140 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 600 0 0 {name=MN1 L=16 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input pair lvt: 1536 um2 for offset, 0.5 V common mode at 85 C} 2140 640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2120 570 0 0 {name=l77 lab=X1}
 C {devices/lab_pin.sym} 2080 600 0 0 {name=l78 lab=NB}
 C {devices/lab_pin.sym} 2120 630 0 0 {name=l79 lab=TAIL}
 C {devices/lab_pin.sym} 2120 600 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN2 L=3 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=MN2 L=16 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {input pair: same as mn1} 40 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l81 lab=VGA}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l82 lab=NA}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l83 lab=TAIL}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MPL1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt load: 32 um2 keeps its offset share under 0.6 mV} 340 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MPL1 L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt load: l 16 lowers its gm against the pair} 340 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l85 lab=VDDA}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l86 lab=X1}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l87 lab=X1}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l88 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=MPL2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=MPL2 L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt load: same as mpl1} 640 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l89 lab=VDDA}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l90 lab=X1}
