@@ -39,6 +39,7 @@ def main():
     for code, value in sorted(readings.items()):
         print(f"reading code {code}: {value:.5f} mA")
     print(f"trim_code = {result.code}")
+    print(f"trim_line_code = {result.line_code:.3f}")
     print(f"fs_trimmed_ma = {result.full_scale_ma:.5f}")
 
     vdd = float(os.environ["SIGNOFF_VDD"])

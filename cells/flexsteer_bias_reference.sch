@@ -150,13 +150,13 @@ C {devices/lab_pin.sym} 20 870 0 0 {name=l81 lab=VGA}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l82 lab=NA}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l83 lab=TAIL}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MPL1 L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt load: l 16 lowers its gm against the pair} 340 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MPL1 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt load: w/l 2, 128 um2; a weaker load lets the amplifier latch with vg low at ss} 340 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 870 0 0 {name=l85 lab=VDDA}
 C {devices/lab_pin.sym} 280 900 0 0 {name=l86 lab=X1}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l87 lab=X1}
 C {devices/lab_pin.sym} 320 900 0 0 {name=l88 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=MPL2 L=16 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=MPL2 L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt load: same as mpl1} 640 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 870 0 0 {name=l89 lab=VDDA}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l90 lab=X1}

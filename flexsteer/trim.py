@@ -25,6 +25,7 @@ class TrimResult:
     full_scale_ma: float
     probes: dict
     passed: bool
+    line_code: float
 
 
 def _checked(code, value):
@@ -35,8 +36,8 @@ def _checked(code, value):
     return float(value)
 
 
-def pick_code(probes, target=TARGET_MA):
-    """Trim code from full-scale readings at three codes, {code: mA}."""
+def line_code(probes, target=TARGET_MA):
+    """Unrounded, unclamped code where the line through the readings meets the target."""
     if len(probes) != 3:
         raise TrimError(f"need readings at three trim codes, got {sorted(probes)}")
     points = sorted((code, _checked(code, value)) for code, value in probes.items())
@@ -51,7 +52,12 @@ def pick_code(probes, target=TARGET_MA):
     step = slope / f1 * (67 + c1)
     if not 0.5 < step / 1.0 < 1.5:
         raise TrimError(f"trim step of {slope:.4f} mA does not fit the mirror ratio: {points}")
-    code = round(c1 + (target - f1) / slope)
+    return c1 + (target - f1) / slope
+
+
+def pick_code(probes, target=TARGET_MA):
+    """Trim code from full-scale readings at three codes, {code: mA}."""
+    code = round(line_code(probes, target))
     return min(max(code, CODES[0]), CODES[-1])
 
 
@@ -61,4 +67,4 @@ def trim(measure, target=TARGET_MA, window=WINDOW, probe_codes=PROBE_CODES):
     code = pick_code(probes, target)
     final = _checked(code, measure(code))
     passed = abs(final / target - 1.0) <= window
-    return TrimResult(code, final, probes, passed)
+    return TrimResult(code, final, probes, passed, line_code(probes, target))

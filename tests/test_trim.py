@@ -1,6 +1,6 @@
 import pytest
 
-from flexsteer.trim import TrimError, pick_code, trim
+from flexsteer.trim import TrimError, line_code, pick_code, trim
 
 
 def dac(spread):
@@ -44,3 +44,24 @@ def test_inconsistent_readings_fail():
     # a slope that is not proportional to 67 + code
     with pytest.raises(TrimError):
         pick_code({4: 1.99, 16: 2.0, 28: 2.01})
+
+
+@pytest.mark.parametrize("spread", [0.12, -0.10])
+def test_line_code_is_unrounded(spread):
+    # I_SET goes as 67 + code, so the line meets 2 mA at 83 / (1 + spread) - 67
+    result = trim(dac(spread))
+    assert result.line_code == pytest.approx(83 / (1 + spread) - 67, abs=1e-9)
+
+
+def test_line_code_is_unclamped():
+    low, high = trim(dac(0.30)), trim(dac(-0.25))
+    assert low.code == 0 and low.line_code == pytest.approx(83 / 1.30 - 67)
+    assert high.code == 31 and high.line_code == pytest.approx(83 / 0.75 - 67)
+    assert low.line_code < 0 < 31 < high.line_code
+
+
+def test_line_code_missing_reading_fails():
+    with pytest.raises(TrimError):
+        line_code({4: 1.7, 28: 2.3})
+    with pytest.raises(TrimError):
+        line_code({4: 1.7, 16: None, 28: 2.3})
