@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(addprefix build/benches/,function.sp settling.sp glitch.sp startup.sp)
 BENCHES := function trim linearity settling glitch rout stability startup headroom bias_sweep
 
-.PHONY: all netlists decks typical test check crossings records clean
+.PHONY: all netlists decks typical test check crossings records layout supply-drops clean
 
 all: netlists decks typical
 
@@ -38,7 +38,7 @@ typical: netlists decks
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlists decks test
+check: netlists decks layout test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || status=1; \
@@ -59,6 +59,36 @@ records: netlists
 	  --out build/records > build/records.log 2>&1 \
 	  || { echo "the record run failed, see build/records.log"; exit 1; }
 	$(PYTHON) benches/records.py build/records/spec/linearity tt ss
+
+# master array drawn in Magic, its PNG for the documents, and its LVS schematic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/gds/flexsteer_master_array.gds
+
+# the analog configuration's bench takes the bias generator from build/netlist
+layout: $(LAYOUT) doc/flexsteer_master_array.png build/netlist/flexsteer_master_array.spice netlists
+
+$(LAYOUT): layout/flexsteer_master_array.tcl spice/assignment.csv
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+
+doc/flexsteer_master_array.png: layout/plot.py $(LAYOUT)
+	$(PYTHON) layout/plot.py $(LAYOUT) $@
+
+build/netlist/flexsteer_master_array.spice: spice/flexsteer_master_array.spice build/netlist/flexsteer_master_unit.spice
+	cat $^ > $@
+
+# VSS and VR1 of the array extracted with resistance, the largest difference
+# between two units against the 0.05 mV budget, then one linearity run on it
+DROPS := build/supply_drops
+supply-drops: layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/supply_drops.tcl > $(DROPS).log 2>&1 \
+	  || { echo "the resistance extraction failed, see $(DROPS).log"; exit 1; }
+	$(PYTHON) layout/rc_netlist.py $(DROPS)/flexsteer_master_array_rc.spice \
+	  spice/flexsteer_master_array.spice $(DROPS)/flexsteer_master_array.spice
+	signoff sim benches/supply_drops.toml supply_drops linearity --corner tt --samples 0 -j 2 \
+	  --out $(DROPS)/sim > $(DROPS)/sim.log 2>&1 \
+	  || { echo "a supply-drop run failed, see $(DROPS)/sim.log"; exit 1; }
+	@grep -E '^(supply_drops|linearity) tt' $(DROPS)/sim.log
+	@grep -q '^supply_drops tt' $(DROPS)/sim.log || { echo "no supply-drop figures, see $(DROPS)/sim.log"; exit 1; }
 
 clean:
 	rm -rf build
