@@ -7,7 +7,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(addprefix build/benches/,function.sp settling.sp glitch.sp startup.sp)
-BENCHES := function trim linearity settling glitch rout stability startup headroom bias_sweep
+BENCHES := function trim linearity settling glitch rout stability startup startup_offset headroom bias_sweep
 
 .PHONY: all netlists decks typical test check crossings records layout supply-drops clean
 

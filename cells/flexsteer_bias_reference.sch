@@ -196,8 +196,8 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l111 lab=SX}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l112 lab=SY}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l113 lab=VSS}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l114 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MNS L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {start-up pull-down: w 1 l 1 beats the amplifier tail} 340 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MNS L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {start-up pull-down: w 10 pulls the enlarged mirror gates down in about 2 us} 340 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l115 lab=VG}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l116 lab=SX}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l117 lab=VSS}

@@ -253,8 +253,8 @@ C {devices/lab_pin.sym} 2460 0 0 1 {name=l45 lab=YA}
 C {devices/lab_pin.sym} 2860 0 0 1 {name=l46 lab=YB}
 C {devices/lab_pin.sym} 3040 -200 0 0 {name=l47 lab=YB}
 C {devices/lab_pin.sym} 3340 -200 0 0 {name=l48 lab=YA}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 340 0 0 {name=MTS[2:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {tail: 3 mirror units, 2.3 uA} 2640 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 340 0 0 {name=MTS[5:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail: 6 mirror units, 4.5 uA, for the start-up slew} 2640 380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2880 260 0 1 {name=l49 lab=TS}
 C {devices/lab_pin.sym} 2540 340 0 0 {name=l50 lab=IREF}
 C {devices/lab_pin.sym} 2660 340 0 1 {name=l51 lab=VSS}

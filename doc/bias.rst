@@ -64,6 +64,27 @@ about 1.25 V of Vsg at ss for 10 uA). R1/R0 = 14.1 cancels the +514 ppm/K of
 res_high_po, so the output leg carries I_REF = 62.5 uA at tt and stays within
 +-0.65 % from -40 to 85 C. The branch current is 10 uA.
 
+The devices whose mismatch reaches full scale are sized for it. Note that
+pfet_01v8_lvt has the kit's largest Vth coefficient (10.89 mV um), so the
+PMOS devices dominate.
+
+============ ============== ============= ===========================================
+Device       Type           W / L (um)    Reason
+============ ============== ============= ===========================================
+MPA, MPB     pfet_01v8_lvt  40 / 16       branch mirror, 640 um2 (0.43 mV sigma(Vth))
+MPO          pfet_01v8_lvt  250 / 16      output leg, 6.25 times the branch
+MPS, MPT     pfet_01v8_lvt  10 / 4        sense and amplifier bias legs
+MN1, MN2     nfet_01v8_lvt  96 / 16       input pair, 1536 um2 (0.14 mV)
+MPL1, MPL2   pfet_01v8_lvt  16 / 8        mirror load at W/L 2, 128 um2 (0.96 mV)
+R0A to R0D   res_high_po    0.69 / 21.35  R0 as two parallel strings of two
+MNS          nfet_01v8      10 / 1        start-up pull-down
+============ ============== ============= ===========================================
+
+The amplifier load keeps W/L 2 because a weaker load latched the amplifier
+with ``VG`` low at ss (see the design notes). Its offset share is held down by
+the pair, which runs near weak inversion, so the loads' gm is about a third
+of the pair's.
+
 The start-up is a comparator that runs from an always-on 20 um long PMOS. It
 compares a sense voltage 0.75 I R1 (a copy of the branch current into
 0.75 R1) with the Q1 branch node ``NA``. While the PNPs are off, the whole
@@ -76,6 +97,11 @@ Both comparator inputs are taken from half taps of the resistors, so the PMOS
 pair keeps its tail below VDDA at 1.62 V. The comparator mirror is skewed 2:1
 so that the start-up pulls when its inputs are equal.
 
+The mirror gates ``VG`` carry about 5,400 um2 of gate area. MNS is 10 um wide
+so that the start-up pulls them to the conduction point in about 2 us, since
+the amplifier's NMOS pair cannot pull ``VG`` while both branch nodes are
+still near ground.
+
 Trim mirror
 ~~~~~~~~~~~
 
@@ -83,6 +109,9 @@ Trim mirror
 units, a fixed leg of 67 units and binary legs of 1, 2, 4, 8 and 16 units.
 I_SET = I_REF (67 + TRIM)/83. Every unit is its own device, because wide or
 multi-finger legs did not track the single units (see the attempts below).
+The diode and fixed leg are vector instances (``MD[82:0]``, ``MF[66:0]``) and
+each binary leg is one (``MT4[15:0]`` and so on), which xschem netlists as one
+device per unit with its own mismatch draw.
 Each leg has an nfet_01v8 switch in its source, 1 um of width per unit, gated
 by its TRIM pin at VDDD level, and the diode and fixed leg have the same
 switch with the gate on VDDD. An NMOS switch whose source is on VSS works for
@@ -90,7 +119,8 @@ any VDDA and VDDD in range, so no level shifter is needed. The diode and the
 legs are both cascoded from the sense node ``NS`` (about 1.1 V), so that
 diode and legs see the same Vds and VDDA drops out.
 
-The summed legs feed the I_SET PMOS diode ``MPD``. Its drain is held at
+The summed legs feed the I_SET PMOS diode ``MPD`` (700 / 7, the same as the
+feed ``MPF``). Its drain is held at
 ``VREFS`` (VDDA - 0.22 V) by ``MPDC``, whose gate ``VPC`` comes from a PMOS of
 the same current density hanging from ``VREFS``. The feed into the replica
 (``MPF``) therefore sees exactly the Vsd of the diode, and the mirror is exact
@@ -101,19 +131,22 @@ Servo, VR1 and VR2
 
 The replica master unit (the same cell, with its own Mp on ``VR2``) sinks
 I_SET through a replica switch (nfet_01v8_lvt, 2.75 / 0.15, gate on VDDD).
-A mirrored OTA (NMOS pair of W 2, L 4, lvt loads, rail-to-rail output)
+A mirrored OTA (NMOS pair of W 4, L 8, lvt loads of 8 / 8, an output mirror
+of 4 / 16, rail-to-rail output)
 compares the replica output ``REPOUT`` with ``VREFS`` and drives an NMOS
 source follower (40 / 0.5) onto ``VR1``. ``VR1`` sinks 33 Ip (about 53 uA),
 so a 100-unit mirror (75 uA) pulls it down and the follower keeps about
 25 uA. A 3 pF MIM capacitor decouples ``VR1``.
 
-The replica output is loaded by RL (14.7 kohm to VDDA) and a 18-unit NMOS sink
+The replica output is loaded by RL (14.7 kohm to VDDA, drawn as two parallel
+strings of two, as is RX) and a 18-unit NMOS sink
 that takes back exactly the current RL carries when ``REPOUT`` equals
 ``VREFS``, because ``VREFS`` comes from RX (the same resistor) carrying the
 same 18 units. RL lowers the impedance of ``REPOUT`` from several hundred
 kohm to 15 kohm. Without it the loop gain from ``VR1`` to ``REPOUT`` was about
 100 and no practical compensation capacitor gave 60 degrees. The dominant
-pole is a 34 pF MOS capacitor on the OTA output.
+pole is a 34 pF MOS capacitor on the OTA output. The OTA's tail of 6 mirror
+units (4.5 uA) sets how fast that node slews at start-up.
 
 ``VR2`` is a pfet_01v8 diode of four Mp (32 / 20) carrying 8 mirror units, so
 Ip is about 1.6 uA at tt and the 32 array Mp take 52 uA.
@@ -124,18 +157,52 @@ Cascode and slave gates
 ``flexsteer_bias_cascode`` builds the M2 drain target ``NC`` from the replica
 gate ``VAREP``: an lvt follower gives ``VAREP - Vgs``, which tracks Vov_eff of
 M2, and the two stack currents lift ``NC`` 0.18 V higher through RC
-(7.6 kohm). ``VCAS`` is ``NC`` plus a cascode replica (2.5 / 0.5 at I_M/4,
+(7.6 kohm). The two PMOS feeds of the stack (175 / 7 and 87.5 / 7) have the
+length of ``MPD``. ``VCAS`` is ``NC`` plus a cascode replica (2.5 / 0.5 at I_M/4,
 the unit's current density). ``VSLV`` is ``NC`` plus a closed cascode replica
 (gate on VDDA, 1.25 / 0.5 at I_M/8) and four slave replicas (4 / 8 each at
 I_LSB), so unit 0's M2 drain lands within 7 mV of the other units' drains at
 ss.
 
+Unit arrays in the schematics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim mirror and the servo hold many identical mirror units. Each group is
+one vector instance with wires to its neighbours, for example ``MD[82:0]``
+for the trim diode and ``MSNK[99:0]`` for the ``VR1`` sink. xschem netlists a
+vector instance as one device per index, each with its own mismatch draw, and
+never as one device with a multiplier.
+
+=========================== ======================= ============
+Cell                        Vector instances        Devices
+=========================== ======================= ============
+``flexsteer_bias_trim``     MD 83, MF 67, MT4 16,   192
+                            MT3 8, MT2 4, MT1 2
+``flexsteer_bias_servo``    MSNK 100, MXL 18,       174
+                            MXR 10, MNY 8, MNR2 8,
+                            MTS 6
+=========================== ======================= ============
+
+When the units were first drawn as vector instances, both cells were
+netlisted before and after and the device lines compared by model, nodes, W
+and L with the instance names left out. The trim mirror kept its 192 devices
+and the servo its 165, apart from the devices resized in the same change and
+RL and RX, which became strings of four pieces (171 devices). The servo's
+tail has since grown from 3 to 6 units. ``tests/test_bias_netlists.py``
+netlists both cells with xschem and checks the count of every vector
+instance and single device, unique names, no multiplier, and equal sizes
+within each group.
+
 Results
 -------
 
-Every figure in this chapter comes from schematic netlists (source:
-schematic), either from a bench of the models configuration named beside it
-or from a development run outside the configuration, which says so.
+The bias generator is simulated from its schematic in every figure of this
+chapter (source: schematic). Each figure comes either from a bench of the
+models configuration named beside it, which simulates the master array's
+capacitance extraction, or from a development run outside the configuration,
+which says so. The development runs and the operating-point tables below were
+made on the first cut's bias sizes with the array's schematic and were not
+repeated on the enlarged mirrors.
 
 The table below is a DC operating point, from a development run, of
 ``flexsteer_bias`` with 32 master
@@ -184,7 +251,8 @@ keeps 0.19 V.
 
 Loop stability from the stability bench (32 units of
 ``flexsteer_master_array`` as load, unit 0 into ``flexsteer_slave_array``),
-one ``signoff sim`` at each corner. The reference loop is opened between the
+one ``signoff sim`` at each corner (bias generator schematic, master array
+extracted). The reference loop is opened between the
 OTA output and the mirror gates with a voltage and a current injection
 (Middlebrook), the servo loop at the OTA input, which is a pure gate. Each
 injection has an AC run of its own. The servo's dominant pole is the 34 pF
@@ -194,14 +262,17 @@ sits near the servo crossover.
 ====== ============== ============ ============ ============
 Corner reference fu   reference PM servo fu     servo PM
 ====== ============== ============ ============ ============
-tt     2.02 MHz       75.7 deg     185 kHz      75.5 deg
-ss     2.43 MHz       74.3 deg     256 kHz      76.9 deg
-ff     1.73 MHz       77.1 deg     144 kHz      76.0 deg
+tt     197 kHz        74.6 deg     251 kHz      67.4 deg
+ss     264 kHz        69.3 deg     324 kHz      69.4 deg
+ff     153 kHz        78.4 deg     180 kHz      69.7 deg
 ====== ============== ============ ============ ============
 
-A development run of the same deck with two more measures found the servo
-loop gain at least 13 dB below unity from 1 MHz to 1 GHz, and the reference
-loop gain at least 6 dB below unity from 5 MHz to 1 GHz.
+The reference loop crossed at 1.7 to 2.4 MHz in the first cut. The enlarged
+mirror puts about ten times the gate capacitance on ``VG``, which moved it
+down to 150 to 260 kHz. A development run of the first cut's deck with two
+more measures found the servo loop gain at least 13 dB below unity from 1 MHz
+to 1 GHz, and the reference loop gain at least 6 dB below unity from 5 MHz to
+1 GHz. That run was not repeated on the present sizes.
 
 Start-up from the startup bench of the models configuration (a core held at
 code 1023 with both supplies ramped together, against a second core on
@@ -251,12 +322,93 @@ development run)
 and 0.103 % at ss (seed 11), close to the 0.086 % and 0.113 % of the table
 above.
 
+Full scale over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reference, the trim mirror and the servo move untrimmed full scale
+together for every unit, so their mismatch must stay small against the trim
+range. The ``bias_breakdown`` bench finds which devices set that spread. It
+puts a 0 V source in series with the gate (or base) of every bias device and
+a length parameter on every resistor, steps each in turn by 1 mV or 1 % in one
+ngspice run of the linearity bench's circuit, and multiplies each sensitivity
+by the kit's mismatch sigma of that device. The shares of one group add in
+squares. The table is from one run at tt without mismatch samples (bias
+generator schematic, master array extracted).
+
+=============================== ================ =========================================
+Group                           sigma of full    Largest devices
+                                scale
+=============================== ================ =========================================
+reference amplifier             0.58 %           loads MPL1, MPL2 (0.38 % each), pair
+                                                 MN1, MN2 (0.16 % each)
+trim mirror units               0.47 %           83 diode units against 67 fixed and 16
+                                                 switched units, W 2, L 2
+reference mirror                0.39 %           MPB 0.36 %, MPA 0.13 %, MPO 0.09 %
+servo amplifier                 0.30 %           loads ML1 to ML4 (0.13 % each), pair
+                                                 MI1, MI2 (0.09 % each)
+servo sinks and loads           0.26 %           VR1, RL and RX mirror units
+I_SET mirror                    0.23 %           MPD, MPF (0.16 % each)
+R0                              0.16 %           four pieces, 0.08 % each
+R1                              0.11 %
+replica unit                    0.09 %           Mc 0.06 %
+PNPs                            0.06 %
+trim cascodes and switches      0.01 %
+reference start-up, cascode     below 0.001 %
+bias
+total                           0.98 %
+=============================== ================ =========================================
+
+The reference amplifier and the trim mirror set most of the spread. The
+amplifier's share comes through its input offset, which moves I_REF by about
+1.1 % per mV because delta-Vbe is only 54 mV. The breakdown covers Vth and
+resistor mismatch and not the oxide thickness that the kit also draws.
+
+The linearity bench's 30-sample run (samples 1 to 30, mismatch on every
+device, master array extracted, bias and slave array schematic) gives the
+spread of untrimmed full scale at trim code 16 directly. It is the
+``fs_untrimmed_spread`` row, held against the 1.5 % budget at every corner.
+
+====== ========== ========= ============ ==================
+Corner mean       sigma     sigma/mean   range
+====== ========== ========= ============ ==================
+tt     1.9565 mA  16.6 uA   0.85 %       1.9256 to 1.9906
+ss     1.7203 mA  16.9 uA   0.98 %       1.6938 to 1.7589
+ff     2.2621 mA  18.7 uA   0.83 %       2.2201 to 2.2945
+====== ========== ========= ============ ==================
+
+The first cut spread by 3.4 % at tt, with 8 / 2 mirrors, a 24 / 3 pair and a
+400 / 2 I_SET mirror. The reference mirror, the amplifier pair, the I_SET
+mirror and the cascode feeds were enlarged and lengthened to the sizes given
+above.
+
+The trim bench runs the tester procedure at 1.8 V and 27 C on the same 30
+samples at each process corner. The procedure's unrounded, unclamped code
+from the line through codes 4, 16 and 28 is the ``trim_code_margin`` row,
+judged as mean and 3 sigma within 0 to 31. Every sample's trimmed full scale
+is the ``fs_trimmed_mismatch`` row, with the limits of fs_trimmed.
+
+====== ============= ============ ================= ============ =====================
+Corner line code     sigma        mean - 3 sigma    picked code  trimmed full scale
+       mean                       to mean + 3 sigma
+====== ============= ============ ================= ============ =====================
+tt     17.87         0.82         15.41 to 20.33    16 to 20     1.9883 to 2.0088 mA
+ss     27.84         0.96         24.96 to 30.71    26 to 30     1.9883 to 2.0165 mA
+ff     6.91          0.69         4.85 to 8.98      6 to 8       1.9861 to 2.0197 mA
+====== ============= ============ ================= ============ =====================
+
+Both rows are met, but the slow corner keeps only 0.3 of a code above its
+3 sigma point while the fast corner keeps 4.9 codes below its own. The range
+was not re-centred. Moving I_SET up by about 2.5 % would balance the two
+margins, but it moves the fast parts to codes 3 to 7, where one step is
+1.39 % of full scale, and the worst trimmed sample at ff (2.0197 mA) already
+sits 0.03 % inside the window. The next reduction would come from the
+amplifier loads and the trim mirror units.
+
 Open points
 -----------
 
-The servo sets the start-up time (10.6 to 14.6 us against 20 us), with its
-unity-gain frequency at 144 to 256 kHz. The replica current differs from
-I_SET by -0.8 % at ss and +1.4 % at ff, a static error that the trim
-removes. The reference has no separate mismatch run for its offset, which
-adds to the corner spread that the trim range must cover (+16.3 % at ff
-against +18 %).
+The servo and the reference loop together set the start-up time, which the
+enlarged mirror lengthened. The replica current differed from I_SET by
+-0.8 % at ss and +1.4 % at ff in the first cut, a static error that the trim
+removes. The slow corner
+keeps only 0.3 of a code of trim range above its 3 sigma point (see above).

@@ -40,6 +40,25 @@ trim switches with one 1 um finger per unit    ss models stop on the 1 um, L 0.1
   crossover and gives 75 to 77 degrees. All of these are from the stability
   bench at tt, ss and ff on schematics.
 
+- The reference amplifier's loads were first lengthened to 8 / 16 (W/L 0.5)
+  to lower their gm against the pair. The reference then latched with ``VG``
+  low at ss, so the loads went back to W/L 2, at 16 / 8.
+- With the enlarged reference mirror (about 5,400 um2 on ``VG``), the start-up
+  took 19.2 us at tt with a 100 ns ramp (startup bench, schematic bias,
+  extracted array), against 13.6 us for the first cut. ``VG`` fell at only
+  0.1 to 0.2 V/us because the 1 / 1 start-up pull-down carried a few uA, and
+  the PNPs conducted after 5.5 us. A 10 / 1 pull-down brings the reference up
+  in about 2.5 us (16.2 us at tt).
+- The start-up with the 10 / 1 pull-down still took 19.4 us at ff with a
+  100 ns ramp (startup bench). The servo amplifier's output then rose at about
+  0.08 V/us for more than 10 us, limited by its 2.3 uA tail on the 34 pF
+  compensation node and by the low loop gain while the replica current is
+  small. A tail of 6 units (4.5 uA) gives 14.3 us at ff, with a servo phase
+  margin of 67.4 to 69.7 degrees over the corners (stability bench), against
+  75.5 to 76.9 degrees in the first cut. Doubling the
+  tail with the pair lengthened to 4 / 16, which keeps the gm, gained only
+  1.3 us at tt in a development run.
+
 Arrays and switches
 -------------------
 

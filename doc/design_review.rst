@@ -112,9 +112,9 @@ second reading of the plan.
      - the start-up compares the Q1 branch node with a copy of the branch
        current in 0.75 R1, so it releases only once Q1 carries a quarter of
        the branch current, beyond the resistor-only state.
-     - startup bench at ss (-40 C) for three ramps. The run with the
-       amplifier offset inserted in both signs was made outside the
-       configuration and is listed as open.
+     - startup bench at ss (-40 C) for three ramps, and the startup_offset
+       row, which inserts 3 sigma of the amplifier's offset in both signs
+       into a copy of the reference netlist at every corner and ramp.
    * - 12
      - The startup row timed full scale to within 1 % of the last value of
        the run, so a bias stuck at 30 % of nominal through the whole ramp
