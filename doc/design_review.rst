@@ -131,7 +131,7 @@ plan, and 24 from drawing the master array.
      - a bench copies the reference netlist into its run folder and inserts
        a 3-sigma offset, worked out from the amplifier's device areas, in
        each sign.
-     - STARTUP_OFFSET_ROW
+     - the project's startup_offset row, at every corner and ramp
    * - 14
      - ``make typical`` printed a failed bench and still exited 0, and ran
        the benches one after another.
@@ -196,9 +196,9 @@ plan, and 24 from drawing the master array.
      - the start-up compares the Q1 branch node with a copy of the branch
        current in 0.75 R1, so it releases only once Q1 carries a quarter of
        the branch current, beyond the resistor-only state.
-     - startup bench at ss (-40 C) for three ramps. The run with the
-       amplifier offset inserted in both signs was made outside the
-       configuration and is listed as open.
+     - startup bench at ss (-40 C) for three ramps, and the startup_offset
+       row, which inserts 3 sigma of the amplifier's offset in both signs
+       into a copy of the reference netlist at every corner and ramp.
    * - 23
      - The startup row timed full scale to within 1 % of the last value of
        the run, so a bias stuck at 30 % of nominal through the whole ramp
