@@ -118,7 +118,12 @@ DNL 0.055 LSB and INL 0.032 LSB, as on the capacitance extraction (0.055 and
 drop from the array's centre to the units lowers every unit's gate drive,
 while the bias generator's replica unit sees no such drop. The 1.1 % lies
 within one trim step and is removed by the tester's trim, at the cost of part
-of the trim range.
+of the trim range. That part is not spare at ss, where the 3 sigma point of
+the procedure's line code is already 30.71 of 31 on the capacitance
+extraction (trim bench, 30 samples). About one more code from the common
+drop would take it past the top of the range. The trim rows are judged on the
+capacitance extraction and do not show it, so it is listed as open until the
+replica unit senses VSS at the array's centre or the range is re-centred.
 
 Drivers and input register
 --------------------------

@@ -6,8 +6,9 @@ below is a fault shown with a concrete failing case, the fix taken into the
 design, and the test or run that covers it. Findings 11 to 21 are numbered
 as in the review of the first landing and the review of the plan for the
 corners, the layout and the model. Findings 18 and 19 concern the error
-model, which is not built yet, and have no row until it is. Findings 22 and 23 came from a second reading of the
-plan, and 24 from drawing the master array.
+model, which is not built yet, and have no row until it is. Findings 22 and
+23 came from a second reading of the plan, and 24 from drawing the master
+array.
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +46,10 @@ plan, and 24 from drawing the master array.
      - high
      - VSS and VR1 fed from the array centre through equal met3 and met4
        straps, <= 0.05 mV between units.
-     - not covered yet, because the master array is not drawn. The strap
-       resistance check comes with the layout script, and the linearity
-       bench then reads the extracted array.
+     - ``make supply-drops``, which extracts VSS and VR1 with resistance
+       and reads the largest difference between units (0.028 mV at tt), and
+       one linearity run on that extraction, both recorded in the design
+       notes
    * - 4
      - At the kit's slow Liberty corner the flop's clock-to-output delay and
        the clock buffer make the clock-to-gate path 1.4 to 1.9 ns, which
@@ -144,8 +146,13 @@ plan, and 24 from drawing the master array.
        3.4 % at tt, while the ss part already needed code 25 of 31, so a
        part about 2 sigma low could not be trimmed to 1 %.
      - high
-     - TRIM_FIX
-     - TRIM_ROWS
+     - the reference mirror, the amplifier pair, the I_SET mirror and the
+       cascode feeds enlarged and lengthened, which brings the sigma of
+       untrimmed full scale to 0.83 to 0.98 % over the three corners. The
+       trim range is unchanged.
+     - the project's fs_trimmed_mismatch row (the tester procedure over 30
+       samples at tt, ss and ff) and fs_untrimmed_spread row (linearity
+       bench)
    * - 16
      - The trim and servo schematics placed every unit device as its own
        symbol (972 and 833 symbols, no wires) and could not be read.
@@ -160,7 +167,8 @@ plan, and 24 from drawing the master array.
      - high
      - the margin itself is judged, as the 3-sigma spread of the
        procedure's unrounded code and the sigma of untrimmed full scale.
-     - TRIM_MARGIN_ROWS
+     - the project's trim_code_margin row (the line code's 3 sigma within 0
+       to 31) and fs_untrimmed_spread row
    * - 20
      - The headroom bench read Vds and Vdsat by device path, and the bias
        sweep included the array's SPICE file, so neither could run on the
