@@ -278,26 +278,51 @@ Start-up from the startup bench of the models configuration (a core held at
 code 1023 with both supplies ramped together, against a second core on
 steady supplies in the same deck), time from full supply to full-scale
 current within 1 % of the steady core's. With a 1 ms ramp the current is
-within 1 % before the supplies are full, which counts as zero.
+within 1 % before the supplies are full, which counts as zero. The reference
+comes up in about 3 us (a development run at tt), and the servo output then
+slews onto its 34 pF node for most of the rest.
 
 ============ ========== ========== ==========
 Ramp         tt         ss         ff
 ============ ========== ========== ==========
-100 ns       13.6 us    12.5 us    14.6 us
-10 us        11.3 us    10.6 us    11.3 us
+100 ns       12.1 us    14.3 us    14.3 us
+10 us        9.1 us     12.0 us    8.3 us
 1 ms         0          0          0
 ============ ========== ========== ==========
 
-The start-up was also run outside the configuration at -40 C with a +5 mV and
-a -5 mV source in series with one input of the reference OTA (a development
-copy of the reference netlist that is not kept in the project),
-at tt and ss models, from an operating point, from a 10 us ramp, and with a
-DC sweep of VDDA from 0 to 1.98 V and back. In every case the reference
-comes up between 0.96 and 1.0 V of VDDA, with no state that depends on the
-sweep direction, and the start-up gate settles at 11 to 50 mV. The offset
-moves I_REF by about 6 % per 5 mV, because 5 mV is a tenth of delta-Vbe.
-The trim absorbs it. The input pair (24 / 3) and loads (8 / 4) are sized for
-an estimated 1 mV of offset sigma, which is about 1 % of I_REF.
+The ``startup_offset`` bench repeats the start-up with the reference
+amplifier's input offset. It copies the cell netlist into its run folder and
+puts a DC source in series with the gate of MN1 (the input on ``NB``), once
+in each sign. The source is 3 sigma of the offset, worked out from the areas
+of the pair and its loads and the kit's Vth coefficients, with the loads
+referred to the input one to one. That gives a sigma of 1.38 mV and a source
+of 4.13 mV. The one-to-one referral overstates the loads, whose gm is about a
+third of the pair's, so the source is nearer 8 sigma of the offset that the
+breakdown's sensitivities imply. Both cores of the deck carry the source, so
+the final value is that of the offset part. The ``startup_offset`` row holds
+the worse sign against the 20 us and 1 % band of the startup row, at every
+corner and ramp.
+
+From one ``signoff sim`` of the bench at each corner and ramp (bias
+generator schematic, master array extracted), positive / negative source:
+
+============ ================ ================ ================
+Ramp         tt               ss               ff
+============ ================ ================ ================
+100 ns       12.5 / 11.7 us   14.9 / 13.7 us   15.1 / 13.5 us
+10 us        9.5 / 8.8 us     12.6 / 11.4 us   8.7 / 8.0 us
+1 ms         0 / 0            0 / 0            0 / 0
+============ ================ ================ ================
+
+The source moves full scale at code 1023 by -4.6 % and +4.6 % (1.8645 and
+2.0440 mA at tt), and no case stays near the resistor-only state.
+
+On the first cut, the start-up was also run outside the configuration at
+-40 C with +5 mV and -5 mV in series with one amplifier input, at tt and ss
+models, from an operating point, from a 10 us ramp, and with a DC sweep of
+VDDA from 0 to 1.98 V and back (development runs). In every case the
+reference came up between 0.96 and 1.0 V of VDDA, with no state that depends
+on the sweep direction, and the start-up gate settled at 11 to 50 mV.
 
 Unit current over temperature and supply with code 16 held (development
 runs), relative to 1.8 V
@@ -332,31 +357,36 @@ puts a 0 V source in series with the gate (or base) of every bias device and
 a length parameter on every resistor, steps each in turn by 1 mV or 1 % in one
 ngspice run of the linearity bench's circuit, and multiplies each sensitivity
 by the kit's mismatch sigma of that device. The shares of one group add in
-squares. The table is from one run at tt without mismatch samples (bias
-generator schematic, master array extracted).
+squares. The table gives one run at tt without mismatch samples for each
+design (bias generator schematic). The first cut's run used the master
+array's schematic and the present one its extraction, which does not enter
+the bias generator's shares.
 
-=============================== ================ =========================================
-Group                           sigma of full    Largest devices
-                                scale
-=============================== ================ =========================================
-reference amplifier             0.58 %           loads MPL1, MPL2 (0.38 % each), pair
-                                                 MN1, MN2 (0.16 % each)
-trim mirror units               0.47 %           83 diode units against 67 fixed and 16
-                                                 switched units, W 2, L 2
-reference mirror                0.39 %           MPB 0.36 %, MPA 0.13 %, MPO 0.09 %
-servo amplifier                 0.30 %           loads ML1 to ML4 (0.13 % each), pair
-                                                 MI1, MI2 (0.09 % each)
-servo sinks and loads           0.26 %           VR1, RL and RX mirror units
-I_SET mirror                    0.23 %           MPD, MPF (0.16 % each)
-R0                              0.16 %           four pieces, 0.08 % each
-R1                              0.11 %
-replica unit                    0.09 %           Mc 0.06 %
-PNPs                            0.06 %
-trim cascodes and switches      0.01 %
-reference start-up, cascode     below 0.001 %
-bias
-total                           0.98 %
-=============================== ================ =========================================
+=============================== ========== ========== ======================================
+Group                           first cut  present    largest devices at present
+=============================== ========== ========== ======================================
+reference amplifier             1.39 %     0.58 %     loads MPL1, MPL2 (0.38 % each), pair
+                                                      MN1, MN2 (0.16 % each)
+trim mirror units               0.47 %     0.47 %     83 diode units against 67 fixed and
+                                                      16 switched units, W 2, L 2
+reference mirror                2.96 %     0.39 %     MPB 0.36 %, MPA 0.13 %, MPO 0.09 %
+servo amplifier                 0.56 %     0.30 %     loads ML1 to ML4 (0.13 % each), pair
+                                                      MI1, MI2 (0.09 % each)
+servo sinks and loads           0.28 %     0.26 %     VR1, RL and RX mirror units
+I_SET mirror                    0.78 %     0.23 %     MPD, MPF (0.16 % each)
+R0                              0.31 %     0.16 %     four pieces, 0.08 % each
+R1                              0.11 %     0.11 %
+replica unit                    0.08 %     0.09 %     Mc 0.06 %
+PNPs                            0.06 %     0.06 %
+trim cascodes and switches      0.02 %     0.01 %
+start-up, cascode bias          0.00 %     0.00 %
+total                           3.47 %     0.98 %
+=============================== ========== ========== ======================================
+
+The first cut's 3.47 % agrees with the 3.4 % that its 30-sample run showed.
+Its spread came from the reference mirror (MPB alone 2.7 %), then the
+amplifier and the I_SET mirror, all of them 8 / 2 to 400 / 2 devices of
+pfet_01v8_lvt or small lvt pairs. These were enlarged to the sizes given above.
 
 The reference amplifier and the trim mirror set most of the spread. The
 amplifier's share comes through its input offset, which moves I_REF by about
@@ -371,15 +401,10 @@ spread of untrimmed full scale at trim code 16 directly. It is the
 ====== ========== ========= ============ ==================
 Corner mean       sigma     sigma/mean   range
 ====== ========== ========= ============ ==================
-tt     1.9565 mA  16.6 uA   0.85 %       1.9256 to 1.9906
-ss     1.7203 mA  16.9 uA   0.98 %       1.6938 to 1.7589
-ff     2.2621 mA  18.7 uA   0.83 %       2.2201 to 2.2945
+tt     1.9567 mA  16.2 uA   0.83 %       1.9290 to 1.9877
+ss     1.7199 mA  16.5 uA   0.96 %       1.6962 to 1.7551
+ff     2.2625 mA  18.1 uA   0.80 %       2.2245 to 2.2923
 ====== ========== ========= ============ ==================
-
-The first cut spread by 3.4 % at tt, with 8 / 2 mirrors, a 24 / 3 pair and a
-400 / 2 I_SET mirror. The reference mirror, the amplifier pair, the I_SET
-mirror and the cascode feeds were enlarged and lengthened to the sizes given
-above.
 
 The trim bench runs the tester procedure at 1.8 V and 27 C on the same 30
 samples at each process corner. The procedure's unrounded, unclamped code
@@ -391,18 +416,19 @@ is the ``fs_trimmed_mismatch`` row, with the limits of fs_trimmed.
 Corner line code     sigma        mean - 3 sigma    picked code  trimmed full scale
        mean                       to mean + 3 sigma
 ====== ============= ============ ================= ============ =====================
-tt     17.87         0.82         15.41 to 20.33    16 to 20     1.9883 to 2.0088 mA
-ss     27.84         0.96         24.96 to 30.71    26 to 30     1.9883 to 2.0165 mA
-ff     6.91          0.69         4.85 to 8.98      6 to 8       1.9861 to 2.0197 mA
+tt     17.90         0.80         15.50 to 20.29    16 to 20     1.9898 to 2.0095 mA
+ss     27.87         0.93         25.07 to 30.67    26 to 30     1.9896 to 2.0113 mA
+ff     6.93          0.67         4.91 to 8.95      6 to 8       1.9882 to 2.0135 mA
 ====== ============= ============ ================= ============ =====================
 
-Both rows are met, but the slow corner keeps only 0.3 of a code above its
+Both rows are met, but the slow corner keeps only 0.33 of a code above its
 3 sigma point while the fast corner keeps 4.9 codes below its own. The range
 was not re-centred. Moving I_SET up by about 2.5 % would balance the two
 margins, but it moves the fast parts to codes 3 to 7, where one step is
-1.39 % of full scale, and the worst trimmed sample at ff (2.0197 mA) already
-sits 0.03 % inside the window. The next reduction would come from the
-amplifier loads and the trim mirror units.
+1.39 % of full scale, and a trimmed sample at ff reached 2.0197 mA in an
+earlier 30-sample run of the same sizes with the servo's first tail (a
+different mismatch draw). The next reduction would come from the amplifier
+loads and the trim mirror units.
 
 Open points
 -----------
@@ -411,4 +437,4 @@ The servo and the reference loop together set the start-up time, which the
 enlarged mirror lengthened. The replica current differed from I_SET by
 -0.8 % at ss and +1.4 % at ff in the first cut, a static error that the trim
 removes. The slow corner
-keeps only 0.3 of a code of trim range above its 3 sigma point (see above).
+keeps only 0.33 of a code of trim range above its 3 sigma point (see above).
