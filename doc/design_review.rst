@@ -184,16 +184,6 @@ array.
      - both are run last, on the extraction and the final drivers.
      - ``make crossings`` and ``make records``, with their results in the
        design notes
-   * - 24
-     - A layout slip that keeps every device but breaks the matching, such
-       as one piece of M2 left unconnected, is invisible to the schematic
-       benches.
-     - high
-     - the master array is drawn once by a Magic script on the kit's device
-       generators, checked for DRC and LVS, and its capacitance extraction
-       replaces the schematic in every bench that uses it.
-     - the master array's configuration of kind analog (DRC, LVS and the
-       unit-sigma row at ss) and its planted fault, an open M2 piece
    * - 22
      - At 1.62 V the reference sums Vbe/R1 and delta-Vbe/R0 as currents, and
        until the PNPs conduct both amplifier inputs sit on equal resistors,
@@ -216,3 +206,13 @@ array.
        same deck, and the run fails when that core's full scale is more than
        30 % off nominal.
      - startup bench and its post script
+   * - 24
+     - A layout slip that keeps every device but breaks the matching, such
+       as one piece of M2 left unconnected, is invisible to the schematic
+       benches.
+     - high
+     - the master array is drawn once by a Magic script on the kit's device
+       generators, checked for DRC and LVS, and its capacitance extraction
+       replaces the schematic in every bench that uses it.
+     - the master array's configuration of kind analog (DRC, LVS and the
+       unit-sigma row at ss) and its planted fault, an open M2 piece
