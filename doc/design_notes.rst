@@ -279,6 +279,36 @@ M15 and M16 at 2.8 um instead of 2.2 um were then tried in the ff, 85 C,
 1.62 V case alone. The glitch fell only to 5.37 pV-s (edge skew +16.5 ps), and
 the change was neither run at tt, ss and ff nor adopted.
 
+Mismatch records
+----------------
+
+``make records`` ran the linearity bench over 300 mismatch samples at tt and
+at ss (samples 1 to 300, master array extracted, bias generator, slave array
+and switches as schematics, trim code 16). Every sample converted, and the
+worst DNL and INL stay well inside the specification's 0.9 and 1.5 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL worst / mean / mean + 3 sigma (LSB)
+     - INL worst / mean / mean + 3 sigma (LSB)
+     - Untrimmed full scale, range and mean (mA)
+     - sigma / mean
+   * - tt
+     - 0.443 / 0.166 / 0.406
+     - 0.324 / 0.143 / 0.285
+     - 1.9070 to 2.0015, 1.9537
+     - 0.90 %
+   * - ss
+     - 0.584 / 0.223 / 0.530
+     - 0.430 / 0.197 / 0.388
+     - 1.6698 to 1.7650, 1.7164
+     - 1.07 %
+
+The spread of untrimmed full scale stays inside the 1.5 % allowed for it.
+Three sigma at ss is 3.2 % of full scale, about three trim codes.
+
 Macro and benches
 -----------------
 
