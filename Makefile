@@ -1,5 +1,8 @@
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+# a settling run of three cores with the extracted array takes about 4 GB,
+# so the number of simulations side by side is bounded by memory too
+MEMORY_JOBS := $(shell awk '/^MemTotal/ {print int($$2 / 4500000)}' /proc/meminfo)
+JOBS ?= $(shell n=$$(nproc); m=$(MEMORY_JOBS); [ $$m -lt 1 ] && m=1; [ $$m -lt $$n ] && n=$$m; echo $$n)
 CONFIG := signoff/flexsteer.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -41,7 +44,7 @@ test:
 check: netlists decks layout test
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 # each block's benches once at the crossings of the specification's ranges;

@@ -324,3 +324,9 @@ Macro and benches
   latest.
 - The start-up deck with a 20 ns step limit ran for more than 15 minutes on
   the 1 ms ramp. The step limit is now a 2000th of the ramp, at least 20 ns.
+- The first CI run with the extracted array ran eight simulations side by
+  side and the kernel stopped three settling runs and four start-up runs for
+  want of memory (exit code -9). A settling run of three cores takes about
+  4.1 GB and a start-up run 2.7 GB, against 24 GB on the machine. The
+  Makefile now bounds the number of simulations side by side by memory
+  (4.5 GB each) as well as by cores, and passes it to ``signoff run``.

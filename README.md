@@ -78,14 +78,19 @@ full supply, 0.999 / 0.884 / 1.162 of nominal at tt / ss / ff (limit 0.7 to
 
 ## Use
 
-The project needs the sky130 PDK under `PDK_ROOT`, ngspice, xschem, Python 3
-with the packages in `requirements.txt`, and `signoff`, the project's sign-off
-tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failing item is on the pending list (`signoff/pending`),
-which CI prints.
+The project needs the sky130 PDK under `PDK_ROOT`, ngspice, xschem, Magic,
+Netgen, Python 3 with the packages in `requirements.txt` (klayout draws the
+layout's picture), and `signoff`, the project's sign-off tool. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failing item is on the pending list (`signoff/pending`), which CI
+prints.
 
-    make          # netlists from xschem, decks, and every bench at the typical corner
-    make check    # pytest, then signoff run on every configuration in signoff/
+    make               # netlists from xschem, decks, and every bench at the typical corner
+    make check         # pytest, then signoff run on every configuration in signoff/
+    make layout        # the master array drawn by Magic, and its picture
+    make supply-drops  # VSS and VR1 of the array on a resistance extraction (about 30 min)
+    make crossings     # every bench once at the crossings of the specification's ranges
+    make records       # 300-sample linearity runs at tt and ss
 
 The full-scale trim is done on the tester by the procedure in
 `flexsteer/trim.py`, which reads full scale at trim codes 4, 16 and 28, picks
@@ -96,6 +101,7 @@ the code from the line through them and measures that code again.
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells |
+| `layout/` | Magic script of the master array, its resistance extraction and picture |
 | `spice/` | SPICE levels above the leaves, and the unit-to-bit assignment table |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `flexsteer/` | assignment table reader, measurements, trim procedure, stimuli |
