@@ -142,7 +142,11 @@ deck
 LVS                                          192 devices and 38 ports match
 Area                                         1.839e5 um2
 Extracted wiring capacitance                 9029 fF
-Unit 16 current over the mean of units 1 to  sigma/mean 0.096 %, limit 0.14 %
+Unit 16 current over the mean of units 1 to  sigma/mean 0.126 %, limit 0.14 %
 31, 30 mismatch samples at ss
 Planted fault, M2c drain via left out        caught by LVS
 ============================================ ===================================
+
+The unit-current figure is from the CI run with the final bias generator.
+An earlier run, made before the bias generator's last change, gave
+0.096 %.

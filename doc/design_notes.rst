@@ -279,6 +279,141 @@ M15 and M16 at 2.8 um instead of 2.2 um were then tried in the ff, 85 C,
 1.62 V case alone. The glitch fell only to 5.37 pV-s (edge skew +16.5 ps), and
 the change was neither run at tt, ss and ff nor adopted.
 
+Crossings of the specification's ranges
+---------------------------------------
+
+``make crossings`` ran every bench once, without mismatch, at six cases on
+the final drivers and the extracted master array (bias generator, slave
+array, switches and register as schematics). The cases are ss at -40 C and
+1.62 V, ff at 85 C and 1.62 V, tt with VDDA at 1.62 V and VDDD at 1.98 V and
+the other way round, ss transistors with low resistance and capacitance
+(-40 C, 1.62 V), and ff transistors with high resistance and capacitance
+(85 C, 1.98 V). The trim bench takes its own temperatures and supplies at
+each case and keeps the case's process and wiring corner. Three start-up
+runs (ff at 85 C and 1.62 V with the 1 ms ramp, tt with VDDA low with the
+100 ns and 10 us ramps) were stopped by the kernel for want of memory while
+CI ran beside them, and were run again alone with the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff, 85 C, 1.62 V
+     - tt, VDDA low
+     - tt, VDDD low
+     - ss, RC low
+     - ff, RC high
+   * - Code error (LSB), function
+     - 0.068
+     - 0.162
+     - 0.048
+     - 0.119
+     - 0.215
+     - 0.027
+   * - Supply current (mA), function
+     - 2.17
+     - 2.83
+     - 2.49
+     - 2.46
+     - 2.86
+     - 2.21
+   * - Trim code and line code at 1.8 V, 27 C
+     - 28, 27.88
+     - 7, 6.96
+     - 18, 17.92
+     - 18, 17.92
+     - 4, 4.21
+     - **31, 31.10**
+   * - Full scale, code held (mA), trim
+     - 1.965 to 2.010
+     - 1.969 to 2.011
+     - 1.966 to 2.009
+     - 1.966 to 2.009
+     - 1.961 to 1.997
+     - 1.960 to 2.017
+   * - DNL / INL (LSB), linearity
+     - 0.099 / 0.055
+     - 0.192 / 0.116
+     - 0.042 / 0.026
+     - 0.166 / 0.090
+     - 0.327 / 0.173
+     - 0.042 / 0.026
+   * - Settling (ns)
+     - 4.44
+     - 4.44
+     - 4.31
+     - 4.31
+     - 4.67
+     - 3.87
+   * - Glitch (pV-s), load / edge skew (ps)
+     - 3.42, 1.2 / 4.3
+     - **5.53**, 1.3 / 18.6
+     - 0.75, 2.5 / 7.3
+     - 4.71, 1.3 / 14.9
+     - 3.22, 1.1 / 4.3
+     - 3.91, 3.0 / 13.3
+   * - Output resistance at 85 C (Mohm), rout
+     - 50.6
+     - 39.7
+     - 59.7
+     - 51.0
+     - 8.44
+     - 672
+   * - Phase margin (deg), stability
+     - 69.3
+     - 72.6
+     - 68.5
+     - 66.5
+     - 71.7
+     - 64.8
+   * - Start-up, worst ramp (us)
+     - 14.3
+     - 13.4
+     - 13.1
+     - 14.2
+     - 15.9
+     - 18.7
+   * - Start-up with the amplifier offset, worst (us)
+     - 14.9
+     - 13.8
+     - 13.5
+     - 15.7
+     - 16.4
+     - 19.7
+   * - Least headroom (mV)
+     - 81.9
+     - 58.8
+     - **-57.6**
+     - 45.1
+     - 35.5
+     - 146
+   * - Unit current after the supply sweep (of I_M)
+     - 0.859
+     - 1.126
+     - 0.977
+     - 0.977
+     - 1.144
+     - 0.850
+
+Three figures miss, each listed as open with its figure:
+
+- At ff transistors with high resistance the tester procedure needs code
+  31.10, past the top of the range, so code 31 still meets the window at
+  nominal (2.0006 mA) but no margin is left for mismatch. The reference and
+  I_SET follow the poly resistors, and the crossing of ff transistors with
+  high resistance (and ss with low, code 4.21) widens the codes the corners
+  need beyond what the models configuration's three corners show.
+- With VDDA at 1.62 V and VDDD at 1.98 V the switch gates rise to 1.98 V and
+  lift the switches' sources to 1.09 V, so with the outputs at VDDA - 0.4 V
+  the bit 9 switch (margin -43 mV) and unit 0's slave switch (-58 mV) leave
+  saturation. The cascodes keep 351 and 323 mV of margin and the linearity
+  there is 0.042 / 0.026 LSB, so the output resistance is held by the
+  cascodes. The headroom row of the project holds only where VDDD does not
+  exceed VDDA by this much.
+- The midscale glitch is 5.53 pV-s at ff, 85 C and 1.62 V against the 5 pV-s
+  stretch goal, by an edge skew of 18.6 ps common to every bit.
+
 Mismatch records
 ----------------
 

@@ -28,40 +28,56 @@ resistor-programmed bias generator with a 5-bit trim sets full scale.
 
 ## Results
 
-Every figure below comes from one `signoff run` of the models configuration
-on schematics with junction areas and estimated wire loads (source:
-schematic). No block is drawn yet, so no figure comes from an extraction. The
-corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and
-capacitance) and ff (1.98 V, 85 C, low resistance and capacitance).
+Every figure below comes from the `signoff run` of the models configuration
+and of the master array's analog configuration made by CI in a clean clone
+(`.ci/run`, commit "Bound the simulations side by side by memory"). In every
+bench the master array is its capacitance extraction from the Magic layout,
+and the other blocks are schematics with junction areas and estimated wire
+loads (source: extraction). The corners are tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, high resistance and capacitance) and ff (1.98 V, 85 C, low resistance
+and capacitance).
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Full scale after trim (trim bench) | 1.98 to 2.02 mA | 1.9917 to 2.0137 mA | tt, ss, ff at 1.8 V, 27 C | schematic |
-| Full scale, trim code held (trim bench) | 1.92 to 2.08 mA | 1.9579 to 2.0355 mA | every corner at 1.62 and 1.98 V, -40 and 85 C | schematic |
-| DNL, worst of 30 mismatch samples (linearity bench) | <= 0.9 LSB | 0.305 LSB | tt | schematic (the master array is not drawn yet) |
-| Endpoint INL, worst of 30 samples (linearity bench) | <= 1.5 LSB | 0.239 LSB | tt | schematic (the master array is not drawn yet) |
-| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.02 / 4.43 / 3.93 ns | tt / ss / ff | schematic (the master array is not drawn yet) |
-| Glitch at midscale, stretch (glitch bench) | <= 5 pV-s | 2.34 / 14.2 / 3.97 pV-s, missed at ss | tt / ss / ff | schematic |
-| Master unit output resistance with its switch (rout bench) | >= 5 Mohm | 41.0 Mohm | ss at 85 C | schematic |
-| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.49 mA | tt | schematic |
-| Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.054 LSB | tt | schematic |
-| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.054 / 0.102 / 0.045 LSB | tt / ss / ff | schematic |
-| Worst phase margin of the bias loops (stability bench) | >= 60 deg | 75.5 / 74.3 / 76.0 deg | tt / ss / ff | schematic |
-| Start-up, ramps of 100 ns, 10 us, 1 ms (startup bench) | <= 20 us | 14.6 us worst (ff, 100 ns ramp) | tt, ss, ff | schematic |
+| Full scale after trim (trim bench) | 1.98 to 2.02 mA | 2.0020 to 2.0032 mA | tt, ss, ff at 1.8 V, 27 C | extraction |
+| Full scale, trim code held (trim bench) | 1.92 to 2.08 mA | 1.9651 to 2.0113 mA | every corner at 1.62 and 1.98 V, -40 and 85 C | extraction |
+| DNL, worst of 30 mismatch samples (linearity bench) | <= 0.9 LSB | 0.443 LSB | tt | extraction |
+| Endpoint INL, worst of 30 samples (linearity bench) | <= 1.5 LSB | 0.324 LSB | tt | extraction |
+| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.08 / 4.44 / 4.00 ns | tt / ss / ff | extraction |
+| Glitch at midscale, stretch (glitch bench) | <= 5 pV-s | 1.58 / 3.42 / 4.52 pV-s | tt / ss / ff | extraction |
+| Master unit output resistance with its switch (rout bench) | >= 5 Mohm | 50.6 Mohm | ss at 85 C | extraction |
+| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.48 mA | tt | extraction |
+| Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.035 LSB | tt | extraction |
+| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.035 / 0.068 / 0.032 LSB | tt / ss / ff | extraction |
+| Worst phase margin of the bias loops (stability bench) | >= 60 deg | 67.4 / 69.3 / 69.7 deg | tt / ss / ff | extraction |
+| Start-up, ramps of 100 ns, 10 us, 1 ms (startup bench) | <= 20 us | 14.3 us worst (ss, 100 ns ramp) | tt, ss, ff | extraction |
 | Model INL against transistors | <= 0.15 LSB | none yet | | the error model is not built |
 | SFDR at 4.9 MHz, stretch | >= 60 dBc | none yet | | the error model is not built |
 | Register bench failures and reset unknowns | 0 | none yet | | the register's RTL is not built |
 | Register flow violations and slack | 0, >= 0 ns | none yet | | the register's flow is not built |
-| Master array area, stretch | | none yet | | the array is not drawn |
+| Master array area, stretch | | 1.839e5 um2 | | layout (bounding box) |
 
-The project adds two rows of its own. The headroom bench prints Vds - Vdsat of
-every stacked device of a bit 9 path and of unit 0's slave path, and the least
-margin is 171 / 74 / 151 mV at tt / ss / ff (limit >= 0). The bias sweep bench
-ramps both supplies up from zero in a DC sweep and reads the unit current at
-full supply, 0.999 / 0.884 / 1.162 of nominal at tt / ss / ff (limit 0.7 to
-1.3). At ss the latest switch-gate edge comes 1.03 ns after the clock edge
-(settling bench), and the worst unit-current sigma over the mismatch run is
-0.114 % (linearity bench at tt).
+The project adds rows of its own, judged in the same run.
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Least Vds - Vdsat of a bit 9 path and unit 0's slave path (headroom bench) | >= 0 mV | 183.5 / 81.9 / 150.7 mV | tt / ss / ff | extraction |
+| Unit current after a DC sweep of both supplies up from zero (bias_sweep bench) | 0.7 to 1.3 of I_M | 0.977 / 0.859 / 1.130 | tt / ss / ff | extraction |
+| DNL, worst of 30 samples (linearity bench) | <= 0.9 LSB | 0.584 LSB | ss | extraction |
+| Endpoint INL, worst of 30 samples (linearity bench) | <= 1.5 LSB | 0.430 LSB | ss | extraction |
+| Full scale after the tester procedure, every sample of 30 (trim bench) | 1.98 to 2.02 mA | 1.9882 to 2.0135 mA | tt, ss, ff at 1.8 V, 27 C | extraction |
+| Unrounded trim code, mean and 3 sigma of 30 samples (trim bench) | 0 to 31 | 4.91 to 30.67 | tt, ss, ff at 1.8 V, 27 C | extraction |
+| Untrimmed full scale at code 16, sigma over mean of 30 samples (linearity bench) | <= 1.5 % | 0.96 % worst | ss | extraction |
+| Start-up with 3 sigma of the reference amplifier's offset in each sign (startup_offset bench) | <= 20 us | 15.1 us worst (ff, 100 ns ramp) | tt, ss, ff | extraction |
+| Unit current sigma over mean, 30 samples (analog configuration, array_match bench) | <= 0.14 % | 0.126 % | ss | extraction |
+
+The master array's analog configuration ends SIGNOFF PASS: DRC clean, LVS
+matched (192 devices, 38 ports), and its planted fault (an open M2 piece) is
+caught by LVS. The models configuration ends SIGNOFF OPEN, with only the rows
+of the error model, the register and its flow failing, all listed in
+`signoff/pending`. The crossings of the specification's ranges, the
+300-sample records and the supply drops on a resistance extraction are make
+targets whose results, misses included, are in the design notes.
 
 ## Pins
 
