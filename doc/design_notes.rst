@@ -229,51 +229,11 @@ its sign. Glitch, load skew and edge skew are given as tt / ss / ff.
 Crossings with the final driver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The glitch and settling benches were run once at each case of
-``benches/crossings.toml`` with the final driver, on the extracted master
-array and without mismatch. Settling is met in every case. The glitch misses
-the stretch goal of 5 pV-s at ff, 85 C and 1.62 V, where the 0 to 1 crossing
-of every bit comes 19 ps after its 1 to 0 crossing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Glitch up / down (pV-s)
-     - Load / edge skew (ps)
-     - Crossing level
-     - Settling (ns)
-     - Latest gate crossing (ns)
-   * - ff, 85 C, 1.62 V
-     - -5.76 / -5.32
-     - 1.3 / +18.6
-     - 0.80 to 0.89
-     - 4.58
-     - 0.74
-   * - tt, VDDA 1.62 V, VDDD 1.98 V
-     - -0.44 / -0.71
-     - 2.5 / +7.3
-     - 0.74 to 0.84
-     - 4.39
-     - 0.64
-   * - tt, VDDA 1.98 V, VDDD 1.62 V
-     - -4.77 / -1.50
-     - 1.3 / +14.9
-     - 0.76 to 0.86
-     - 4.34
-     - 0.89
-   * - ss, -40 C, 1.62 V, low resistance and capacitance
-     - -3.18 / +3.32
-     - 1.1 / +4.3
-     - 0.71 to 0.79
-     - 4.71
-     - 1.13
-   * - ff, 85 C, 1.98 V, high resistance and capacitance
-     - -1.70 / -3.96
-     - 3.0 / +13.3
-     - 0.78 to 0.86
-     - 3.87
-     - 0.57
+The glitch and settling benches were first run at each crossing case before
+the array's straps were mended. The figures of record are those of
+``make crossings`` on the final layout, in the section on the crossings
+below. The glitch misses the stretch goal of 5 pV-s only at ff, 85 C and
+1.62 V.
 
 M15 and M16 at 2.8 um instead of 2.2 um were then tried in the ff, 85 C,
 1.62 V case alone. The glitch fell only to 5.37 pV-s (edge skew +16.5 ps), and
