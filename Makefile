@@ -95,3 +95,17 @@ supply-drops: layout
 
 clean:
 	rm -rf build
+
+# datasheet tables and curves from the folders of one signoff run; nothing is simulated
+.PHONY: tables datasheet
+SPEC ?= build/signoff/flexsteer/spec
+ARRAY_SPEC ?= build/signoff/flexsteer_master_array/spec
+CURVES ?= linearity,spectrum,settling,glitch,trim
+LABEL_OPTION = $(if $(RUN_LABEL),--label "$(RUN_LABEL)")
+
+tables: netlists
+	$(PYTHON) doc/tables.py $(SPEC) $(ARRAY_SPEC) $(LABEL_OPTION)
+
+datasheet: tables
+	@test -f doc/flexsteer_master_array.png || { echo "doc/flexsteer_master_array.png is missing, run make layout"; exit 1; }
+	$(PYTHON) doc/curves.py $(SPEC) doc/curves --only $(CURVES) $(LABEL_OPTION)

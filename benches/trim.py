@@ -3,6 +3,7 @@
 Full scale is read at IOUTN with RST_N low, where code 0 sinks 1023 I_LSB.
 """
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -23,6 +24,22 @@ def full_scale_ma(code, vdd, vddd, temp, tag):
     return current
 
 
+def write_points(readings, result):
+    """Leave the tester's readings and line in the run folder for the datasheet's curve."""
+    points = {
+        "vdd": TRIM_VDD,
+        "temp": TRIM_TEMP,
+        "target_ma": procedure.TARGET_MA,
+        "window": procedure.WINDOW,
+        "probe_codes": list(procedure.PROBE_CODES),
+        "readings": {str(code): value for code, value in sorted(readings.items())},
+        "picked_code": result.code,
+        "line_code": result.line_code,
+        "slope_ma": result.slope_ma,
+    }
+    (Path(dc.environment("DIR")) / "trim_points.json").write_text(json.dumps(points, indent=1) + "\n")
+
+
 def main():
     readings = {}
 
@@ -41,6 +58,7 @@ def main():
     print(f"trim_code = {result.code}")
     print(f"trim_line_code = {result.line_code:.3f}")
     print(f"fs_trimmed_ma = {result.full_scale_ma:.5f}")
+    write_points(readings, result)
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))

@@ -26,6 +26,7 @@ class TrimResult:
     probes: dict
     passed: bool
     line_code: float
+    slope_ma: float
 
 
 def _checked(code, value):
@@ -36,8 +37,8 @@ def _checked(code, value):
     return float(value)
 
 
-def line_code(probes, target=TARGET_MA):
-    """Unrounded, unclamped code where the line through the readings meets the target."""
+def line(probes):
+    """Slope in mA per code of the readings' line, and the middle reading it passes through."""
     if len(probes) != 3:
         raise TrimError(f"need readings at three trim codes, got {sorted(probes)}")
     points = sorted((code, _checked(code, value)) for code, value in probes.items())
@@ -52,7 +53,13 @@ def line_code(probes, target=TARGET_MA):
     step = slope / f1 * (67 + c1)
     if not 0.5 < step / 1.0 < 1.5:
         raise TrimError(f"trim step of {slope:.4f} mA does not fit the mirror ratio: {points}")
-    return c1 + (target - f1) / slope
+    return slope, c1, f1
+
+
+def line_code(probes, target=TARGET_MA):
+    """Unrounded, unclamped code where the line through the readings meets the target."""
+    slope, code, value = line(probes)
+    return code + (target - value) / slope
 
 
 def pick_code(probes, target=TARGET_MA):
@@ -67,4 +74,4 @@ def trim(measure, target=TARGET_MA, window=WINDOW, probe_codes=PROBE_CODES):
     code = pick_code(probes, target)
     final = _checked(code, measure(code))
     passed = abs(final / target - 1.0) <= window
-    return TrimResult(code, final, probes, passed, line_code(probes, target))
+    return TrimResult(code, final, probes, passed, line_code(probes, target), line(probes)[0])

@@ -1,0 +1,753 @@
+flexsteer datasheet
+===================
+
+Description
+-----------
+
+flexsteer is a 10-bit, 100 MS/s current-steering DAC hard macro on sky130 for
+a microcontroller's waveform and video output. Its linearity is untrimmed.
+The five most significant bits come from a master array of 32 cascoded,
+threshold-voltage-compensated current sources. In each source a diode Mc,
+fed by a small PMOS current Mp, sets the gate of M2, so the unit current
+follows Vth(Mc) - Vth(M2) of two neighbouring devices and not the threshold
+gradient across the die (Chin and Wu, "A 10-b 125-MHz CMOS digital-to-analog
+converter with threshold-voltage compensated current sources", sections II.B
+to II.D). Unit 0 feeds a slave array of 32 sub-units that splits it into the
+five least significant bits, and sub-unit 0 is a dump that always flows to
+VDDA. NMOS switches steer the currents into two 200 ohm loads, and
+three-transistor drivers with a high crossing level keep at least one switch
+of a pair on. Data is latched in ten sky130_fd_sc_hd__dfrbp_1 flops. A
+resistor-programmed bias generator with a 5-bit trim sets full scale, and
+the one production trim is made on the tester by the procedure described
+below.
+
+::
+
+    D[9:0] ──►┌──────────┐ Q, QN ┌──────────┐ GP, GN ┌────────────────────┐ IOUTP
+    CLK ─────►│ register │──────►│ drivers  │───────►│ switches           │──────►
+    RST_N ───►│ 10 dfrbp │       │ 10 x 3T  │        │ 10 pairs and dump  │ IOUTN
+              └──────────┘       └──────────┘        └─────▲────────▲─────┘──────►
+                                            bits 9..5 (U31..1)│        │bits 4..0 (S31..1)
+    TRIM[4:0] ┌────────────┐ VR1 VR2 VCAS ┌──────────────┐ U0 ┌┴────────────┐
+    ─────────►│ bias       │─────────────►│ master array │───►│ slave array │
+              │ generator  │ VSLV ───────────────────────────►│ 32 sub-units│
+              └────────────┘              │ 32 Vth-comp. │    └─────────────┘
+                                          └──────────────┘
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDDA
+     - supply
+     - 1.62 to 1.98 V
+     - bias generator and arrays; the loads return here
+   * - VDDD
+     - supply
+     - 1.62 to 1.98 V
+     - register and drivers
+   * - VSS
+     - ground
+     -
+     - the one ground and substrate tap
+   * - CLK
+     - input
+     - VDDD
+     - data is sampled on the rising edge
+   * - RST_N
+     - input
+     - VDDD
+     - asynchronous, active low, loads code 0
+   * - D[9:0]
+     - input
+     - VDDD
+     - offset binary code
+   * - TRIM[4:0]
+     - input, static
+     - VDDD
+     - full-scale trim, nominal code 16
+   * - IOUTP
+     - output
+     - VDDA - 0.4 V to VDDA
+     - sinks code x I_LSB
+   * - IOUTN
+     - output
+     - VDDA - 0.4 V to VDDA
+     - sinks (1023 - code) x I_LSB
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA, VDDD (each anywhere in range, independently)
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Clock frequency
+     -
+     -
+     - 100
+     - MHz
+   * - Load on IOUTP and on IOUTN, to VDDA
+     -
+     - 200 ohm with 2 pF
+     -
+     -
+   * - Output voltage on IOUTP and IOUTN
+     - VDDA - 0.4
+     -
+     - VDDA
+     - V
+
+Full scale at code 1023 is 2.000 mA, that is 1023 I_LSB, with
+I_LSB = 1.955 uA and one master unit I_M = 32 I_LSB = 62.56 uA. The trim sets
+I_SET = I_REF (67 + TRIM)/83, so one trim step is 1.2 % of nominal and the
+range is -19 % to +18 % around code 16. The differential output
+V(IOUTN) - V(IOUTP) is (2 code - 1023) x 0.391 mV, so 1 LSB is 0.782 mV.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and
+capacitance) and ff (1.98 V, 85 C, low resistance and capacitance), with
+VDDD equal to VDDA. In every bench the master array is its capacitance
+extraction from the Magic layout and the other blocks are schematics with
+junction areas and estimated wire loads (source: extraction). The error
+model's figures have the model as their source.
+
+Min and Max are the least and greatest figure over every corner, condition
+and mismatch sample that the row was judged at, and each is given only where
+the row has a limit on that side. Typ is the figure at tt. For a row over
+mismatch samples Typ is the mean of the samples at tt, and a row judged at
+several conditions at tt has no Typ. A sigma/mean figure is given in
+percent.
+
+.. begin electrical: written by doc/tables.py, edit the generator and not this block
+
+Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Bench
+   * - Full scale after trim
+     - tt, ss, ff at 1.8 V, 27 C
+     - 2.0020
+     - 2.0020
+     - 2.0032
+     - mA
+     - extraction
+     - trim
+   * - Full scale, trim code held
+     - tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C
+     - 1.9651
+     -
+     - 2.0113
+     - mA
+     - extraction
+     - trim
+   * - DNL
+     - tt, 30 samples
+     -
+     - 0.1634
+     - 0.4425
+     - LSB
+     - extraction
+     - linearity
+   * - Endpoint INL
+     - tt, 30 samples
+     -
+     - 0.1461
+     - 0.3239
+     - LSB
+     - extraction
+     - linearity
+   * - Full-scale settling to 0.5 LSB
+     - tt, ss, ff
+     -
+     - 4.075
+     - 4.438
+     - ns
+     - extraction
+     - settling
+   * - Glitch at midscale
+     - tt, ss, ff
+     -
+     - 1.577
+     - 4.516
+     - pV-s
+     - extraction
+     - glitch
+   * - Master unit output resistance with its switch
+     - ss at 85 C
+     - 50.65
+     -
+     -
+     - Mohm
+     - extraction
+     - rout
+   * - Supply current, both supplies, loads included
+     - tt
+     -
+     - 2.4793
+     - 2.4793
+     - mA
+     - extraction
+     - function
+   * - Code error, whole macro at 100 MS/s, typical
+     - tt
+     -
+     - 0.0348
+     - 0.0348
+     - LSB
+     - extraction
+     - function
+   * - Code error, whole macro at 100 MS/s
+     - tt, ss, ff
+     -
+     - 0.0348
+     - 0.0679
+     - LSB
+     - extraction
+     - function
+   * - Worst phase margin of the bias loops
+     - tt, ss, ff
+     - 67.39
+     - 67.39
+     -
+     - deg
+     - extraction
+     - stability
+   * - Start-up, ramps of 100 ns, 10 us and 1 ms
+     - tt, ss, ff at ramps of 1 ms, 10 us and 100 ns
+     -
+     -
+     - 14.3
+     - us
+     - extraction
+     - startup
+   * - Model INL against transistors
+     -
+     -
+     - not yet measured
+     -
+     - LSB
+     - model
+     - model
+   * - SFDR at 4.9 MHz
+     -
+     -
+     - not yet measured
+     -
+     - dBc
+     - model
+     - model
+   * - Least Vds - Vdsat of a bit 9 path and unit 0's slave path
+     - tt, ss, ff
+     - 81.92
+     - 183.5
+     -
+     - mV
+     - extraction
+     - headroom
+   * - Unit current after a DC sweep of both supplies up from zero
+     - tt, ss, ff
+     - 0.8587
+     - 0.9773
+     - 1.13
+     - of I_M
+     - extraction
+     - bias_sweep
+   * - DNL
+     - ss, 30 samples
+     -
+     -
+     - 0.5842
+     - LSB
+     - extraction
+     - linearity
+   * - Endpoint INL
+     - ss, 30 samples
+     -
+     -
+     - 0.4302
+     - LSB
+     - extraction
+     - linearity
+   * - Full scale after the tester procedure, every sample
+     - tt, ss, ff at 1.8 V, 27 C, 30 samples
+     - 1.9882
+     - 1.9996
+     - 2.0135
+     - mA
+     - extraction
+     - trim
+   * - Unrounded trim code, mean and 3 sigma
+     - tt, ss, ff at 1.8 V, 27 C, 30 samples
+     - 4.912
+     - 17.9
+     - 30.67
+     - code
+     - extraction
+     - trim
+   * - Untrimmed full scale at code 16, sigma over mean
+     - tt, ss, ff, 30 samples
+     -
+     - 0.8273
+     - 0.9583
+     - %
+     - extraction
+     - linearity
+   * - Start-up with 3 sigma of the reference amplifier's offset, each sign
+     - tt, ss, ff at ramps of 1 ms, 10 us and 100 ns
+     -
+     -
+     - 15.11
+     - us
+     - extraction
+     - startup_offset
+   * - Unit current sigma over mean, analog configuration
+     - ss, 30 samples
+     -
+     -
+     - 0.1256
+     - %
+     - extraction
+     - array_match
+
+.. end electrical
+
+Timing
+------
+
+Data on D[9:0] is sampled on the rising edge of CLK. The full-scale step
+settles to 0.5 LSB within the settling figure above, counted from the clock
+edge at the pin to the last exit from the band. The budget allows 1.9 ns
+from the CLK pin to the last switch gate at the kit's slow Liberty corner,
+about 0.6 ns for the switches and inner nodes and 3.2 ns (7.62 time
+constants) for the 200 ohm load with its 2 pF and up to 0.1 pF of macro
+capacitance.
+
+.. begin timing: written by doc/tables.py, edit the generator and not this block
+
+Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - Unit
+     - Source
+     - Bench
+   * - Latest switch-gate crossing after the clock edge
+     - 0.7373
+     - 1.132
+     - 0.5731
+     - ns
+     - extraction
+     - settling
+   * - Bit-to-bit gate skew
+     - 10.17
+     - 1.6
+     - 15.52
+     - ps
+     - extraction
+     - glitch
+   * - 0 to 1 less 1 to 0 crossing delay, largest bit
+     - 9.98
+     - 4.32
+     - 13.33
+     - ps
+     - extraction
+     - glitch
+   * - Lowest gate crossing level, share of VDDD
+     - 0.741
+     - 0.714
+     - 0.774
+     -
+     - extraction
+     - glitch
+
+.. end timing
+
+The register's timing at the kit's slow Liberty corner is not in this
+datasheet yet. The row below is held for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Budget
+     - Figure
+     - Source
+   * - CLK pin to the last switch gate, register from the kit's ss_n40C_1v60
+       Liberty plus the driver's simulated delay at ss
+     - 1.9 ns
+     - not yet measured
+     - Liberty (register) and schematic (driver)
+   * - Setup and hold of D[9:0] and recovery of RST_N to CLK at ss_n40C_1v60
+     -
+     - not yet measured
+     - Liberty
+
+Note that ngspice's ss corner is faster than the kit's ss_n40C_1v60 Liberty
+figures for dfrbp_1, so the latest gate crossing in the timing table above
+is not the Liberty figure.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so every noise figure of the macro is a .noise estimate. The
+error model takes the .noise density of the output at code 1023 and at
+midscale, integrates it from 0 to 50 MHz and states the result as an SNR
+estimate beside the SFDR of the 4.9 MHz tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Figure
+     - Source
+   * - Output noise, 0 to 50 MHz (.noise estimate)
+     - code 1023 and midscale, tt
+     - not yet measured
+     - model bench, .noise
+   * - SNR (.noise estimate)
+     - 4.9 MHz tone at 100 MS/s, tt
+     - not yet measured
+     - model bench, .noise
+
+Area
+----
+
+Only the master array is drawn. The other blocks are estimated from their
+netlists: the drawn area of their devices (gates, resistor bodies, MIM
+plates and PNP emitters), times the ratio of the drawn array's bounding box
+to its own device area, which covers wells, guard rings, dummies and
+wiring in the same way. The register is the sum of its standard cells' areas
+in the kit's Liberty.
+
+.. begin areas: written by doc/tables.py, edit the generator and not this block
+
+Written by ``doc/tables.py`` from the CI run of commit eaa5e04 and the netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - master array
+     - 1.839e5 um2
+     - layout, bounding box of the drawn array
+   * - bias generator
+     - 1.246e5 um2
+     - estimate, device area times 3.75
+   * - slave array
+     - 3839 um2
+     - estimate, device area times 3.75
+   * - switches and dummy pairs
+     - 395.9 um2
+     - estimate, device area times 3.75
+   * - drivers
+     - 415.2 um2
+     - estimate, device area times 3.75
+   * - input register
+     - 295.3 um2
+     - estimate, 11 standard cells' Liberty area
+   * - macro
+     - 3.134e5 um2
+     - estimate, sum of the above, without wiring between blocks
+
+.. end areas
+
+Full-scale trim
+---------------
+
+The trim code on TRIM[4:0] is set once on the tester, at 1.8 V and 27 C, by
+the procedure in ``flexsteer/trim.py``. Full scale is read at IOUTN with
+RST_N low, where code 0 sinks 1023 I_LSB.
+
+1. Full scale is read at trim codes 4, 16 and 28.
+2. The readings must be finite, positive and rising with the code, and the
+   middle reading must lie within 15 % of the span from the line through the
+   outer two. The step that the slope implies, referred to the middle
+   reading as I_SET / (67 + TRIM), must lie between half and one and a half
+   times that of the mirror. Otherwise the procedure stops with an error.
+3. The line through the middle reading with the outer readings' slope is
+   solved for 2.00 mA. Its unrounded code is rounded and clamped to 0 to 31.
+4. Full scale is read again at the picked code, and the part passes when it
+   is within 1 % of 2.00 mA.
+
+The code is then held over supply and temperature. The trim bench runs the
+same procedure on the transistors, and the trim rows above hold its result
+at every process corner and over the mismatch run.
+
+Curves
+------
+
+Each curve is drawn by ``doc/curves.py`` from the run folders of one
+``signoff run`` and names the bench, corners, source and run at its foot.
+
+.. image:: curves/linearity.png
+   :width: 80%
+
+DNL and endpoint INL against code of the mismatch sample with the worst DNL,
+with the transistors' INL at the 33 check codes of the same sample (model
+bench, tt, source: model).
+
+.. image:: curves/settling.png
+   :width: 100%
+
+The full-scale step from code 0 to 1023, and the error from the final value
+on both edges with the 0.5 LSB band (settling bench, tt, ss and ff, source:
+extraction).
+
+.. image:: curves/glitch.png
+   :width: 100%
+
+The differential output at the midscale transitions 511 to 512 and back
+(glitch bench, tt, ss and ff, source: extraction).
+
+.. image:: curves/spectrum.png
+   :width: 80%
+
+The spectrum of the 4.9 MHz tone at 100 MS/s of the mismatch sample with the
+least SFDR (model bench, tt, source: model).
+
+.. image:: curves/trim.png
+   :width: 80%
+
+Full scale against trim code at the three process corners, with the
+procedure's readings, its line and the picked code (trim bench at 1.8 V and
+27 C, source: extraction).
+
+.. image:: flexsteer_master_array.png
+   :width: 100%
+
+The master array's layout, drawn by ``make layout`` from the Magic script.
+
+Specification rows
+------------------
+
+Every row of the specification and of the project, with the worst figure of
+the run and its status. A stretch row is printed and gates nothing. The rows
+still open, with their reasons, are listed in ``signoff/pending``.
+
+.. begin rows: written by doc/tables.py, edit the generator and not this block
+
+Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Status
+     - Source
+   * - ``fs_trimmed``
+     - 1.98 to 2.02 mA
+     - 2.0020 to 2.0032 mA
+     - tt, ss, ff at 1.8 V, 27 C
+     - met
+     - extraction
+   * - ``fs_held``
+     - 1.92 to 2.08 mA
+     - 1.9651 to 2.0113 mA
+     - tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C
+     - met
+     - extraction
+   * - ``dnl``
+     - <= 0.9 LSB
+     - 0.4425 LSB
+     - tt, sample 5
+     - met
+     - extraction
+   * - ``inl``
+     - <= 1.5 LSB
+     - 0.3239 LSB
+     - tt, sample 5
+     - met
+     - extraction
+   * - ``settling``
+     - <= 6 ns
+     - 4.438 ns
+     - ss
+     - met
+     - extraction
+   * - ``glitch``
+     - <= 5 pV-s
+     - 4.516 pV-s
+     - ff
+     - met (stretch)
+     - extraction
+   * - ``rout``
+     - >= 5 Mohm
+     - 50.65 Mohm
+     - ss, 85 C
+     - met
+     - extraction
+   * - ``supply_current``
+     - <= 5.5 mA
+     - 2.4793 mA
+     - tt
+     - met
+     - extraction
+   * - ``function_typical``
+     - <= 1 LSB
+     - 0.0348 LSB
+     - tt
+     - met
+     - extraction
+   * - ``function``
+     - <= 1 LSB
+     - 0.0679 LSB
+     - ss
+     - met
+     - extraction
+   * - ``stability``
+     - >= 60 deg
+     - 67.39 deg
+     - tt
+     - met
+     - extraction
+   * - ``startup``
+     - <= 20 us
+     - 14.3 us
+     - ss, ramp of 100 ns
+     - met
+     - extraction
+   * - ``model_inl``
+     - <= 0.15 LSB
+     -
+     -
+     - not yet measured
+     - model
+   * - ``sfdr``
+     - >= 60 dBc
+     -
+     -
+     - not yet measured (stretch)
+     - model
+   * - ``logic_bench``
+     - <= 0 errors
+     -
+     -
+     - not yet measured
+     - RTL in Icarus
+   * - ``logic_reset``
+     - <= 0 bits
+     -
+     -
+     - not yet measured
+     - RTL in Icarus
+   * - ``flow_violations``
+     - <= 0 violations
+     -
+     -
+     - not yet measured
+     - OpenROAD flow
+   * - ``flow_slack``
+     - >= 0 ns
+     -
+     -
+     - not yet measured
+     - OpenROAD flow
+   * - ``master_area``
+     -
+     - 1.839e5 um2
+     -
+     - measured (stretch)
+     - layout (bounding box)
+   * - ``headroom``
+     - >= 0 mV
+     - 81.92 mV
+     - ss
+     - met
+     - extraction
+   * - ``bias_sweep``
+     - 0.7 to 1.3 of I_M
+     - 0.9773 / 0.8587 / 1.13 of I_M
+     - tt / ss / ff
+     - met
+     - extraction
+   * - ``dnl_ss``
+     - <= 0.9 LSB
+     - 0.5842 LSB
+     - ss, sample 5
+     - met
+     - extraction
+   * - ``inl_ss``
+     - <= 1.5 LSB
+     - 0.4302 LSB
+     - ss, sample 5
+     - met
+     - extraction
+   * - ``fs_trimmed_mismatch``
+     - 1.98 to 2.02 mA
+     - 1.9882 to 2.0135 mA
+     - tt, ss, ff at 1.8 V, 27 C, 30 samples
+     - met
+     - extraction
+   * - ``trim_code_margin``
+     - 0 to 31 code
+     - 4.912 to 30.67 code
+     - tt, ss, ff at 1.8 V, 27 C, 30 samples
+     - met
+     - extraction
+   * - ``fs_untrimmed_spread``
+     - <= 1.5 %
+     - 0.9583 %
+     - ss, sigma/mean of 30 samples
+     - met
+     - extraction
+   * - ``startup_offset``
+     - <= 20 us
+     - 15.11 us
+     - ff, ramp of 100 ns
+     - met
+     - extraction
+   * - ``unit_match``
+     - <= 0.14 %
+     - 0.1256 %
+     - ss, sigma/mean of 30 samples
+     - met
+     - extraction
+
+.. end rows
+
+The master array's analog configuration also requires zero DRC errors and an
+LVS match, and its planted fault (an open M2 piece) must be caught by LVS.

@@ -28,48 +28,55 @@ resistor-programmed bias generator with a 5-bit trim sets full scale.
 
 ## Results
 
-Every figure below comes from the `signoff run` of the models configuration
-and of the master array's analog configuration made by CI in a clean clone
-(`.ci/run`, commit "Bound the simulations side by side by memory"). In every
-bench the master array is its capacitance extraction from the Magic layout,
-and the other blocks are schematics with junction areas and estimated wire
-loads (source: extraction). The corners are tt (1.8 V, 27 C), ss (1.62 V,
--40 C, high resistance and capacitance) and ff (1.98 V, 85 C, low resistance
-and capacitance).
+In every bench the master array is its capacitance extraction from the Magic
+layout, and the other blocks are schematics with junction areas and estimated
+wire loads (source: extraction). The error model's figures have the model as
+their source. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high
+resistance and capacitance) and ff (1.98 V, 85 C, low resistance and
+capacitance). Minimum, typical and maximum figures, timing, area and the
+curves are in the datasheet.
+
+<!-- begin results: written by doc/tables.py, edit the generator and not this block -->
+
+Written by `doc/tables.py` from the CI run of commit eaa5e04.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Full scale after trim (trim bench) | 1.98 to 2.02 mA | 2.0020 to 2.0032 mA | tt, ss, ff at 1.8 V, 27 C | extraction |
-| Full scale, trim code held (trim bench) | 1.92 to 2.08 mA | 1.9651 to 2.0113 mA | every corner at 1.62 and 1.98 V, -40 and 85 C | extraction |
-| DNL, worst of 30 mismatch samples (linearity bench) | <= 0.9 LSB | 0.443 LSB | tt | extraction |
-| Endpoint INL, worst of 30 samples (linearity bench) | <= 1.5 LSB | 0.324 LSB | tt | extraction |
-| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.08 / 4.44 / 4.00 ns | tt / ss / ff | extraction |
-| Glitch at midscale, stretch (glitch bench) | <= 5 pV-s | 1.58 / 3.42 / 4.52 pV-s | tt / ss / ff | extraction |
-| Master unit output resistance with its switch (rout bench) | >= 5 Mohm | 50.6 Mohm | ss at 85 C | extraction |
-| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.48 mA | tt | extraction |
-| Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.035 LSB | tt | extraction |
-| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.035 / 0.068 / 0.032 LSB | tt / ss / ff | extraction |
-| Worst phase margin of the bias loops (stability bench) | >= 60 deg | 67.4 / 69.3 / 69.7 deg | tt / ss / ff | extraction |
-| Start-up, ramps of 100 ns, 10 us, 1 ms (startup bench) | <= 20 us | 14.3 us worst (ss, 100 ns ramp) | tt, ss, ff | extraction |
-| Model INL against transistors | <= 0.15 LSB | none yet | | the error model is not built |
-| SFDR at 4.9 MHz, stretch | >= 60 dBc | none yet | | the error model is not built |
-| Register bench failures and reset unknowns | 0 | none yet | | the register's RTL is not built |
-| Register flow violations and slack | 0, >= 0 ns | none yet | | the register's flow is not built |
-| Master array area, stretch | | 1.839e5 um2 | | layout (bounding box) |
+| Full scale, trim code held (trim bench) | 1.92 to 2.08 mA | 1.9651 to 2.0113 mA | tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C | extraction |
+| DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.4425 LSB | worst at tt, sample 5 | extraction |
+| Endpoint INL, worst of the mismatch run (linearity bench) | <= 1.5 LSB | 0.3239 LSB | worst at tt, sample 5 | extraction |
+| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.075 / 4.438 / 4.004 ns | tt / ss / ff | extraction |
+| Glitch at midscale (glitch bench) | <= 5 pV-s, stretch | 1.577 / 3.423 / 4.516 pV-s | tt / ss / ff | extraction |
+| Master unit output resistance with its switch (rout bench) | >= 5 Mohm | 50.65 Mohm | worst at ss, 85 C | extraction |
+| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.4793 mA | tt | extraction |
+| Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.0348 LSB | tt | extraction |
+| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.0348 / 0.0679 / 0.032 LSB | tt / ss / ff | extraction |
+| Worst phase margin of the bias loops (stability bench) | >= 60 deg | 67.39 / 69.35 / 69.68 deg | tt / ss / ff | extraction |
+| Start-up, ramps of 100 ns, 10 us and 1 ms (startup bench) | <= 20 us | 14.3 us | worst at ss, ramp of 100 ns | extraction |
+| Model INL against transistors (model bench) | <= 0.15 LSB | not yet measured |  | model |
+| SFDR at 4.9 MHz (model bench) | >= 60 dBc, stretch | not yet measured |  | model |
+| Register bench failures (logic bench) | <= 0 errors | not yet measured |  | RTL in Icarus |
+| Register outputs unknown after reset (logic bench) | <= 0 bits | not yet measured |  | RTL in Icarus |
+| Register flow violations (flow bench) | <= 0 violations | not yet measured |  | OpenROAD flow |
+| Register worst slack (flow bench) | >= 0 ns | not yet measured |  | OpenROAD flow |
+| Master array area | stretch | 1.839e5 um2 |  | layout (bounding box) |
 
 The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Least Vds - Vdsat of a bit 9 path and unit 0's slave path (headroom bench) | >= 0 mV | 183.5 / 81.9 / 150.7 mV | tt / ss / ff | extraction |
-| Unit current after a DC sweep of both supplies up from zero (bias_sweep bench) | 0.7 to 1.3 of I_M | 0.977 / 0.859 / 1.130 | tt / ss / ff | extraction |
-| DNL, worst of 30 samples (linearity bench) | <= 0.9 LSB | 0.584 LSB | ss | extraction |
-| Endpoint INL, worst of 30 samples (linearity bench) | <= 1.5 LSB | 0.430 LSB | ss | extraction |
-| Full scale after the tester procedure, every sample of 30 (trim bench) | 1.98 to 2.02 mA | 1.9882 to 2.0135 mA | tt, ss, ff at 1.8 V, 27 C | extraction |
-| Unrounded trim code, mean and 3 sigma of 30 samples (trim bench) | 0 to 31 | 4.91 to 30.67 | tt, ss, ff at 1.8 V, 27 C | extraction |
-| Untrimmed full scale at code 16, sigma over mean of 30 samples (linearity bench) | <= 1.5 % | 0.96 % worst | ss | extraction |
-| Start-up with 3 sigma of the reference amplifier's offset in each sign (startup_offset bench) | <= 20 us | 15.1 us worst (ff, 100 ns ramp) | tt, ss, ff | extraction |
-| Unit current sigma over mean, 30 samples (analog configuration, array_match bench) | <= 0.14 % | 0.126 % | ss | extraction |
+| Least Vds - Vdsat of a bit 9 path and unit 0's slave path (headroom bench) | >= 0 mV | 183.5 / 81.92 / 150.7 mV | tt / ss / ff | extraction |
+| Unit current after a DC sweep of both supplies up from zero (bias_sweep bench) | 0.7 to 1.3 of I_M | 0.9773 / 0.8587 / 1.13 of I_M | tt / ss / ff | extraction |
+| DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.5842 LSB | worst at ss, sample 5 | extraction |
+| Endpoint INL, worst of the mismatch run (linearity bench) | <= 1.5 LSB | 0.4302 LSB | worst at ss, sample 5 | extraction |
+| Full scale after the tester procedure, every sample (trim bench) | 1.98 to 2.02 mA | 1.9882 to 2.0135 mA | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
+| Unrounded trim code, mean and 3 sigma (trim bench) | 0 to 31 code | 4.912 to 30.67 code | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
+| Untrimmed full scale at code 16, sigma over mean (linearity bench) | <= 1.5 % | 0.9583 % | worst at ss | extraction |
+| Start-up with 3 sigma of the reference amplifier's offset, each sign (startup_offset bench) | <= 20 us | 15.11 us | worst at ff, ramp of 100 ns | extraction |
+| Unit current sigma over mean, analog configuration (array_match bench) | <= 0.14 % | 0.1256 % | worst at ss | extraction |
+
+<!-- end results -->
 
 The master array's analog configuration ends SIGNOFF PASS: DRC clean, LVS
 matched (192 devices, 38 ports), and its planted fault (an open M2 piece) is
@@ -107,6 +114,7 @@ prints.
     make supply-drops  # VSS and VR1 of the array on a resistance extraction (about 30 min)
     make crossings     # every bench once at the crossings of the specification's ranges
     make records       # 300-sample linearity runs at tt and ss
+    make datasheet     # tables of the README and datasheet, and the curves, from build/signoff
 
 The full-scale trim is done on the tester by the procedure in
 `flexsteer/trim.py`, which reads full scale at trim codes 4, 16 and 28, picks
@@ -122,4 +130,4 @@ the code from the line through them and measures that code again.
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `flexsteer/` | assignment table reader, measurements, trim procedure, stimuli |
 | `tests/` | pytest cases and the planted faults |
-| `doc/` | block descriptions, design notes and the design review |
+| `doc/` | datasheet with its table and curve generators, block descriptions, design notes and the design review |
