@@ -71,6 +71,9 @@ def model_data(path):
             arrays = {key: np.asarray(data[key], dtype=float) for key in MODEL_KEYS}
     except (OSError, ValueError) as error:
         raise CurveError(f"cannot read {path}: {error}") from error
+    # code 0 has no DNL, and a curve may hold it as a leading NaN
+    if arrays["dnl_lsb"].size == arrays["code"].size and np.isnan(arrays["dnl_lsb"][0]):
+        arrays["dnl_lsb"] = arrays["dnl_lsb"][1:]
     for key, array in arrays.items():
         if array.size == 0 or not np.all(np.isfinite(array)):
             raise CurveError(f"{path}: {key} is empty or not finite")
@@ -114,7 +117,7 @@ def save(figure, path, run):
     """Name the run at the foot of the figure and write it."""
     figure.text(0.01, 0.01, run, fontsize=7, color="0.3", ha="left", va="bottom")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path, dpi=100)
+    figure.savefig(path, dpi=100, metadata={"Software": "doc/curves.py"})
     plt.close(figure)
 
 

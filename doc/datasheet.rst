@@ -428,25 +428,44 @@ Noise
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so every noise figure of the macro is a .noise estimate. The
-error model takes the .noise density of the output at code 1023 and at
-midscale, integrates it from 0 to 50 MHz and states the result as an SNR
-estimate beside the SFDR of the 4.9 MHz tone.
+model bench takes the .noise density of the output at code 1023 and at
+midscale, integrates it from 0 to 50 MHz, and gives an SNR estimate of the
+4.9 MHz tone with it. Each figure below is the worst over the model bench's
+run folders at that corner.
+
+.. begin noise: written by doc/tables.py, edit the generator and not this block
+
+Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Conditions
-     - Figure
+     - tt
+     - ss
+     - ff
+     - Unit
      - Source
-   * - Output noise, 0 to 50 MHz (.noise estimate)
-     - code 1023 and midscale, tt
+   * - Output noise at code 1023, 0 to 50 MHz (.noise estimate)
      - not yet measured
-     - model bench, .noise
-   * - SNR (.noise estimate)
-     - 4.9 MHz tone at 100 MS/s, tt
+     -
+     -
+     - uV
+     - model, .noise
+   * - Output noise at midscale, 0 to 50 MHz (.noise estimate)
      - not yet measured
-     - model bench, .noise
+     -
+     -
+     - uV
+     - model, .noise
+   * - SNR of the 4.9 MHz tone with that noise (.noise estimate)
+     - not yet measured
+     -
+     -
+     - dB
+     - model, .noise
+
+.. end noise
 
 Area
 ----

@@ -486,6 +486,31 @@ def timing_block(spec, label):
     return [f"Written by ``doc/tables.py`` from {label}.", ""] + rst(header, lines)
 
 
+# figures that the model bench prints into its command.log, with the worse side
+NOISE = (
+    ("noise_estimate_fullscale_uv", "Output noise at code 1023, 0 to 50 MHz", "uV", max),
+    ("noise_estimate_midscale_uv", "Output noise at midscale, 0 to 50 MHz", "uV", max),
+    ("snr_db", "SNR of the 4.9 MHz tone with that noise", "dB", min),
+)
+
+
+def noise_block(spec, label):
+    folders = {corner: [path for path in sorted((spec / "model").glob(f"{corner}*"))
+                        if path.is_dir() and re.fullmatch(rf"{corner}(_sample_\d+)?", path.name)]
+               for corner in CORNERS}
+    lines = []
+    for name, text, unit_name, worse in NOISE:
+        figures = []
+        for corner in CORNERS:
+            found = [printed(path / "command.log", name) for path in folders[corner]]
+            figures.append(number(worse(found)) if found else "")
+        if not any(folders.values()):
+            figures[0] = "not yet measured"
+        lines.append([f"{text} (.noise estimate)"] + figures + [unit_name, "model, .noise"])
+    header = ["Parameter", "tt", "ss", "ff", "Unit", "Source"]
+    return [f"Written by ``doc/tables.py`` from {label}.", ""] + rst(header, lines)
+
+
 def device_area(cell):
     """Drawn area of the devices in a leaf's netlist: gates, resistor bodies, MIM plates, PNP emitters."""
     path = NETLISTS / f"{cell}.spice"
@@ -587,6 +612,7 @@ def main(argv=None):
     sheet = datasheet.read_text()
     for name, block in (("electrical", electrical_block(rows, label)),
                         ("timing", timing_block(args.spec, label)),
+                        ("noise", noise_block(args.spec, label)),
                         ("rows", rows_block(rows, label)),
                         ("areas", area_block(rows, label))):
         sheet = fill(sheet, datasheet, name, block, rst_comment)

@@ -164,7 +164,7 @@ def test_block_between_markers(tmp_path):
         tables.fill("no markers\n", path, "rows", ["new"], comment)
 
 
-def model_case(path, dnl_peak, sfdr_spur=-70.0, drop=None):
+def model_case(path, dnl_peak, sfdr_spur=-70.0, drop=None, leading_nan=False):
     """One model sample with a single DNL step of dnl_peak at midscale."""
     code = np.arange(1024)
     dnl = np.zeros(1023)
@@ -181,6 +181,8 @@ def model_case(path, dnl_peak, sfdr_spur=-70.0, drop=None):
                   inl_transistor_lsb=inl[check], inl_model_lsb=inl[check] + 0.01,
                   frequency_hz=frequency, spectrum_dbc=spectrum, step_time_s=time,
                   step_simulated=step, step_fitted=step)
+    if leading_nan:
+        arrays["dnl_lsb"] = np.concatenate(([np.nan], dnl))
     if drop:
         arrays.pop(drop)
     path.mkdir(parents=True, exist_ok=True)
@@ -188,10 +190,11 @@ def model_case(path, dnl_peak, sfdr_spur=-70.0, drop=None):
 
 
 @pytest.mark.parametrize("peaks,worst", [((0.2, 0.6), 2), ((-0.6, 0.2), 1)])
-def test_worst_model_sample(tmp_path, peaks, worst):
+@pytest.mark.parametrize("leading", [False, True])
+def test_worst_model_sample(tmp_path, peaks, worst, leading):
     spec = tmp_path / "spec"
     for sample, peak in enumerate(peaks, start=1):
-        model_case(spec / "model" / f"tt_sample_{sample}", peak)
+        model_case(spec / "model" / f"tt_sample_{sample}", peak, leading_nan=leading)
     data = {sample: curves.model_data(path / "model.npz") for sample, path in curves.model_samples(spec).items()}
     assert curves.worst_dnl_sample(data) == worst
 
@@ -317,3 +320,25 @@ def test_trim_bench_points_read_back(tmp_path, monkeypatch):
     assert (probes, picked, target, window) == ([4, 16, 28], result.code, 2.0, 0.01)
     assert values == readings and line == pytest.approx(result.line_code)
     assert target + slope * (16 - line) == pytest.approx(readings[16])
+
+
+def noise_log(folder, full_scale, snr):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(f"noise_estimate_fullscale_uv = {full_scale}\n"
+                                        f"noise_estimate_midscale_uv = 20\nsnr_db = {snr}\n")
+
+
+@pytest.mark.parametrize("first,second", [((31, 70.2), (35, 68.1)), ((35, 68.1), (31, 70.2))])
+def test_noise_takes_the_worse_sample(tmp_path, first, second):
+    noise_log(tmp_path / "model" / "tt_sample_1", *first)
+    noise_log(tmp_path / "model" / "tt_sample_2", *second)
+    lines = "\n".join(tables.noise_block(tmp_path, "a test case"))
+    assert "- 35\n" in lines and "- 68.1\n" in lines and "31" not in lines and "70.2" not in lines
+
+
+def test_noise_before_the_model_and_garbled(tmp_path):
+    assert "not yet measured" in "\n".join(tables.noise_block(tmp_path, "a test case"))
+    (tmp_path / "model" / "tt_sample_1").mkdir(parents=True)
+    (tmp_path / "model" / "tt_sample_1" / "command.log").write_text("snr_db = high\n")
+    with pytest.raises(tables.TableError, match="noise_estimate_fullscale_uv"):
+        tables.noise_block(tmp_path, "a test case")
