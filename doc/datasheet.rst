@@ -245,7 +245,7 @@ Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
      - extraction
      - stability
    * - Start-up, ramps of 100 ns, 10 us and 1 ms
-     - tt, ss, ff at ramps of 1 ms, 10 us and 100 ns
+     - tt, ss, ff at ramps of 100 ns, 10 us and 1 ms
      -
      -
      - 14.3
@@ -325,7 +325,7 @@ Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
      - extraction
      - linearity
    * - Start-up with 3 sigma of the reference amplifier's offset, each sign
-     - tt, ss, ff at ramps of 1 ms, 10 us and 100 ns
+     - tt, ss, ff at ramps of 100 ns, 10 us and 1 ms
      -
      -
      - 15.11

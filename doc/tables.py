@@ -281,6 +281,15 @@ def setting(key, value):
     return f"{key} {value}"
 
 
+def magnitude(value):
+    """A condition's value as a number, with SPICE's n, u and m suffixes."""
+    scale = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
+    try:
+        return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+    except ValueError:
+        raise TableError(f"cannot read the condition value '{value}'")
+
+
 def conditions(texts):
     """Conditions of one or more values, as '1.62 and 1.98 V, -40 and 85 C'."""
     settings = {}
@@ -294,7 +303,7 @@ def conditions(texts):
         settings.pop("vddd", None)
     words = []
     for key in sorted(settings, key=lambda key: CONDITION_ORDER.index(key) if key in CONDITION_ORDER else 99):
-        values = sorted(settings[key], key=lambda value: float(re.sub(r"[a-z]+$", "", value)))
+        values = sorted(settings[key], key=magnitude)
         parts = [setting(key, value) for value in values]
         if len(parts) > 1 and key in CONDITION_UNITS:
             parts = values[:-1] + parts[-1:]

@@ -342,3 +342,10 @@ def test_noise_before_the_model_and_garbled(tmp_path):
     (tmp_path / "model" / "tt_sample_1" / "command.log").write_text("snr_db = high\n")
     with pytest.raises(tables.TableError, match="noise_estimate_fullscale_uv"):
         tables.noise_block(tmp_path, "a test case")
+
+
+def test_conditions_read_in_order():
+    assert tables.conditions(["vdd=1.98 temp=85", "vdd=1.62 temp=-40"]) == "1.62 and 1.98 V, -40 and 85 C"
+    assert tables.conditions(["ramp=1m", "ramp=100n", "ramp=10u"]) == "ramps of 100 ns, 10 us and 1 ms"
+    assert tables.conditions(["temp=27 vdd=1.8 vddd=1.8"]) == "1.8 V, 27 C"
+    assert tables.conditions(["vdd=1.62 vddd=1.98"]) == "1.62 V, VDDD 1.98 V"
