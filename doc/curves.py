@@ -31,6 +31,7 @@ MODEL_KEYS = (
     "frequency_hz", "spectrum_dbc", "step_time_s", "step_simulated", "step_fitted",
 )
 SETTLING_LIMIT_NS = 6.0
+SPECTRUM_FLOOR_DBC = -160.0
 
 
 class CurveError(RuntimeError):
@@ -154,6 +155,8 @@ def spectrum(spec, out, label):
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.set_xlim(0, arrays["frequency_hz"].max() / 1e6)
+    # empty bins can sit at a numerical floor far below any spur
+    axis.set_ylim(max(arrays["spectrum_dbc"].min(), SPECTRUM_FLOOR_DBC) - 5, 5)
     axis.grid(alpha=0.3)
     axis.set_title(f"Spectrum of the 4.9 MHz tone at 100 MS/s, sample {sample} (least SFDR, "
                    f"{sfdr:.1f} dBc), tt", fontsize=9)
