@@ -95,3 +95,54 @@ supply-drops: layout
 
 clean:
 	rm -rf build
+
+# input register: the stock OpenROAD flow, and its netlist as SPICE of kit
+# cells (OpenROAD's CDL, renamed to the macro's pins). The macro's benches
+# simulate the hand netlist, because the flow's clock tree misses the
+# clock-to-gate allowance at the kit's slow Liberty corner. REGISTER=flow puts
+# the flow's netlist in its place, and its kit cells must then be named in
+# the benches' cell lists.
+REGISTER ?= hand
+REGISTER_FLOW := build/register_flow
+REGISTER_CDL := $(REGISTER_FLOW)/results/sky130hd/flexsteer_register/base/6_final.cdl
+REGISTER_FLOW_NETLIST := $(REGISTER_FLOW)/flexsteer_register.spice
+REGISTER_NETLIST := build/netlist/flexsteer_register.spice
+REGISTER_CHOICE := build/netlist/register.$(REGISTER)
+REGISTER_SOURCES := rtl/flexsteer_register.sv flow/config.mk flow/flexsteer_register.sdc flow/post_cts.tcl
+ifeq ($(REGISTER),flow)
+REGISTER_SOURCE := $(REGISTER_FLOW_NETLIST)
+else
+REGISTER_SOURCE := spice/flexsteer_register.spice
+endif
+
+.PHONY: register register-timing
+
+register: $(REGISTER_FLOW_NETLIST)
+
+netlists: $(REGISTER_NETLIST)
+
+# the flow's CDL rule does not wait for the final constraints, so finish is
+# made first
+$(REGISTER_CDL): $(REGISTER_SOURCES)
+	rm -rf $(REGISTER_FLOW) && mkdir -p $(REGISTER_FLOW)
+	MAKEFLAGS= TMPDIR=/tmp make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/$(REGISTER_FLOW) NUM_CORES=1 finish $(CURDIR)/$(REGISTER_CDL) \
+	  > $(REGISTER_FLOW)/flow.log 2>&1 \
+	  || { echo "the register's flow failed, see $(REGISTER_FLOW)/flow.log"; exit 1; }
+
+$(REGISTER_FLOW_NETLIST): flow/netlist.py $(REGISTER_CDL)
+	$(PYTHON) flow/netlist.py $(REGISTER_CDL) $@
+
+$(REGISTER_CHOICE):
+	@mkdir -p build/netlist && rm -f build/netlist/register.* && touch $@
+
+$(REGISTER_NETLIST): $(REGISTER_SOURCE) $(REGISTER_CHOICE)
+	cp $(REGISTER_SOURCE) $@
+
+# CLK pin to the last switch gate at the slow corner: both registers from the
+# kit's ss_n40C_1v60 Liberty, the drivers from a glitch run at ss
+TIMING := build/register_timing
+register-timing: register netlists decks
+	signoff sim $(CONFIG) glitch --corner ss --samples 0 --out $(TIMING) > $(TIMING).log 2>&1 \
+	  || { echo "the glitch run at ss failed, see $(TIMING).log"; exit 1; }
+	$(PYTHON) benches/register_timing.py $(dir $(REGISTER_CDL)) $(TIMING)/spec/glitch/ss $(TIMING)/sta

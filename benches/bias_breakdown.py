@@ -185,8 +185,8 @@ def main():
     (folder / "flexsteer_bias_perturbed.spice").write_text(bias_text)
 
     includes = [f".include {dc.environment('HEADER')}", f".include {folder / 'cells_perturbed.spice'}"]
-    for name in LEVELS:
-        path = folder / "flexsteer_bias_perturbed.spice" if name == "flexsteer_bias.spice" else ROOT / "spice" / name
+    for level in LEVELS:
+        path = folder / "flexsteer_bias_perturbed.spice" if level == "spice/flexsteer_bias.spice" else ROOT / level
         includes.append(f".include {path}")
     master, slave = read_table()
     control = ["set num_threads=1", "op", 'echo "base $&i(voutp)"']

@@ -27,7 +27,7 @@ def environment(name):
 
 def preamble(vdd=None, vddd=None, temp=None):
     lines = [f".include {environment('HEADER')}", f".include {environment('NETLIST')}"]
-    lines += [f".include {ROOT / 'spice' / name}" for name in LEVELS]
+    lines += [f".include {ROOT / path}" for path in LEVELS]
     if temp is not None:
         lines.append(f".temp {temp}")
     if vdd is not None:

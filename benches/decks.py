@@ -10,12 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from flexsteer import stimulus as st  # noqa: E402
 
+# the register netlist is put in build/netlist by make, from the hand netlist
+# or from the OpenROAD flow
 LEVELS = [
-    "flexsteer.spice",
-    "flexsteer_core.spice",
-    "flexsteer_register.spice",
-    "flexsteer_bias.spice",
-    "flexsteer_slave_array.spice",
+    "spice/flexsteer.spice",
+    "spice/flexsteer_core.spice",
+    "build/netlist/flexsteer_register.spice",
+    "spice/flexsteer_bias.spice",
+    "spice/flexsteer_slave_array.spice",
 ]
 LOAD = "200"
 LOAD_CAP = "2p"
@@ -23,7 +25,7 @@ NOMINAL_TRIM = 16
 
 
 def includes():
-    return [f".include $ROOT/spice/{name}" for name in LEVELS]
+    return [f".include $ROOT/{path}" for path in LEVELS]
 
 
 def supplies(vdda="vdda", vddd="vddd"):
@@ -110,6 +112,20 @@ def level_measures(name, start, stop, prefix="xdut.xcore"):
     ]
 
 
+def output_measures(name, start, stop, prefix="xdut"):
+    """Instants where the clock pin and each flop output pass half of VDDD."""
+    lines = [
+        f"meas tran {name}clk when v(clk)=$&half rise=1 from={start - st.PERIOD / 4:.4e} to={start + st.PERIOD / 4:.4e}"
+    ]
+    for bit in range(10):
+        for output in ("q", "qn"):
+            lines.append(
+                f"meas tran {name}{output}{bit} when v({prefix}.{output}{bit})=$&half cross=1"
+                f" from={start:.4e} to={stop:.4e}"
+            )
+    return lines
+
+
 def control(body):
     head = [".csparam vddd_level={vddd}", ".control", "set num_threads=1", "option noinit", "let half = vddd_level / 2"]
     return head + body + [".endc", ".end"]
@@ -154,11 +170,13 @@ def settling_deck():
 def glitch_deck():
     codes = st.GLITCH_CODES
     stop = st.stop_time(codes)
-    saves = "save ioutp ioutn " + " ".join(f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn")
+    saves = "save ioutp ioutn clk " + " ".join(f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn")
+    saves += " " + " ".join(f"xdut.{output}{bit}" for bit in range(10) for output in ("q", "qn"))
     body = [saves, f"tran 5p {stop:.4e} 0 20p"]
     for name, k in (("up", 1), ("down", 3)):
         body += gate_measures(name, st.edge(k), st.edge(k + 1))
         body += level_measures(name, st.edge(k), st.edge(k + 1))
+        body += output_measures(name, st.edge(k), st.edge(k + 1))
     body += [
         'echo "vddd_level = $&vddd_level"',
         "let diff = v(ioutn) - v(ioutp)",
