@@ -425,3 +425,58 @@ Macro and benches
   4.1 GB and a start-up run 2.7 GB, against 24 GB on the machine. The
   Makefile now bounds the number of simulations side by side by memory
   (4.5 GB each) as well as by cores, and passes it to ``signoff run``.
+
+Input register
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result and cause
+     - Fix
+   * - Behavioural flop with QN = ~Q in the SystemVerilog
+     - Yosys with the kit's typical Liberty mapped it to ten dfrtp_1 and ten
+       clkinv_1, so every QN edge would come an inverter later than its Q
+       edge, while the drivers were balanced on Q and Q_N of one dfrbp_1.
+     - One dfrbp_1 is placed for each bit in the source, and the flow keeps
+       it.
+   * - Reset check 1 ns after RST_N fell
+     - One failure in the self-checking testbench. The kit's functional
+       flop model moves its outputs after a unit delay of exactly 1 ns, so
+       the check raced the change.
+     - Checks 2 ns after each reset event.
+   * - The flow's ``6_final.cdl`` target alone
+     - OpenSTA stopped (STA-0340) because the target depends on
+       ``6_final.v`` only and read ``6_final.sdc`` before it was written.
+     - ``finish`` is made first, in the same call.
+   * - Input delay of 2 ns for both setup and hold
+     - Hold was met by 1.17 ns without any repair, so the hold check said
+       nothing about a source on the same clock.
+     - 0 ns early input delay. The flow placed twelve dlygate4sd3_1 and the
+       worst hold slack is 0.175 ns at the fast corner.
+   * - The flow's clock tree in the macro's benches (``make netlists
+       REGISTER=flow``)
+     - Glitch 1.04 / 3.29 / 2.94 pV-s at tt / ss / ff, against 1.58 /
+       3.42 / 4.52 with the hand netlist, and code error 0.0336 LSB at tt.
+       The tree has a clkbuf_8 root and two clkbuf_8 leaves (0.51 ns at
+       ss_n40C_1v60), so the CLK pin to the last switch gate is 1.932 ns
+       against the 1.9 ns allowance (``make register-timing``).
+     - Hand netlist kept for the benches, see below.
+   * - Clock tree of clkbuf_4 only, and of clkbuf_16 only (CTS_BUF_LIST)
+     - 1.983 and 1.959 ns. The tree still has a root and two leaves, and a
+       weaker or larger buffer is slower at these loads.
+     - Not adopted.
+   * - Sink clusters of up to 20 flops in 100 um (CTS_CLUSTER_SIZE,
+       CTS_CLUSTER_DIAMETER)
+     - The same root and two leaves as the default tree.
+     - Not adopted.
+
+The glitch figures of the flow's netlist come from the glitch bench at each
+corner on the extracted master array without mismatch, and the code error
+from the function bench at tt (source: extraction). The clock-to-gate
+figures come from ``make register-timing``, described in the chapter on the
+input register. No setting of the stock flow's clock tree synthesis gave a
+single buffer level for ten flops, so the macro's benches keep the hand
+netlist until the register's clock tree is built by hand or the allowance
+is revised. The item stays in the pending list.

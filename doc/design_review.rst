@@ -57,8 +57,10 @@ array.
      - medium
      - 1.9 ns allowance, equal light loads on every flop output, macro
        output capacitance <= 0.1 pF.
-     - the settling bench prints the latest switch-gate edge. The Liberty
-       slow-corner figure goes into the datasheet, which does not exist yet.
+     - the settling bench prints the latest switch-gate edge, and ``make
+       register-timing`` adds the register's clock-to-output delay from the
+       kit's ss_n40C_1v60 Liberty to the drivers' delay of a glitch run at
+       ss (see the chapter on the input register)
    * - 5
      - Weight-scaled drivers hung directly on the flops load bit 9's flop
        with about 16 fF against 2 fF, delaying it by about 90 ps, about

@@ -1,0 +1,249 @@
+Input register
+==============
+
+Design
+------
+
+The input register samples D[9:0] on the rising edge of CLK and feeds Q and
+QN of every bit to its switch driver. RST_N is asynchronous and active low,
+and it loads code 0 (every Q low, every QN high).
+
+The SystemVerilog source (``rtl/flexsteer_register.sv``) places one
+``sky130_fd_sc_hd__dfrbp_1`` for each bit. The drivers were balanced on Q and
+Q_N of that cell, whose two falling edges both come through NMOS pull-downs
+(see the drivers' chapter). Written as a behavioural flop with QN = ~Q, the
+register maps to ``dfrtp_1`` and a ``clkinv_1`` on QN, which delays every QN
+edge by the inverter, so the cell is named in the source. The clock tree,
+the input buffers and the hold buffers are left to the flow.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - D is sampled on the rising edge
+   * - RST_N
+     - input
+     - asynchronous, active low, loads code 0
+   * - D[9:0]
+     - input
+     - offset binary code
+   * - Q[9:0]
+     - output
+     - registered code, to the drivers' INN
+   * - QN[9:0]
+     - output
+     - its complement from the same flop, to the drivers' INP
+
+Testbenches
+-----------
+
+Both testbenches run in Icarus on the source and the kit's functional cell
+models (``-DFUNCTIONAL``, a unit delay of 1 ns in every flop). The logic
+bench (``benches/logic.py``) compiles and runs them and prints their
+figures. A testbench that fails to compile, stops early or prints no figure
+line fails the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 50 25
+
+   * - Testbench
+     - Stimulus and check
+     - Figure
+   * - ``flexsteer_register_tb``
+     - Codes 0, 1023, 511, 512, 0x155 and 0x2AA, a walking one and a walking
+       zero through every bit, 400 codes from ``$random`` with a fixed seed,
+       and a reset asserted between clock edges half-way through them, held
+       over a clock edge with D at 1023, then released. The bench keeps its
+       own model of the register, and every Q and QN bit is compared with
+       it (``!==``, so an unknown counts) a quarter period after each edge
+       and 2 ns after each reset event, 452 checks in all.
+     - ``logic.failures``, row logic_bench
+   * - ``flexsteer_register_reset_tb``
+     - Power-up with RST_N and D unknown and the clock running, then RST_N
+       low. Every output bit is read 2 ns after reset, after two clock
+       edges in reset, and 2 ns after release.
+     - ``logic.reset_unknowns``, row logic_reset
+
+The planted fault ``register_outputs_swapped`` (``tests/faults/``) connects
+Q and Q_N of every flop the wrong way round, so reset loads code 1023 and
+every code reaches the drivers inverted. Under it the self-checking
+testbench counts 452 failures of 452 checks and the logic_bench row fails,
+while the reset test still counts no unknown bit.
+
+Flow
+----
+
+The register goes through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts in ``$FLOW_HOME``, platform sky130hd), configured by
+``flow/config.mk`` and constrained by ``flow/flexsteer_register.sdc``. The
+flow bench (``benches/flow.py``) runs the flow's ``finish`` and ``drc``
+targets in its own run folder, never in ``$FLOW_HOME``, and ``make
+register`` runs the same flow in ``build/register_flow`` for the netlist
+that the macro's benches simulate. ``make lvs`` is never run.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - Clock
+     - 10 ns (100 MHz), propagated once the tree is built
+     - the macro's sample rate
+   * - Input delay
+     - 2.0 ns late, 0 ns early, from a buf_2
+     - the source is logic on the same clock, and the early value makes
+       the flow repair hold at the inputs
+   * - Output delay and load
+     - 2.0 ns, 5 fF on every Q and QN
+     - the driver's input stage (about 2 fF) and the 3 fF wire estimate of
+       the macro netlist
+   * - Derate
+     - 0.95 early, 1.05 late
+     - the specification's 5 % derate
+   * - CORNERS
+     - slow (ss_n40C_1v60), fast (ff_n40C_1v95), with SLOW_LIB_FILES and
+       FAST_LIB_FILES
+     - the flow repairs at both corners
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - margin against the sign-off reading
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, ``flow/post_cts.tcl``
+     - repair after the tree with the propagated clock, as the tool notes
+       require
+   * - BUFFER_PORTS_ARGS
+     - ``-inputs``
+     - a buffer on Q or QN alone would undo their alignment at the driver
+   * - DIE_AREA, CORE_AREA, PLACE_DENSITY
+     - 60 x 60 um, core 5.52 to 54.74 by 5.44 to 54.4 um, 0.35
+     - two straps of each of the kit's met4 and met5 grids cross the core
+
+The bench reads the router's violation count (``5_2_route.log``) and checks
+it against the router's own report (``5_route_drc.rpt``), reads the antenna
+net and pin counts of the check after routing and checks them against
+``drt_antennas.log``, and reads the KLayout DRC count of the flow's ``drc``
+target (``6_drc_count.rpt``). ``flow.violations`` is their sum. It then runs
+OpenSTA once with each corner's Liberty on the routed netlist, the flow's
+final constraints (derate included) and its extracted parasitics
+(``flow/slack.tcl``), and ``flow.worst_slack_ns`` is the least of the setup
+and hold slacks at both corners. A missing report, a line it cannot parse, a
+report that disagrees with the count, or an OpenSTA error or warning fails
+the bench.
+
+Flow results
+~~~~~~~~~~~~
+
+The figures come from the flow bench run by ``signoff sim`` on this tree
+(one thread, about 1.1 minutes of wall time for the whole flow, KLayout DRC
+included).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells
+     - 10 dfrbp_1, 3 clkbuf_8 and a clkinv_1 load in the clock tree,
+       11 clkdlybuf4s15_1 input buffers, 12 dlygate4sd3_1 hold buffers,
+       1 buf_4, 30 taps
+   * - Cell area
+     - 608 um2 in a 60 x 60 um die
+   * - Routing, antenna and DRC violations
+     - 0, 0, 0
+   * - Worst setup slack, slow / fast
+     - 6.030 / 7.265 ns
+   * - Worst hold slack, slow / fast
+     - 0.311 / 0.175 ns
+
+Netlist for simulation
+----------------------
+
+``make register`` runs the same flow in ``build/register_flow`` and writes
+its routed netlist as SPICE of kit cells. OpenROAD's ``write_cdl`` (the
+flow's ``6_final.cdl`` target) gives the cells, their pin order and their
+connections, and ``flow/netlist.py`` only renames bus bits and the supply to
+the macro's pins and orders the ports as the hand netlist does. Taps are
+kept, fill cells are not written by the flow.
+
+The macro's benches include ``build/netlist/flexsteer_register.spice``, which
+``make netlists`` copies from the hand netlist
+(``spice/flexsteer_register.spice``, ten dfrbp_1 on one clkbuf_4) or, with
+``REGISTER=flow``, from the flow's netlist. The hand netlist stays in use,
+because the flow's clock tree takes the clock-to-gate path over its
+allowance (see below). Both netlists drive Q and QN of each bit from one
+dfrbp_1, so the drivers see the same edges.
+
+.. list-table:: Macro benches on each register netlist (extracted master array, no mismatch)
+   :header-rows: 1
+
+   * - Figure
+     - Hand netlist
+     - Flow's netlist
+   * - Code error at tt (function bench)
+     - 0.0348 LSB
+     - 0.0336 LSB
+   * - Supply current at tt (function bench)
+     - 2.479 mA
+     - 2.498 mA
+   * - Glitch at tt / ss / ff (glitch bench)
+     - 1.58 / 3.42 / 4.52 pV-s
+     - 1.04 / 3.29 / 2.94 pV-s
+   * - Bit-to-bit gate skew at tt (glitch bench)
+     - 10.2 ps
+     - 7.8 ps
+
+Every figure comes from ``signoff sim`` of the function and glitch benches on
+this tree, at each netlist in turn. The hand netlist's figures equal those of
+the last CI run of main.
+
+Slow-corner timing
+------------------
+
+The settling budget allows 1.9 ns from the CLK pin to the last switch gate
+at the kit's slow Liberty corner. ``make register-timing`` adds two parts:
+
+- the register's latest clock-to-output delay on a falling Q or QN, from
+  OpenSTA with the kit's ``sky130_fd_sc_hd__ss_n40C_1v60`` Liberty, the
+  flow's constraints (5 fF on every output, the CLK pin driven by a buf_2)
+  and no derate. The flow's netlist is timed with its extracted parasitics,
+  the hand netlist without any (``benches/register_timing.py`` writes it as
+  Verilog of the same cells);
+- the drivers' delay at ss, the largest time from a bit's falling flop
+  output to the crossing of its switch gates, over every bit of both
+  midscale transitions of a glitch run at ss (ngspice, extracted master
+  array, no mismatch). The drivers act on the falling output in both
+  directions (see the drivers' chapter).
+
+.. list-table:: CLK pin to the last switch gate at the slow corner
+   :header-rows: 1
+
+   * - Part
+     - Hand netlist
+     - Flow's netlist
+   * - Clock buffering and flop, Liberty ss_n40C_1v60
+     - 1.225 ns
+     - 1.491 ns
+   * - Drivers, ngspice ss
+     - 0.441 ns
+     - 0.441 ns
+   * - Total
+     - 1.666 ns
+     - 1.932 ns
+   * - Total with the 5 % late derate on the register
+     - 1.728 ns
+     - 2.007 ns
+
+Against the 1.9 ns allowance the hand netlist is met with 0.23 ns to spare,
+and the flow's netlist is missed by 32 ps. Most of the difference is the
+flow's clock tree (0.51 ns for two clkbuf_8 levels against about 0.27 ns for
+one clkbuf_4). ngspice's ss corner gives 0.59 ns from the CLK pin to the
+latest falling flop output of the hand netlist, against 1.23 ns from the
+Liberty, so the transistor benches cannot show this margin. The drivers'
+delay was read from the glitch run at ss on the hand netlist (0.4409 ns) and
+on the flow's netlist (0.4410 ns).

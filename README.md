@@ -53,8 +53,8 @@ and capacitance).
 | Start-up, ramps of 100 ns, 10 us, 1 ms (startup bench) | <= 20 us | 14.3 us worst (ss, 100 ns ramp) | tt, ss, ff | extraction |
 | Model INL against transistors | <= 0.15 LSB | none yet | | the error model is not built |
 | SFDR at 4.9 MHz, stretch | >= 60 dBc | none yet | | the error model is not built |
-| Register bench failures and reset unknowns | 0 | none yet | | the register's RTL is not built |
-| Register flow violations and slack | 0, >= 0 ns | none yet | | the register's flow is not built |
+| Register bench failures and reset unknowns (logic bench) | 0 | 0, 0 | | Icarus, RTL and the kit's cell models |
+| Register flow violations and worst slack (flow bench) | 0, >= 0 ns | 0, 0.175 ns (hold, fast) | slow and fast Liberty, 5 % derate | OpenROAD flow, routed |
 | Master array area, stretch | | 1.839e5 um2 | | layout (bounding box) |
 
 The project adds rows of its own, judged in the same run.
@@ -107,10 +107,31 @@ prints.
     make supply-drops  # VSS and VR1 of the array on a resistance extraction (about 30 min)
     make crossings     # every bench once at the crossings of the specification's ranges
     make records       # 300-sample linearity runs at tt and ss
+    make register      # the input register through the stock OpenROAD flow
+    make register-timing  # CLK pin to the last switch gate at the slow Liberty corner
 
 The full-scale trim is done on the tester by the procedure in
 `flexsteer/trim.py`, which reads full scale at trim codes 4, 16 and 28, picks
 the code from the line through them and measures that code again.
+
+## Input register
+
+The register's SystemVerilog places one dfrbp_1 for each bit, so Q and QN of
+a bit come from one flop, as the drivers were balanced on. Its Icarus
+testbenches, the stock OpenROAD flow and the slow-corner timing are described
+in the input register chapter of the block descriptions. The flow needs OpenROAD-flow-scripts in `FLOW_HOME`,
+Yosys, OpenROAD, OpenSTA, KLayout and Icarus Verilog.
+
+The macro's benches still simulate the hand netlist of the register
+(`spice/flexsteer_register.spice`, ten dfrbp_1 on one clkbuf_4), not the
+flow's netlist. The flow's netlist keeps each bit's Q and QN on one dfrbp_1
+and lowers the midscale glitch, but its clock tree has two buffer levels, and
+the CLK pin to the last switch gate then takes 1.932 ns at the kit's
+ss_n40C_1v60 Liberty, over the 1.9 ns allowance of the settling budget. The
+hand netlist takes 1.666 ns by the same method. `make netlists REGISTER=flow`
+puts the flow's netlist in the benches, which then also need its kit cells in
+their cell lists. The item is listed in `signoff/pending` as
+`register_netlist`.
 
 ## Sources
 
@@ -123,3 +144,5 @@ the code from the line through them and measures that code again.
 | `flexsteer/` | assignment table reader, measurements, trim procedure, stimuli |
 | `tests/` | pytest cases and the planted faults |
 | `doc/` | block descriptions, design notes and the design review |
+| `rtl/` | SystemVerilog of the input register |
+| `flow/` | OpenROAD flow configuration and constraints of the register, its timing scripts and netlist writer |
