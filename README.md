@@ -115,10 +115,31 @@ prints.
     make crossings     # every bench once at the crossings of the specification's ranges
     make records       # 300-sample linearity runs at tt and ss
     make datasheet     # tables of the README and datasheet, and the curves, from build/signoff
+    make register      # the input register through the stock OpenROAD flow
+    make register-timing  # CLK pin to the last switch gate at the slow Liberty corner
 
 The full-scale trim is done on the tester by the procedure in
 `flexsteer/trim.py`, which reads full scale at trim codes 4, 16 and 28, picks
 the code from the line through them and measures that code again.
+
+## Input register
+
+The register's SystemVerilog places one dfrbp_1 for each bit, so Q and QN of
+a bit come from one flop, as the drivers were balanced on. Its Icarus
+testbenches, the stock OpenROAD flow and the slow-corner timing are described
+in the input register chapter of the block descriptions. The flow needs OpenROAD-flow-scripts in `FLOW_HOME`,
+Yosys, OpenROAD, OpenSTA, KLayout and Icarus Verilog.
+
+The macro's benches still simulate the hand netlist of the register
+(`spice/flexsteer_register.spice`, ten dfrbp_1 on one clkbuf_4), not the
+flow's netlist. The flow's netlist keeps each bit's Q and QN on one dfrbp_1
+and lowers the midscale glitch, but its clock tree has two buffer levels, and
+the CLK pin to the last switch gate then takes 1.932 ns at the kit's
+ss_n40C_1v60 Liberty, over the 1.9 ns allowance of the settling budget. The
+hand netlist takes 1.666 ns by the same method. `make netlists REGISTER=flow`
+puts the flow's netlist in the benches, which then also need its kit cells in
+their cell lists. The item is listed in `signoff/pending` as
+`register_netlist`.
 
 ## Sources
 
@@ -131,3 +152,5 @@ the code from the line through them and measures that code again.
 | `flexsteer/` | assignment table reader, measurements, trim procedure, stimuli |
 | `tests/` | pytest cases and the planted faults |
 | `doc/` | datasheet with its table and curve generators, block descriptions, design notes and the design review |
+| `rtl/` | SystemVerilog of the input register |
+| `flow/` | OpenROAD flow configuration and constraints of the register, its timing scripts and netlist writer |
