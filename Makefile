@@ -95,3 +95,16 @@ supply-drops: layout
 
 clean:
 	rm -rf build
+
+# error model: its bench joins the typical run, and its long records
+BENCHES += model
+
+# 300-sample records of the model bench at tt and ss, with the run's CPU time
+.PHONY: model-records
+model-records: netlists layout
+	/usr/bin/time -f "cpu %U s user, %S s system, wall %e s" -o build/model_records.time \
+	  signoff sim $(CONFIG) model --corner tt,ss --samples 300 -j $(JOBS) \
+	  --out build/model_records > build/model_records.log 2>&1 \
+	  || { echo "the model record run failed, see build/model_records.log"; exit 1; }
+	$(PYTHON) benches/records.py build/model_records/spec/model tt ss
+	@cat build/model_records.time

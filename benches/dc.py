@@ -61,6 +61,17 @@ def run(name, netlist, probes):
     return [float(values[str(i)]) for i in range(len(probes))]
 
 
+def printed(text, names, error=SimulationError):
+    """Values printed as 'name = number', each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", text, re.M)
+        if len(found) != 1:
+            raise error(f"{name} printed {len(found)} times, expected once")
+        values[name] = float(found[0])
+    return values
+
+
 def supplies():
     return ["vdda vdda 0 {vdd}", "vddd vddd 0 {vddd}", "vtb vtb 0 {vddd}"]
 

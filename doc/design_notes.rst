@@ -425,3 +425,36 @@ Macro and benches
   4.1 GB and a start-up run 2.7 GB, against 24 GB on the machine. The
   Makefile now bounds the number of simulations side by side by memory
   (4.5 GB each) as well as by cores, and passes it to ``signoff run``.
+
+Error model bench
+-----------------
+
+- The first model bench read the 33 check codes with one ``op`` each after
+  altering the data sources. Every ``op`` started again with gmin stepping
+  (about 320 Newton iterations), and the codes took 55 s of the run at tt.
+  One ``.dc`` sweep of a code source, each point starting from the last,
+  takes 27 s. Sweeping the codes in Gray order through a table of pin
+  levels took as long (28 s). Quarter steps between the codes in that order
+  took 20 s, which did not justify the table, so the plain sweep is kept.
+- A behavioural source with a ``pwl(time, ...)`` term for the transient gave
+  pin levels near -1e12 V in a ``.dc`` sweep (a small test deck), because
+  ngspice evaluates ``time`` as the sweep value there. Each pin is now the sum
+  of a behavioural DC level and a PWL source in series, and each is zero in
+  the other's analysis.
+- The noise spectrum was first written from the plot ``noise1``, and ngspice
+  stopped the run because no plot of that name existed after the earlier
+  analyses. ``setplot previous`` after each ``.noise`` now selects the
+  spectrum, which is made just before the totals.
+- A decade sweep to 50 MHz ends at 39.8 MHz with 10 points a decade. The
+  sweep runs to 100 MHz, and the integral stops at 50 MHz with the density
+  interpolated there.
+- A 50 ps step limit in the transient moved the glitch area into code 512
+  from -3.57 to -5.28 pV-s (tt, no mismatch, 5 ns window), so the limit
+  stays at 20 ps.
+- One run takes about 155 to 160 s of CPU and 1.49 GB (``signoff sim``, tt,
+  ss and ff without mismatch), against a goal of about a minute. Expanding
+  the netlist of about 1,300 kit devices takes about 65 s of it, and
+  ngspice's expansion time grows with the square of the device count (400
+  and 1,200 nfet_01v8 instances behind the same header took 2.2 and 17.6 s).
+  The rest is the sweep (27 s), the transient (28 s), the two .noise runs
+  (5 s) and the operating point and AC run (4 s).

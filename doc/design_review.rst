@@ -5,8 +5,7 @@ The plan was read against the specification before design work. Each finding
 below is a fault shown with a concrete failing case, the fix taken into the
 design, and the test or run that covers it. Findings 11 to 21 are numbered
 as in the review of the first landing and the review of the plan for the
-corners, the layout and the model. Findings 18 and 19 concern the error
-model, which is not built yet, and have no row until it is. Findings 22 and
+corners, the layout and the model. Findings 22 and
 23 came from a second reading of the plan, and 24 from drawing the master
 array.
 
@@ -169,6 +168,28 @@ array.
        procedure's unrounded code and the sigma of untrimmed full scale.
      - the project's trim_code_margin row (the line code's 3 sigma within 0
        to 31) and fs_untrimmed_spread row
+   * - 18
+     - flexsteer_core ties the 16 bit 9 units to one net, so the 63
+       currents would come from a second, probed instance with its own
+       mismatch draw, and two draws differ at code 512 by about 0.11 LSB.
+       Reading each code's currents at that code's own operating point
+       makes the agreement hold by construction.
+     - high
+     - one probed copy of the core, drivers included, with a 0 V probe on
+       every unit and sub-unit port, wired from the assignment table. The
+       check codes drive that copy's drivers, and the currents are read at
+       code 512 only.
+     - ``tests/test_model_bench.py`` (the copy against flexsteer_core net
+       for net) and the model_inl row (model bench, 5 samples at tt)
+   * - 19
+     - The codes 0, 32 ... 992 and 1023 leave bits 0 to 4 all 0 or all 1, and
+       a slip that the model follows, such as a dead bit 0 sub-unit, leaves
+       model_inl unmoved.
+     - medium
+     - check codes 33 k for k = 0 to 31 and 512, and a row on the model's
+       own 1024-code DNL at every corner without mismatch.
+     - the project's model_dnl row and its planted fault, sub-unit 16's gate
+       on VSS (``tests/faults/dead_subunit.patch``)
    * - 20
      - The headroom bench read Vds and Vdsat by device path, and the bias
        sweep included the array's SPICE file, so neither could run on the

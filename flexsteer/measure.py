@@ -17,36 +17,54 @@ class MeasureError(ValueError):
     pass
 
 
-def _finite(values, name, count=None):
+def finite(values, name, count=None, error=MeasureError):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or (count is not None and array.size != count):
-        raise MeasureError(f"{name}: expected {count or 'a vector of'} values, got shape {array.shape}")
+        raise error(f"{name}: expected {count or 'a vector of'} values, got shape {array.shape}")
     if array.size == 0 or not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name}: missing or non-finite values")
+        raise error(f"{name}: missing or non-finite values")
     return array
 
 
 def transfer_curve(bits):
     """Output current of every code from the ten bit currents."""
-    bits = _finite(bits, "bit currents", 10)
+    bits = finite(bits, "bit currents", 10)
     codes = np.arange(CODES)
     return ((codes[:, None] >> np.arange(10)) & 1) @ bits
 
 
-def dnl_inl(curve):
-    """Worst |DNL| and |endpoint INL| in LSB of a 1024-point transfer curve."""
-    curve = _finite(curve, "transfer curve", CODES)
-    lsb = (curve[-1] - curve[0]) / (CODES - 1)
+def endpoint_inl(codes, values):
+    """Endpoint INL in LSB at the given codes, which must include 0 and 1023."""
+    codes = np.asarray(codes, dtype=int)
+    values = finite(values, "output values", codes.size)
+    if codes.ndim != 1 or np.any((codes < 0) | (codes >= CODES)):
+        raise MeasureError("codes must be a vector within 0..1023")
+    ends = [np.nonzero(codes == end)[0] for end in (0, CODES - 1)]
+    if not all(end.size == 1 for end in ends):
+        raise MeasureError("codes 0 and 1023 must each appear once")
+    low, high = values[ends[0][0]], values[ends[1][0]]
+    lsb = (high - low) / (CODES - 1)
     if lsb <= 0:
         raise MeasureError("transfer curve is not increasing end to end")
-    dnl = np.diff(curve) / lsb - 1.0
-    inl = (curve - curve[0]) / lsb - np.arange(CODES)
+    return (values - low) / lsb - codes
+
+
+def linearity_curves(curve):
+    """DNL of each step (1023 values) and endpoint INL of each code, in LSB."""
+    curve = finite(curve, "transfer curve", CODES)
+    inl = endpoint_inl(np.arange(CODES), curve)
+    return np.diff(inl), inl
+
+
+def dnl_inl(curve):
+    """Worst |DNL| and |endpoint INL| in LSB of a 1024-point transfer curve."""
+    dnl, inl = linearity_curves(curve)
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
 
 
 def linearity(master_currents, slave_currents, table=None):
-    master = _finite(master_currents, "unit currents", 32)
-    slave = _finite(slave_currents, "sub-unit currents", 32)
+    master = finite(master_currents, "unit currents", 32)
+    slave = finite(slave_currents, "sub-unit currents", 32)
     return dnl_inl(transfer_curve(bit_weights(master, slave, table or read_table())))
 
 
@@ -59,7 +77,7 @@ def code_error(codes, volts, lsb_volts=LSB_V, gain_window=0.25):
     (code - 511.5) x lsb_volts is used instead.
     """
     codes = np.asarray(codes, dtype=int)
-    volts = _finite(volts, "output samples", codes.size)
+    volts = finite(volts, "output samples", codes.size)
     if codes.ndim != 1 or codes.size < 3:
         raise MeasureError("need at least three sampled codes")
     if np.any((codes < 0) | (codes >= CODES)):
@@ -81,8 +99,8 @@ def code_error(codes, volts, lsb_volts=LSB_V, gain_window=0.25):
 
 
 def _waveform(times, values):
-    times = _finite(times, "time")
-    values = _finite(values, "waveform", times.size)
+    times = finite(times, "time")
+    values = finite(values, "waveform", times.size)
     if np.any(np.diff(times) < 0):
         raise MeasureError("time is not increasing")
     return times, values
@@ -137,8 +155,8 @@ def crossing_skews(first, second, first_edge, second_edge, rising_first):
     The edge-direction skew is the largest |0 to 1 delay - 1 to 0 delay| of
     one bit, with the signed value of that bit (positive where 0 to 1 is later).
     """
-    first = _finite(first, "first crossings") - first_edge
-    second = _finite(second, "second crossings", first.size) - second_edge
+    first = finite(first, "first crossings") - first_edge
+    second = finite(second, "second crossings", first.size) - second_edge
     rising = np.asarray(rising_first, dtype=bool)
     if rising.shape != first.shape:
         raise MeasureError("rising_first must name every bit")

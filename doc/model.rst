@@ -1,0 +1,210 @@
+Error and noise model
+=====================
+
+The model (``flexsteer/model.py``) predicts the static and dynamic errors of
+one part from the figures of one mismatch sample. Every parameter comes from
+one ngspice run of the model bench (``benches/model.py``) at the same corner
+and sample, and the model never reads a file written by another bench.
+
+Static transfer
+---------------
+
+The steered sources are the 31 master units of bits 5 to 9 and the 31 slave
+sub-units of bits 0 to 4. Source ``j`` carries the current ``I_j`` that its
+probe read at the stated code 512, where it sat on the output node of its
+side at ``V_j``. Its output conductance with its switch is
+``g_j = c I_j``, where ``c`` is the conductance per ampere of the bit 9 units
+at the same code. At code ``k`` a side sinks the sum over its sources of
+``I_j + g_j (V - V_j)``, and its 200 ohm load sets ``V = VDDA - R I``, so
+
+.. code-block:: text
+
+   I = (sum(I_j - g_j V_j) + G VDDA) / (1 + G R),    G = sum(g_j)
+
+The output is ``V(IOUTN) - V(IOUTP) = R (I_P - I_N)``. DNL and endpoint INL
+over the 1024 codes use the same helpers as the linearity bench
+(``flexsteer/measure.py``). Scaling the sub-units' conductance with their
+current is an approximation, because a sub-unit shares unit 0's cascode node
+with the others. Its share of the output is 31 LSB, and the 33-code check
+below bounds what it leaves out.
+
+Dynamic terms
+-------------
+
+A transition follows the load's single pole after a delay. The delay, counted
+from the middle of the driver inputs' edge, and the time constant are fitted
+with ``scipy.optimize.curve_fit`` to the bench's full-scale step from code 0
+to 1023, between the DC levels of those two codes. The register's clock to Q
+is not in this delay, because the bench drives the drivers' inputs from kit
+buffers. The mean of the output over a sample period is then
+
+.. code-block:: text
+
+   y[n] = x[n] - (x[n] - x[n-1]) (t_d + tau (1 - exp(-(T - t_d) / tau))) / T
+
+and a transition across midscale adds its glitch area over the period. The
+glitch areas into and out of code 512 are the net areas of the bench's 511 to
+512 and 512 to 511 transitions less an ideal 1 LSB single-pole step, over
+5 ns. They are this bench's own figures, with kit buffers in place of the
+register, and not the glitch row's (glitch bench on the whole macro).
+
+The spectrum is that of ``y[n]`` for a full-scale tone of 401 cycles in 8192
+samples at 100 MS/s (4.895 MHz). The tone is coherent, so no window is
+applied (``scipy.signal.periodogram`` with a rectangular window). SFDR is the
+fundamental over the largest other bin. The SNR estimate divides the
+fundamental by every other bin except DC and harmonics 2 to 9, plus the
+larger of the two noise powers below.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the output noise is a .noise estimate. The bench runs .noise on
+``V(IOUTN) - V(IOUTP)`` at codes 1023 and 512 from 100 Hz to 100 MHz, 10
+points a decade, and the model integrates the density over 0 to 50 MHz,
+holding it at its 100 Hz value below 100 Hz. Noise of the bias generator is
+common to every unit, so it cancels at midscale and adds fully at full scale.
+Below about 400 kHz it sets the full-scale figure.
+
+Model bench
+-----------
+
+The bench builds ``flexsteer_core_probed`` in its run folder from
+``spice/flexsteer_core.spice`` and the assignment table. The array instances
+get their own port nets, and a 0 V source joins each unit and sub-unit port
+to the bit net that the table names. The rest of the core, drivers, switches,
+dummies and wire loads included, is copied unchanged. The core must wire the
+arrays as the table says, or the bench stops. ``tests/test_model_bench.py``
+checks the copy against ``flexsteer_core`` net for net once the probes are
+removed. There is one instance of the copy, so every figure below comes from
+the same mismatch draw.
+
+The driver inputs Q and QN are fed through ``sky130_fd_sc_hd__buf_2`` cells.
+Each buffer input is the sum of a behavioural level set by a swept code
+(zero in the transient) and a PWL source with 100 ps edges (zero in the DC
+analyses). The outputs have their 200 ohm and 2 pF loads. The run makes, in
+this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Analysis
+     - Code
+     - Gives
+   * - .dc of the code source
+     - 33 k, k = 0 to 31
+     - the transistors' output at the check codes
+   * - .op
+     - 512, the stated code
+     - the 64 probe currents, V(IOUTP), V(IOUTN) and VDDA
+   * - .ac at 1 Hz, 1 V in series with the IOUTP load
+     - 512
+     - output conductance of the 16 bit 9 units with their switches
+   * - .noise, twice
+     - 1023 and 512
+     - output noise density
+   * - .tran, 20 ps step limit
+     - 0, 1023, 511, 512, 511
+     - full-scale step, midscale transitions
+
+Code 33 k has ``k`` in both halves of the code, so bits 0 to 4 take every
+value at the check codes, and a slip in the slave array shows. The currents
+are read at one code only. Reading them at each check code's own operating
+point would make the agreement hold by construction. The check's endpoint
+INL of the transistors, at the 32 swept codes and the stated code's own
+operating point, is compared with the model's at the same 33 codes, and
+``model.inl_error_lsb`` is the largest difference. A sample fails with a
+non-zero exit when ngspice fails, a printed value or output file is missing
+or garbled, or full scale at the stated code is more than 30 % off 2 mA.
+
+The bench prints:
+
+====================================== =======================================================
+Figure                                 Meaning
+====================================== =======================================================
+``inl_error_lsb``                      largest model minus transistor INL at the 33 codes
+``dnl_lsb``, ``inl_lsb``               model DNL and endpoint INL over 1024 codes
+``sfdr_dbc``, ``snr_db``               model SFDR and SNR estimate of the 4.9 MHz tone
+``noise_estimate_fullscale_uv``        .noise estimate at code 1023, rms over 0 to 50 MHz
+``noise_estimate_midscale_uv``         .noise estimate at code 512
+``full_scale_ma``                      sum of the 62 steered probe currents at code 512
+``rout_mohm``                          bit 9 unit with its switch, at the corner's temperature
+``step_delay_ns``, ``step_tau_ns``     fitted delay and time constant
+``glitch_up_pvs``, ``glitch_down_pvs`` glitch areas into and out of code 512
+====================================== =======================================================
+
+It also writes ``model.npz`` in its run folder with the arrays ``code``,
+``dnl_lsb``, ``inl_lsb``, ``check_code``, ``inl_transistor_lsb``,
+``inl_model_lsb``, ``frequency_hz``, ``spectrum_dbc``, ``step_time_s``,
+``step_simulated`` and ``step_fitted``. ``dnl_lsb[k]`` is the step from code
+``k - 1`` to ``k``, so ``dnl_lsb[0]`` is NaN. ``step_time_s`` counts from the
+input edge.
+
+Rows
+----
+
+================ ==================================== ===================== =========================
+Row              Limit                                Runs                  Purpose
+================ ==================================== ===================== =========================
+``model_inl``    ``inl_error_lsb`` <= 0.15 LSB        5 samples, tt         the model against the
+                                                                            transistors
+``sfdr``         ``sfdr_dbc`` >= 60 dBc (stretch)     5 samples, tt         the specification's SFDR
+``model_dnl``    ``dnl_lsb`` <= 0.9 LSB               tt, ss, ff, no        catches a circuit slip
+                                                      mismatch              that the model follows
+================ ==================================== ===================== =========================
+
+``model_inl`` cannot catch a slip in a netlist that the probed copy shares,
+because the model reads the same probes. The planted fault
+``tests/faults/dead_subunit.patch`` puts sub-unit 16's gate on VSS in the
+slave array. Run at tt on a patched copy (``signoff sim ... model --corner
+tt --samples 0``), it gave a model DNL of 1.072 LSB, failing ``model_dnl``,
+while ``inl_error_lsb`` stayed at 0.0044 LSB.
+
+Results
+-------
+
+Model bench, ``signoff sim signoff/flexsteer.toml model --samples 0``, one
+run at each corner with no mismatch, master array extracted and the other
+blocks schematic (source: model for DNL, INL, SFDR and SNR, extraction for
+the rest). Noise figures are .noise estimates.
+
+============================== ========== ========== ==========
+Figure                         tt         ss         ff
+============================== ========== ========== ==========
+model INL error (LSB)          0.0043     0.0066     0.0049
+DNL (LSB)                      0.053      0.098      0.044
+INL (LSB)                      0.030      0.054      0.026
+SFDR (dBc)                     71.3       65.4       72.9
+SNR estimate (dB)              60.5       59.1       60.7
+noise at 1023 (uV rms)         134.9      128.2      144.5
+noise at 512 (uV rms)          30.8       28.2       33.1
+full scale (mA)                1.9545     1.7174     2.2605
+bit 9 unit rout (Mohm)         571        434        453
+step delay (ns)                0.398      0.611      0.310
+time constant (ns)             0.410      0.383      0.415
+glitch into 512 (pV-s)         -3.57      -8.30      -2.92
+glitch out of 512 (pV-s)       -7.44      -10.79     -7.65
+============================== ========== ========== ==========
+
+The glitch term sets SFDR. With both glitch areas set to zero, the ss run's
+own curve gives 82.4 dBc (the same run's files evaluated again). Both
+midscale glitches are negative, so they repeat at twice the tone's frequency,
+and the largest spurs are its even harmonics (9.79 MHz at -65.4 dBc at ss).
+
+Over the mismatch run of the model_inl and sfdr rows
+(``signoff sim signoff/flexsteer.toml model --corner tt --samples 5``,
+samples 1 to 5, same sources), every sample agrees with its transistors to
+within 0.010 LSB:
+
+====== =============== ========= ========= ========== ========
+Sample INL error (LSB) DNL (LSB) INL (LSB) SFDR (dBc) SNR (dB)
+====== =============== ========= ========= ========== ========
+1      0.0100          0.220     0.171     68.6       60.0
+2      0.0045          0.279     0.161     71.5       60.2
+3      0.0055          0.232     0.170     79.2       60.8
+4      0.0063          0.330     0.181     71.0       60.4
+5      0.0086          0.125     0.105     72.5       60.5
+====== =============== ========= ========= ========== ========
+
+The model bench's netlist differs from the linearity bench's, so its sample
+``N`` is a different draw from the linearity bench's sample ``N``.

@@ -112,6 +112,13 @@ The full-scale trim is done on the tester by the procedure in
 `flexsteer/trim.py`, which reads full scale at trim codes 4, 16 and 28, picks
 the code from the line through them and measures that code again.
 
+The error and noise model in `flexsteer/model.py` takes every parameter from
+one ngspice run of the model bench on a probed copy of the core at the same
+corner and sample, and is checked against the transistors at 33 DC codes
+(`doc/model.rst`). `make model-records` runs it over 300 mismatch samples at
+tt and ss and prints the worst and 3-sigma DNL, INL and SFDR with the CPU
+time; at one sample in about 160 s of CPU this takes about 27 CPU hours.
+
 ## Sources
 
 | Path | Contents |
