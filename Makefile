@@ -164,11 +164,13 @@ register-timing: register netlists decks
 # error model: its bench joins the typical run, and its long records
 BENCHES += model
 
-# 300-sample records of the model bench at tt and ss, with the run's CPU time
+# records of the model bench at tt and ss, with the run's CPU time; 300 samples
+# take about 27 CPU hours, so a shorter record is made with MODEL_SAMPLES=N
+MODEL_SAMPLES ?= 300
 .PHONY: model-records
 model-records: netlists layout
 	/usr/bin/time -f "cpu %U s user, %S s system, wall %e s" -o build/model_records.time \
-	  signoff sim $(CONFIG) model --corner tt,ss --samples 300 -j $(JOBS) \
+	  signoff sim $(CONFIG) model --corner tt,ss --samples $(MODEL_SAMPLES) -j $(JOBS) \
 	  --out build/model_records > build/model_records.log 2>&1 \
 	  || { echo "the model record run failed, see build/model_records.log"; exit 1; }
 	$(PYTHON) benches/records.py build/model_records/spec/model tt ss

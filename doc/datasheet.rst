@@ -399,25 +399,41 @@ Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
 
 .. end timing
 
-The register's timing at the kit's slow Liberty corner is not in this
-datasheet yet. The row below is held for it.
+The register's part of the clock-to-gate time is taken from the kit's
+ss_n40C_1v60 Liberty with OpenSTA, and the drivers' part from a glitch run
+at ss on the extracted master array (``make register-timing``, described in
+the input register's chapter). The macro's benches simulate the hand netlist
+of the register, ten dfrbp_1 on one clkbuf_4. The flow's netlist, with its
+two-level clock tree, is given for comparison and misses the allowance.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Budget
-     - Figure
+     - Hand netlist
+     - Flow's netlist
      - Source
-   * - CLK pin to the last switch gate, register from the kit's ss_n40C_1v60
-       Liberty plus the driver's simulated delay at ss
+   * - CLK pin to the last switch gate at the slow corner
      - 1.9 ns
-     - not yet measured
-     - Liberty (register) and schematic (driver)
-   * - Setup and hold of D[9:0] and recovery of RST_N to CLK at ss_n40C_1v60
+     - 1.666 ns
+     - 1.932 ns
+     - Liberty ss_n40C_1v60 (register) and schematic at ss (drivers)
+   * - The same with the 5 % late derate on the register
      -
-     - not yet measured
-     - Liberty
+     - 1.728 ns
+     - 2.007 ns
+     - as above
+   * - Worst setup slack at 100 MHz, slow / fast, 5 % derate
+     -
+     -
+     - 6.030 / 7.265 ns
+     - flow bench, OpenROAD flow, routed
+   * - Worst hold slack, slow / fast, 5 % derate
+     -
+     -
+     - 0.311 / 0.175 ns
+     - flow bench, OpenROAD flow, routed
 
 Note that ngspice's ss corner is faster than the kit's ss_n40C_1v60 Liberty
 figures for dfrbp_1, so the latest gate crossing in the timing table above

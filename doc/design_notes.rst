@@ -471,6 +471,12 @@ Input register
        CTS_CLUSTER_DIAMETER)
      - The same root and two leaves as the default tree.
      - Not adopted.
+   * - Clock tree without sink clustering, clkbuf_16 as root and buffer
+       (CTS_ARGS)
+     - Again a root and two leaves, three clkbuf_16 in the routed netlist.
+       Its timing was not run, because the tree has the shape of the
+       clkbuf_16 attempt above.
+     - Not adopted.
 
 The glitch figures of the flow's netlist come from the glitch bench at each
 corner on the extracted master array without mismatch, and the code error
