@@ -404,6 +404,37 @@ worst DNL and INL stay well inside the specification's 0.9 and 1.5 LSB.
 The spread of untrimmed full scale stays inside the 1.5 % allowed for it.
 Three sigma at ss is 3.2 % of full scale, about three trim codes.
 
+``make model-records MODEL_SAMPLES=60 JOBS=7`` ran the model bench over 60
+mismatch samples at tt and at ss, not the 300 asked for. One run takes about
+160 s of CPU, most of it in ngspice's expansion of the netlist, so 300
+samples at two corners would take about 27 CPU hours. The 120 runs took
+16,011 s of user and 196 s of system CPU in 40 minutes. Every sample held
+the model's agreement with the transistors (worst 0.044 LSB at ss sample 21
+against 0.15 LSB), and the lowest SFDR is 61.94 dBc (ss sample 23). The
+model bench's sample numbers draw other mismatch than the linearity bench's,
+because its netlist differs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL worst / mean / mean + 3 sigma (LSB)
+     - INL worst / mean / mean + 3 sigma (LSB)
+     - SFDR worst / mean / mean - 3 sigma (dBc)
+   * - tt
+     - 0.374 / 0.176 / 0.419
+     - 0.292 / 0.149 / 0.304
+     - 66.21 / 71.11 / 62.67
+   * - ss
+     - 0.495 / 0.235 / 0.546
+     - 0.395 / 0.206 / 0.412
+     - 61.94 / 66.30 / 58.84
+
+At ss the mean less 3 sigma of SFDR falls below the 60 dBc stretch goal. The
+midscale glitch term of the model sets it there (error model, Dynamic terms),
+and that
+term comes from kit buffers driving the drivers, not from the register.
+
 Macro and benches
 -----------------
 

@@ -144,9 +144,11 @@ their cell lists. The item is listed in `signoff/pending` as
 The error and noise model in `flexsteer/model.py` takes every parameter from
 one ngspice run of the model bench on a probed copy of the core at the same
 corner and sample, and is checked against the transistors at 33 DC codes
-(`doc/model.rst`). `make model-records` runs it over 300 mismatch samples at
-tt and ss and prints the worst and 3-sigma DNL, INL and SFDR with the CPU
-time; at one sample in about 160 s of CPU this takes about 27 CPU hours.
+(error model chapter). `make model-records` runs it over 300 mismatch samples
+at tt and ss and prints the worst and 3-sigma DNL, INL and SFDR with the CPU
+time. At about 160 s of CPU a sample this takes about 27 CPU hours, so the
+record in the design notes has 60 samples at each corner
+(`MODEL_SAMPLES=60`), and the item stays in `signoff/pending`.
 
 ## Sources
 
