@@ -432,8 +432,7 @@ because its netlist differs.
 
 At ss the mean less 3 sigma of SFDR falls below the 60 dBc stretch goal. The
 midscale glitch term of the model sets it there (error model, Dynamic terms),
-and that
-term comes from kit buffers driving the drivers, not from the register.
+and that term comes from kit buffers driving the drivers, not from the register.
 
 Macro and benches
 -----------------
