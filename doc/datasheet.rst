@@ -143,7 +143,7 @@ percent.
 
 .. begin electrical: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
+Written by ``doc/tables.py`` from the CI run at commit cc95e9e.
 
 .. list-table::
    :header-rows: 1
@@ -253,17 +253,17 @@ Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
      - extraction
      - startup
    * - Model INL against transistors
+     - tt, 5 samples
      -
-     -
-     - not yet measured
-     -
+     - 0.006975
+     - 0.009983
      - LSB
      - model
      - model
    * - SFDR at 4.9 MHz
-     -
-     -
-     - not yet measured
+     - tt, 5 samples
+     - 68.59
+     - 72.53
      -
      - dBc
      - model
@@ -332,6 +332,14 @@ Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
      - us
      - extraction
      - startup_offset
+   * - DNL of the model over all 1024 codes, without mismatch, every corner
+     - tt, ss, ff
+     -
+     - 0.05251
+     - 0.09788
+     - LSB
+     - model
+     - model
    * - Unit current sigma over mean, analog configuration
      - ss, 30 samples
      -
@@ -356,7 +364,7 @@ capacitance.
 
 .. begin timing: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
+Written by ``doc/tables.py`` from the CI run at commit cc95e9e.
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +459,7 @@ run folders at that corner.
 
 .. begin noise: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
+Written by ``doc/tables.py`` from the CI run at commit cc95e9e.
 
 .. list-table::
    :header-rows: 1
@@ -463,21 +471,21 @@ Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
      - Unit
      - Source
    * - Output noise at code 1023, 0 to 50 MHz (.noise estimate)
-     - not yet measured
-     -
-     -
+     - 135
+     - 128.1
+     - 144.5
      - uV
      - model, .noise
    * - Output noise at midscale, 0 to 50 MHz (.noise estimate)
-     - not yet measured
-     -
-     -
+     - 30.79
+     - 28.22
+     - 33.1
      - uV
      - model, .noise
    * - SNR of the 4.9 MHz tone with that noise (.noise estimate)
-     - not yet measured
-     -
-     -
+     - 60.04
+     - 59.07
+     - 60.74
      - dB
      - model, .noise
 
@@ -495,7 +503,7 @@ in the kit's Liberty.
 
 .. begin areas: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run of commit eaa5e04 and the netlists.
+Written by ``doc/tables.py`` from the CI run at commit cc95e9e and the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -602,7 +610,7 @@ still open, with their reasons, are listed in ``signoff/pending``.
 
 .. begin rows: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
+Written by ``doc/tables.py`` from the CI run at commit cc95e9e.
 
 .. list-table::
    :header-rows: 1
@@ -687,39 +695,39 @@ Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
      - extraction
    * - ``model_inl``
      - <= 0.15 LSB
-     -
-     -
-     - not yet measured
+     - 0.009983 LSB
+     - tt, sample 1
+     - met
      - model
    * - ``sfdr``
      - >= 60 dBc
-     -
-     -
-     - not yet measured (stretch)
+     - 68.59 dBc
+     - tt, sample 1
+     - met (stretch)
      - model
    * - ``logic_bench``
      - <= 0 errors
-     -
-     -
-     - not yet measured
+     - 0 errors
+     - tt
+     - met
      - RTL in Icarus
    * - ``logic_reset``
      - <= 0 bits
-     -
-     -
-     - not yet measured
+     - 0 bits
+     - tt
+     - met
      - RTL in Icarus
    * - ``flow_violations``
      - <= 0 violations
-     -
-     -
-     - not yet measured
+     - 0 violations
+     - tt
+     - met
      - OpenROAD flow
    * - ``flow_slack``
      - >= 0 ns
-     -
-     -
-     - not yet measured
+     - 0.1753 ns
+     - tt
+     - met
      - OpenROAD flow
    * - ``master_area``
      -
@@ -775,6 +783,12 @@ Written by ``doc/tables.py`` from the CI run of commit eaa5e04.
      - ff, ramp of 100 ns
      - met
      - extraction
+   * - ``model_dnl``
+     - <= 0.9 LSB
+     - 0.09788 LSB
+     - ss
+     - met
+     - model
    * - ``unit_match``
      - <= 0.14 %
      - 0.1256 %

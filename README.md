@@ -38,7 +38,7 @@ curves are in the datasheet.
 
 <!-- begin results: written by doc/tables.py, edit the generator and not this block -->
 
-Written by `doc/tables.py` from the CI run of commit eaa5e04.
+Written by `doc/tables.py` from the CI run at commit cc95e9e.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -54,12 +54,12 @@ Written by `doc/tables.py` from the CI run of commit eaa5e04.
 | Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.0348 / 0.0679 / 0.032 LSB | tt / ss / ff | extraction |
 | Worst phase margin of the bias loops (stability bench) | >= 60 deg | 67.39 / 69.35 / 69.68 deg | tt / ss / ff | extraction |
 | Start-up, ramps of 100 ns, 10 us and 1 ms (startup bench) | <= 20 us | 14.3 us | worst at ss, ramp of 100 ns | extraction |
-| Model INL against transistors (model bench) | <= 0.15 LSB | not yet measured |  | model |
-| SFDR at 4.9 MHz (model bench) | >= 60 dBc, stretch | not yet measured |  | model |
-| Register bench failures (logic bench) | <= 0 errors | not yet measured |  | RTL in Icarus |
-| Register outputs unknown after reset (logic bench) | <= 0 bits | not yet measured |  | RTL in Icarus |
-| Register flow violations (flow bench) | <= 0 violations | not yet measured |  | OpenROAD flow |
-| Register worst slack (flow bench) | >= 0 ns | not yet measured |  | OpenROAD flow |
+| Model INL against transistors (model bench) | <= 0.15 LSB | 0.009983 LSB | worst at tt, sample 1 | model |
+| SFDR at 4.9 MHz (model bench) | >= 60 dBc, stretch | 68.59 dBc | worst at tt, sample 1 | model |
+| Register bench failures (logic bench) | <= 0 errors | 0 errors | tt | RTL in Icarus |
+| Register outputs unknown after reset (logic bench) | <= 0 bits | 0 bits | tt | RTL in Icarus |
+| Register flow violations (flow bench) | <= 0 violations | 0 violations | tt | OpenROAD flow |
+| Register worst slack (flow bench) | >= 0 ns | 0.1753 ns | tt | OpenROAD flow |
 | Master array area | stretch | 1.839e5 um2 |  | layout (bounding box) |
 
 The project adds rows of its own, judged in the same run.
@@ -74,17 +74,22 @@ The project adds rows of its own, judged in the same run.
 | Unrounded trim code, mean and 3 sigma (trim bench) | 0 to 31 code | 4.912 to 30.67 code | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
 | Untrimmed full scale at code 16, sigma over mean (linearity bench) | <= 1.5 % | 0.9583 % | worst at ss | extraction |
 | Start-up with 3 sigma of the reference amplifier's offset, each sign (startup_offset bench) | <= 20 us | 15.11 us | worst at ff, ramp of 100 ns | extraction |
+| DNL of the model over all 1024 codes, without mismatch, every corner (model bench) | <= 0.9 LSB | 0.05251 / 0.09788 / 0.04429 LSB | tt / ss / ff | model |
 | Unit current sigma over mean, analog configuration (array_match bench) | <= 0.14 % | 0.1256 % | worst at ss | extraction |
 
 <!-- end results -->
 
-The master array's analog configuration ends SIGNOFF PASS: DRC clean, LVS
-matched (192 devices, 38 ports), and its planted fault (an open M2 piece) is
-caught by LVS. The models configuration ends SIGNOFF OPEN, with only the rows
-of the error model, the register and its flow failing, all listed in
-`signoff/pending`. The crossings of the specification's ranges, the
-300-sample records and the supply drops on a resistance extraction are make
-targets whose results, misses included, are in the design notes.
+Both configurations end SIGNOFF PASS in the CI run named above (`.ci/run` in
+a clean clone with an empty HOME, 58.7 minutes on this 8-core machine, longer
+than the 30 minutes aimed at, mostly for the model bench's eleven runs of
+about 160 s of CPU each). The master array's analog configuration is DRC
+clean, LVS matched (192 devices, 38 ports), and its planted fault (an open M2
+piece) is caught by LVS. In the models configuration every row is met, and
+its three planted faults (swapped outputs, a dead sub-unit and swapped
+register outputs) are each caught. The items still open are listed in
+`signoff/pending`, which CI prints. The crossings of the specification's
+ranges, the mismatch records and the supply drops on a resistance extraction
+are make targets whose results, misses included, are in the design notes.
 
 ## Pins
 
