@@ -1,12 +1,15 @@
 """Logic bench: the register's self-checking testbench and reset test in Icarus."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import dc  # noqa: E402
+
 CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 SOURCES = [
     CELL_MODELS / "primitives.v",
@@ -57,12 +60,10 @@ def main():
 
     for top, names, figure in TESTBENCHES:
         output = run(top, folder)
-        values = {}
-        for name in names:
-            found = re.findall(rf"^{name} = (\d+)\s*$", output, re.M)
-            if len(found) != 1:
-                raise BenchError(f"{top} printed {len(found)} lines of {name}, see {folder / top}.log")
-            values[name] = int(found[0])
+        try:
+            values = {name: int(value) for name, value in dc.printed(output, names, BenchError).items()}
+        except BenchError as error:
+            raise BenchError(f"{top}: {error}, see {folder / top}.log") from error
         if values[names[0]] == 0:
             raise BenchError(f"{top} made no {names[0]}")
         print(f"{top}: {names[0]} {values[names[0]]}")

@@ -560,8 +560,10 @@ at every process corner and over the mismatch run.
 Curves
 ------
 
-Each curve is drawn by ``doc/curves.py`` from the run folders of one
-``signoff run`` and names the bench, corners, source and run at its foot.
+Each curve is drawn by ``doc/curves.py`` (``make datasheet``, which CI runs
+after ``make check``) from the run folders of one ``signoff run``, and names
+the bench, corners, source and run at its foot. The tables marked as written
+by ``doc/tables.py`` come from the same run.
 
 .. image:: curves/linearity.png
    :width: 80%
