@@ -143,7 +143,7 @@ percent.
 
 .. begin electrical: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit cc95e9e.
+Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
 
 .. list-table::
    :header-rows: 1
@@ -364,7 +364,7 @@ capacitance.
 
 .. begin timing: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit cc95e9e.
+Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
 
 .. list-table::
    :header-rows: 1
@@ -459,7 +459,7 @@ run folders at that corner.
 
 .. begin noise: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit cc95e9e.
+Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +503,7 @@ in the kit's Liberty.
 
 .. begin areas: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit cc95e9e and the netlists.
+Written by ``doc/tables.py`` from the CI run at commit 3a6aa52 and the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -612,7 +612,7 @@ still open, with their reasons, are listed in ``signoff/pending``.
 
 .. begin rows: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit cc95e9e.
+Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
 
 .. list-table::
    :header-rows: 1

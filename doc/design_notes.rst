@@ -549,8 +549,9 @@ Error model bench
   and 1,200 nfet_01v8 instances behind the same header took 2.2 and 17.6 s).
   The rest is the sweep (27 s), the transient (28 s), the two .noise runs
   (5 s) and the operating point and AC run (4 s).
-- With the model bench in it, CI (``.ci/run`` in a clean clone, commit
-  cc95e9e) took 58.7 minutes against the 30 aimed at. The bench runs eleven
+- With the model bench in it, CI (``.ci/run`` in a clean clone) took 58.7
+  minutes at commit cc95e9e and 47.5 minutes at commit 3a6aa52, against the
+  30 aimed at. The bench runs eleven
   times (five samples and the nominal run at tt, ss and ff, and the planted
   dead sub-unit at three corners) at about 160 s of CPU each, against 33
   minutes for the run before the model bench (commit eaa5e04). No fix is

@@ -38,7 +38,7 @@ curves are in the datasheet.
 
 <!-- begin results: written by doc/tables.py, edit the generator and not this block -->
 
-Written by `doc/tables.py` from the CI run at commit cc95e9e.
+Written by `doc/tables.py` from the CI run at commit 3a6aa52.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ The project adds rows of its own, judged in the same run.
 <!-- end results -->
 
 Both configurations end SIGNOFF PASS in the CI run named above (`.ci/run` in
-a clean clone with an empty HOME, 58.7 minutes on this 8-core machine, longer
+a clean clone with an empty HOME, 47.5 minutes on this 8-core machine, longer
 than the 30 minutes aimed at, mostly for the model bench's eleven runs of
 about 160 s of CPU each). The master array's analog configuration is DRC
 clean, LVS matched (192 devices, 38 ports), and its planted fault (an open M2
