@@ -6,8 +6,9 @@ below is a fault shown with a concrete failing case, the fix taken into the
 design, and the test or run that covers it. Findings 11 to 21 are numbered
 as in the review of the first landing and the review of the plan for the
 corners, the layout and the model. Findings 22 and
-23 came from a second reading of the plan, and 24 from drawing the master
-array.
+23 came from a second reading of the plan, 24 from drawing the master
+array, and 25 to 27 from building the input register's RTL, its flow and
+the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +240,35 @@ array.
        replaces the schematic in every bench that uses it.
      - the master array's configuration of kind analog (DRC, LVS and the
        unit-sigma row at ss) and its planted fault, an open M2 piece
+   * - 25
+     - The stock flow's clock tree for ten flops is a clkbuf_8 root with two
+       clkbuf_8 leaves. With the kit's ss_n40C_1v60 Liberty it takes the CLK
+       pin to the last switch gate to 1.932 ns, past the 1.9 ns allowance of
+       finding 4.
+     - medium
+     - the macro's benches keep the hand netlist with one clkbuf_4 (1.666 ns
+       by the same method). The flow's netlist can be swapped in with
+       ``make netlists REGISTER=flow``. The item stays in the pending list
+       until the tree is built by hand or shown out of reach.
+     - ``make register-timing``, and the flow bench (flow_violations and
+       flow_slack rows)
+   * - 26
+     - The analog benches simulate the register's SPICE netlist, so a slip
+       in the RTL, such as Q and QN crossed or reset loading another code,
+       passes every analog row.
+     - medium
+     - a self-checking Icarus testbench around the RTL (directed codes,
+       every bit both ways, seeded random codes, a reset in mid-stream) and
+       a reset test that counts unknown outputs.
+     - the logic_bench and logic_reset rows, and the planted fault
+       register_outputs_swapped (Q and QN of every flop crossed in a copy of
+       the RTL)
+   * - 27
+     - Figures typed into the datasheet drift from the runs that made them
+       as soon as a circuit changes.
+     - low
+     - the README's results table, the datasheet's tables and its curves are
+       written by committed generators from one ``signoff run``, and each
+       names that run.
+     - ``make datasheet``, which CI runs after ``make check`` and which fails
+       on a missing figure or run folder
