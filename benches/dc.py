@@ -13,6 +13,11 @@ from benches.decks import LEVELS, buffered, trim_nodes, trim_pins  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# Direct Newton from zero fails on the whole macro and on the probed core, and
+# its 100 lost iterations cost as much as the gmin stepping that follows, so
+# their decks go straight to gmin stepping.
+NO_DIRECT_NEWTON = ".option noopiter"
+
 
 class SimulationError(RuntimeError):
     pass

@@ -106,6 +106,7 @@ def data_sources(bit, high):
 
 def netlist(probed_path, high):
     lines = dc.preamble() + [f".include {probed_path}"] + dc.supplies() + trim_pins("", 16)
+    lines.append(dc.NO_DIRECT_NEWTON)
     lines.append("vcode code 0 dc 0")
     for bit in range(10):
         lines += data_sources(bit, high)
@@ -132,8 +133,13 @@ def bit9_units(table):
 def control(table):
     body = ["set num_threads=1", "set numdgt=12"]
 
-    # the check codes 33 k in one sweep, each point starting from the last
+    # the check codes 33 k in one sweep, each point starting from the last.
+    # In the HSPICE mode of the start-up file ngspice solves every .dc point
+    # from zero, so the mode is dropped for the sweep alone. ngspice reads it
+    # again only when it reads a file, hence the empty script after each set.
+    body += ['echo "*ng_script" > mode.ngs', "set behavior = $ngbehavior", "set ngbehavior = a", "source mode.ngs"]
     body += [f"dc vcode 0 {SWEEP_CODES[-1]} 33", "let out = v(ioutn) - v(ioutp)", "wrdata sweep.txt out"]
+    body += ["set ngbehavior = $behavior", "source mode.ngs"]
 
     # the stated code: every probe current and both output levels
     body += [f"alter vcode dc = {STATED_CODE}", "op"]
