@@ -14,7 +14,16 @@ vlow VDDA OUTP 0.4
 set num_threads=1
 
 * each point starts from the one below, so a state that sticks off shows
+* in the HSPICE mode of the start-up file ngspice solves every .dc point from
+* zero, which loses the state that the sweep must carry up, so the mode is
+* dropped for the sweep. ngspice reads it again only when it reads a file.
+echo "*ng_script" > mode.ngs
+set behavior = $ngbehavior
+set ngbehavior = a
+source mode.ngs
 dc vdda 0 $&top 0.01
+set ngbehavior = $behavior
+source mode.ngs
 let last = length(i(vbit9)) - 1
 let sweep_iset_ua = i(vbit9)[last] * 1e6 / 16
 echo "sweep_iset_ua = $&sweep_iset_ua"
