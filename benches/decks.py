@@ -186,27 +186,34 @@ def glitch_deck():
 
 
 def startup_deck():
-    """Core with both supplies ramped over {ramp}, against a core on steady supplies."""
+    """Core with both supplies ramped over {ramp}, against its own operating point at full supply."""
     lines = ["flexsteer start-up bench, supplies ramped over {ramp}"] + includes()
     lines += [
-        "vdda vdda 0 {vdd}",
-        "vddd vddd 0 {vddd}",
-        "vtb vtb 0 {vddd}",
-        "vrampa rvdda 0 pwl(0 0 {ramp} {vdd})",
-        "vrampd rvddd 0 pwl(0 0 {ramp} {vddd})",
+        "vrampa rvdda 0 dc 0 pwl(0 0 {ramp} {vdd})",
+        "vrampd rvddd 0 dc 0 pwl(0 0 {ramp} {vddd})",
     ]
-    lines += held_core("st", 1023) + held_core("rp", 1023, "rvdda", "rvddd", "rvddd")
-    lines.append(".csparam ramp_time={ramp}")
+    lines += held_core("rp", 1023, "rvdda", "rvddd", "rvddd")
+    lines += [".csparam ramp_time={ramp}", ".csparam vdda_level={vdd}"]
+
+    # the final level is the .op at full supply. ngspice starts a transient
+    # from the DC values where a source has one, so they go back to zero.
     body = [
-        "save stioutp rpioutp rvdda vdda",
+        "save rpioutp rvdda",
+        "alter vrampa dc = $&vdda_level",
+        "alter vrampd dc = $&vddd_level",
+        "op",
+        "let final = (v(rvdda) - v(rpioutp)) / 200",
+        "set final_level = $&final",
+        "alter vrampa dc = 0",
+        "alter vrampd dc = 0",
         "let stop = ramp_time + 40e-6",
         "let step_limit = ramp_time / 2000",
         "if step_limit < 20e-9",
         "let step_limit = 20e-9",
         "end",
         "tran 1n $&stop 0 $&step_limit",
-        "let steady = (v(vdda) - v(stioutp)) / 200",
         "let ramped = (v(rvdda) - v(rpioutp)) / 200",
+        "let steady = ramped * 0 + $final_level",
         "wrdata startup.txt steady ramped",
     ]
     return lines + control(body)

@@ -98,7 +98,7 @@ def startup():
     t, steady, ramped = record("startup.txt", 2)
     final = steady[-1]
     if ms.is_dead(final, FULL_SCALE_A):
-        raise ms.MeasureError(f"steady core's full scale {final * 1e3:.3f} mA: bias dead")
+        raise ms.MeasureError(f"full scale {final * 1e3:.3f} mA at full supply: bias dead")
     ramp = float(os.environ.get("SIGNOFF_RAMP", "nan").replace("u", "e-6").replace("n", "e-9").replace("m", "e-3"))
     if not np.isfinite(ramp):
         raise ms.MeasureError("SIGNOFF_RAMP is not set")

@@ -275,9 +275,9 @@ to 1 GHz, and the reference loop gain at least 6 dB below unity from 5 MHz to
 1 GHz. That run was not repeated on the present sizes.
 
 Start-up from the startup bench of the models configuration (a core held at
-code 1023 with both supplies ramped together, against a second core on
-steady supplies in the same deck), time from full supply to full-scale
-current within 1 % of the steady core's. With a 1 ms ramp the current is
+code 1023 with both supplies ramped together), time from full supply to
+full-scale current within 1 % of the same core's operating point at full
+supply, which the deck solves before the transient. With a 1 ms ramp the current is
 within 1 % before the supplies are full, which counts as zero. The reference
 comes up in about 3 us (a development run at tt), and the servo output then
 slews onto its 34 pF node for most of the rest.
