@@ -405,10 +405,11 @@ The spread of untrimmed full scale stays inside the 1.5 % allowed for it.
 Three sigma at ss is 3.2 % of full scale, about three trim codes.
 
 ``make model-records MODEL_SAMPLES=60 JOBS=7`` ran the model bench over 60
-mismatch samples at tt and at ss, not the 300 asked for. One run takes about
-160 s of CPU, most of it in ngspice's expansion of the netlist, so 300
-samples at two corners would take about 27 CPU hours. The 120 runs took
-16,011 s of user and 196 s of system CPU in 40 minutes. Every sample held
+mismatch samples at tt and at ss, not the 300 asked for. The 120 runs took
+16,011 s of user and 196 s of system CPU in 40 minutes, about 135 s a run,
+most of it in the analyses (see Error model bench below). With the present
+bench a run's simulations take 86 to 106 s at tt, so 300 samples at two
+corners would take about 16 CPU hours. Every sample held
 the model's agreement with the transistors (worst 0.044 LSB at ss sample 21
 against 0.15 LSB), and the lowest SFDR is 61.94 dBc (ss sample 23). The
 model bench's sample numbers draw other mismatch than the linearity bench's,
@@ -455,6 +456,146 @@ Macro and benches
   4.1 GB and a start-up run 2.7 GB, against 24 GB on the machine. The
   Makefile now bounds the number of simulations side by side by memory
   (4.5 GB each) as well as by cores, and passes it to ``signoff run``.
+
+CI time
+~~~~~~~
+
+CI (``.ci/run`` in a clean clone) took 58.7 minutes at commit cc95e9e and
+47.5 minutes at commit 3a6aa52, against the 30 minutes aimed at, and 33
+minutes before the model bench (commit eaa5e04). ``make check`` runs
+``signoff run`` on each configuration with five simulations side by side on
+this machine (the Makefile's bound by memory), so its wall time is about its
+CPU time over five.
+
+The table counts the CPU time of ``make check`` from single runs. Each
+bench was run with ``signoff sim CONFIG BENCH --corner tt --samples 0 -j 1``
+(``array_match`` at ss, its only corner), and a run's time is the command's
+CPU time less the 28 to 40 s that signoff spends on extraction and netlists
+in every command, which ``make check`` spends once for each configuration.
+The runs of ``make check`` are those of the rows: every corner and ``at``
+point of each row, its samples at its corners (tt where it names none), and
+each planted fault's row again at its corners. A mismatch sample was timed
+with ``--samples 2`` for trim and model (35 s and 76 to 96 s), and every
+sample and every ss and ff run is counted at its bench's tt figure. Whether
+``signoff run`` runs ``bias_breakdown``, which has no row, was not checked.
+The figures were taken while other simulations shared the machine, so they
+are good to about 20 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in make check
+     - CPU of a tt run, before / after (s)
+     - In make check, before / after (CPU min)
+   * - trim
+     - 105 (15 + 90 samples)
+     - 47 / 35 to 43
+     - 82 / 63
+   * - startup_offset
+     - 9
+     - 357 / 128
+     - 54 / 19
+   * - startup
+     - 9
+     - 177 / 64
+     - 27 / 9.6
+   * - model
+     - 11 (3 + 5 samples + 3 fault)
+     - 171 / 86 to 106
+     - 31 / 17
+   * - function
+     - 4 (3 + 1 fault)
+     - 322 / 322
+     - 21 / 21
+   * - settling
+     - 3
+     - 389 / 389
+     - 19 / 19
+   * - glitch
+     - 3
+     - 151 / 151
+     - 7.6 / 7.6
+   * - linearity
+     - 93 (3 + 90 samples)
+     - 7 / 7
+     - 11 / 11
+   * - bias_breakdown
+     - 3, if run (no row)
+     - 219 / 219
+     - 11 / 11
+   * - bias_sweep
+     - 3
+     - 157 / 8
+     - 7.9 / 0.4
+   * - array_match
+     - 31 (1 + 30 samples)
+     - 4 / 4
+     - 2.1 / 2.1
+   * - stability
+     - 3
+     - 13 / 13
+     - 0.7 / 0.7
+   * - headroom
+     - 3
+     - 6 / 6
+     - 0.3 / 0.3
+   * - rout
+     - 1
+     - 5 / 5
+     - 0.1 / 0.1
+   * - flow
+     - 1
+     - 76 / 76
+     - 1.3 / 1.3
+   * - logic
+     - 2 (1 + 1 fault)
+     - 1 / 1
+     - 0.0 / 0.0
+
+The total is about 276 CPU minutes before and 183 after, or about
+55 and 37 minutes on five simulations side by side. CI was not run
+again. The changes, each checked at tt without mismatch
+against the same command before it:
+
+- Model bench (see Error model bench below): a run's simulations went from
+  171 s to between 86 and 106 s.
+- Bias sweep. In the HSPICE mode every one of the sweep's 181 points was
+  solved from zero, so the deck did not carry the state up from zero supply
+  as its row says. The deck now leaves that mode for the sweep, as the model
+  bench does. ``sweep_ratio`` is 0.977277 at tt before and after, and 0.8587
+  at ss and 1.1302 at ff after, as in the CI run at commit 3a6aa52 (0.8587
+  and 1.13). A run went from 157 s to 8 s.
+- Start-up. The deck carried a second core on steady supplies through the
+  whole transient only to read its final current. The final level is now
+  the ramped core's own operating point at full supply, solved before the
+  transient, and the ramp sources are set back to zero for the transient
+  (ngspice starts a transient from a source's DC value where it has one).
+  ``startup_us`` at tt is 12.069, 9.1109 and 0 us for the 100 ns, 10 us
+  and 1 ms ramps before and after, at 1.9545 mA, and the command went from
+  566 s to 228 s. The ``startup_offset`` bench runs the same deck on
+  its offset copies. At tt its ``startup_us`` is 12.48, 9.4972 and 0 us before
+  and 12.48, 9.4971 and 0 us after, the full scale with the positive offset
+  1.8645 and 1.8644 mA and with the negative one 2.044 mA, and the command
+  went from 1,111 s to 425 s.
+- Trim. The decks set ``.option noopiter``: one tester deck (tt, 85 C, 1.98
+  V, code 16, run by hand with the run's start-up file) took 366 iterations
+  and 14.4 s of CPU before and 265 iterations and 10.0 s after, with the
+  same reading of 1.9545 mA. Where the held code is read at the tester's own
+  conditions (the nominal run at 1.8 V and 27 C and every mismatch run) the
+  tester's reading of the same deck is used again, which saves one of five
+  decks. The readings at tt are unchanged (1.67090, 1.95450, 2.00197 and
+  2.24100 mA at codes 4, 16, 18 and 28), a run at another ``at`` point takes
+  43 s against 49 s and a mismatch run 35 s.
+- Tried and not kept: the trim bench's three probe codes in one ngspice run
+  with ``alter`` took 30 s against 29 s for three runs (tt, before
+  ``noopiter``), so the decks stay one for each code. A deck's parsing takes
+  about 5 s of the 10 s of the hand run above, so this should be timed again
+  without other simulations on the machine.
+
+The function, settling and glitch benches were not shortened. Their step
+limits are set by what they measure (for the function bench, see the first
+note above), and their runs were only timed.
 
 Input register
 --------------
@@ -524,9 +665,12 @@ Error model bench
   altering the data sources. Every ``op`` started again with gmin stepping
   (about 320 Newton iterations), and the codes took 55 s of the run at tt.
   One ``.dc`` sweep of a code source, each point starting from the last,
-  takes 27 s. Sweeping the codes in Gray order through a table of pin
+  took 27 s. Sweeping the codes in Gray order through a table of pin
   levels took as long (28 s). Quarter steps between the codes in that order
   took 20 s, which did not justify the table, so the plain sweep is kept.
+  These three figures came from ngspice run without the start-up file that
+  signoff writes, where a ``.dc`` point does start from the last one (see
+  below).
 - A behavioural source with a ``pwl(time, ...)`` term for the transient gave
   pin levels near -1e12 V in a ``.dc`` sweep (a small test deck), because
   ngspice evaluates ``time`` as the sweep value there. Each pin is now the sum
@@ -542,17 +686,54 @@ Error model bench
 - A 50 ps step limit in the transient moved the glitch area into code 512
   from -3.57 to -5.28 pV-s (tt, no mismatch, 5 ns window), so the limit
   stays at 20 ps.
-- One run takes about 155 to 160 s of CPU and 1.49 GB (``signoff sim``, tt,
-  ss and ff without mismatch), against a goal of about a minute. Expanding
-  the netlist of about 1,300 kit devices takes about 65 s of it, and
-  ngspice's expansion time grows with the square of the device count (400
-  and 1,200 nfet_01v8 instances behind the same header took 2.2 and 17.6 s).
-  The rest is the sweep (27 s), the transient (28 s), the two .noise runs
-  (5 s) and the operating point and AC run (4 s).
-- With the model bench in it, CI (``.ci/run`` in a clean clone) took 58.7
-  minutes at commit cc95e9e and 47.5 minutes at commit 3a6aa52, against the
-  30 aimed at. The bench runs eleven
-  times (five samples and the nominal run at tt, ss and ff, and the planted
-  dead sub-unit at three corners) at about 160 s of CPU each, against 33
-  minutes for the run before the model bench (commit eaa5e04). No fix is
-  built yet. The netlist expansion is the part to cut.
+- One run took about 160 s of CPU and 1.49 GB (``signoff sim
+  signoff/flexsteer.toml model --corner tt --samples 0 -j 1``, no
+  mismatch). The start-up file that signoff writes for every run sets
+  ngspice's HSPICE mode (``set ngbehavior=hsa``), and with it the expansion
+  of subcircuits and parameters takes 4.7 s and parsing 1.7 s. The 65 s of
+  expansion, growing with the square of the device count, that was given
+  here before came from ngspice run by hand without that file (72.7 s on the
+  same deck) and does not apply to the runs that CI makes. The time went
+  into the analyses: the 33-point ``.dc`` 64 s, the ``.op`` 2.3 s, the
+  ``.ac`` 2.1 s, each ``.noise`` about 2.5 s and the ``.tran`` 29 s.
+- The ``.dc`` took 10,838 Newton iterations, 328 a point, and the ``.op``
+  355. Raising itl2 made it worse (13,788 iterations at 200, 33,193 at
+  500), ``.option rshunt`` at 1e10 and 1e12 and abstol 1e-11 did not help,
+  and ``.option klu`` cut the sweep to 50 s but cannot run the ``.noise``.
+  The cause is the HSPICE mode, in which ngspice solves every ``.dc`` point
+  as a new operating point from zero instead of starting from the last
+  point. A sweep of a source joined to nothing but a resistor, with nothing
+  else changing, took 355 iterations a point, as many as a fresh ``.op``.
+  The drivers with their buffers alone took 18 iterations a point in that
+  mode and 4.7 without it. Direct Newton from zero then fails on the probed
+  core, so every point lost 100 iterations before gmin stepping. It fails
+  on the bias generator alone (218 iterations, gmin stepping) and on the
+  core with fixed sources in place of the bias generator (201 iterations),
+  so the bias loops' start-up is not the only part that needs gmin
+  stepping. Which nodes hold it back was not isolated. The iteration counts
+  in this note and the next come from the bench's deck, or from decks of the
+  parts named, run by hand in ngspice with the run's start-up file and
+  ``rusage`` added.
+- The bench now leaves the HSPICE mode for the ``.dc`` alone, so that each
+  point starts from the last, and its deck sets ``.option noopiter``, so
+  that every operating point goes straight to gmin stepping. The netlist
+  and the kit's models are still parsed in the HSPICE mode. ngspice reads
+  the mode again only when it reads a file, so the control section sources
+  an empty script after each change. The sweep now takes 3,848
+  iterations, and 8 of its 32 later points still fall back to gmin
+  stepping. Each ``.op`` takes 255. A larger
+  itl2 (300) in the new mode gave 4,726 iterations, because those points
+  then converge after 100 to 300 iterations.
+  At tt without mismatch, ``inl_error_lsb`` moved from 0.0043218 to
+  0.0043212 LSB, the transistors' INL at the 33 codes by at most 0.00016
+  LSB, and every other printed figure kept its digits (``signoff sim
+  signoff/flexsteer.toml model --corner tt --samples 0 -j 1``, before and
+  after the change, extracted master array). The run's simulations took
+  171 s before and 106 s after, and the whole command 207 s and 141 s of
+  CPU, of which about 34 s is signoff's extraction and netlists. With
+  ``--samples 2`` the two mismatch samples took 76 and 96 s, and their
+  ``inl_error_lsb`` of 0.0100 and 0.0045 LSB are those of the mismatch
+  table in the error model chapter.
+- The ``.tran`` (1,159 time points under the 20 ps limit, 3,540 iterations)
+  is now the largest part of a run. It was not shortened, because its
+  windows and step limit set the glitch figures (see the step limit above).

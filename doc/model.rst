@@ -107,6 +107,15 @@ this order:
      - 0, 1023, 511, 512, 511
      - full-scale step, midscale transitions
 
+The start-up file that signoff writes puts ngspice in its HSPICE mode, in
+which a ``.dc`` solves every point from zero. The bench leaves that mode for
+the sweep alone, so each check code starts from the last code's solution,
+and the deck sets ``.option noopiter``, because direct Newton from zero fails
+on the probed core and every operating point ends in gmin stepping anyway.
+Its simulations take 86 to 106 s of CPU for one sample at tt (``signoff sim
+signoff/flexsteer.toml model --corner tt -j 1`` with ``--samples 0`` and
+``--samples 2``).
+
 Code 33 k has ``k`` in both halves of the code, so bits 0 to 4 take every
 value at the check codes, and a slip in the slave array shows. The currents
 are read at one code only. Reading them at each check code's own operating

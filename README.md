@@ -81,8 +81,8 @@ The project adds rows of its own, judged in the same run.
 
 Both configurations end SIGNOFF PASS in the CI run named above (`.ci/run` in
 a clean clone with an empty HOME, 47.5 minutes on this 8-core machine, longer
-than the 30 minutes aimed at, mostly for the model bench's eleven runs of
-about 160 s of CPU each). The master array's analog configuration is DRC
+than the 30 minutes aimed at; the design notes give the CPU time of each
+bench under Macro and benches). The master array's analog configuration is DRC
 clean, LVS matched (192 devices, 38 ports), and its planted fault (an open M2
 piece) is caught by LVS. In the models configuration every row is met, and
 its three planted faults (swapped outputs, a dead sub-unit and swapped
@@ -151,9 +151,9 @@ one ngspice run of the model bench on a probed copy of the core at the same
 corner and sample, and is checked against the transistors at 33 DC codes
 (error model chapter). `make model-records` runs it over 300 mismatch samples
 at tt and ss and prints the worst and 3-sigma DNL, INL and SFDR with the CPU
-time. At about 160 s of CPU a sample this takes about 27 CPU hours, so the
-record in the design notes has 60 samples at each corner
-(`MODEL_SAMPLES=60`), and the item stays in `signoff/pending`.
+time. At about 100 s of CPU a sample this takes about 16 CPU hours,
+and the record in the design notes has 60 samples at each corner
+(`MODEL_SAMPLES=60`), so the item stays in `signoff/pending`.
 
 ## Sources
 
