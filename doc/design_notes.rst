@@ -573,7 +573,8 @@ against the same command before it:
   (ngspice starts a transient from a source's DC value where it has one).
   ``startup_us`` at tt is 12.069, 9.1109 and 0 us for the 100 ns, 10 us
   and 1 ms ramps before and after, at 1.9545 mA, and the command went from
-  566 s to 228 s. The ``startup_offset`` bench runs the same deck on
+  566 s to 228 s. After the change ss gives 14.302, 12.0 and 0 us and ff
+  14.254, 8.3427 and 0 us, as in the start-up table of the bias chapter. The ``startup_offset`` bench runs the same deck on
   its offset copies. At tt its ``startup_us`` is 12.48, 9.4972 and 0 us before
   and 12.48, 9.4971 and 0 us after, the full scale with the positive offset
   1.8645 and 1.8644 mA and with the negative one 2.044 mA, and the command
