@@ -226,9 +226,10 @@ the datasheet.
        the run, so a bias stuck at 30 % of nominal through the whole ramp
        reads as a start-up time of 0.
      - high
-     - the final value comes from a second core on steady supplies in the
-       same deck, and the run fails when that core's full scale is more than
-       30 % off nominal.
+     - the final value is the same core's operating point at full supply,
+       solved in the same deck before the transient (at first a second core
+       on steady supplies), and the run fails when that full scale is more
+       than 30 % off nominal.
      - startup bench and its post script
    * - 24
      - A layout slip that keeps every device but breaks the matching, such
