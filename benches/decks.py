@@ -178,11 +178,12 @@ def glitch_deck():
         body += level_measures(name, st.edge(k), st.edge(k + 1))
         body += output_measures(name, st.edge(k), st.edge(k + 1))
     body += [
-        'echo "vddd_level = $&vddd_level"',
+        'echo "vdda_level = $&vdda_level"',
         "let diff = v(ioutn) - v(ioutp)",
         "wrdata glitch.txt diff",
     ]
-    return ["flexsteer glitch bench, midscale"] + includes() + supplies() + macro(codes) + control(body)
+    lines = ["flexsteer glitch bench, midscale"] + includes() + supplies() + macro(codes)
+    return lines + [".csparam vdda_level={vdd}"] + control(body)
 
 
 def startup_deck():

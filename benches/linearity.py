@@ -29,10 +29,10 @@ def arrays(master, slave):
         lines.append(f"vps{i} {subunit_net(slave[i][0])} s{i} 0")
     for bit in range(9, 4, -1):
         for k in range(2 ** (bit - 5)):
-            lines.append(f"xsw{bit}_{k} ub{bit} vddd 0 ioutp ioutn 0 flexsteer_switch")
+            lines.append(f"xsw{bit}_{k} ub{bit} vdda 0 ioutp ioutn 0 flexsteer_switch")
     for bit in range(5):
-        lines.append(f"xsw{bit} sb{bit} vddd 0 ioutp ioutn 0 flexsteer_switch")
-    lines += ["xswdump dump vddd 0 vdda vdda 0 flexsteer_switch"]
+        lines.append(f"xsw{bit} sb{bit} vdda 0 ioutp ioutn 0 flexsteer_switch")
+    lines += ["xswdump dump vdda 0 vdda vdda 0 flexsteer_switch"]
     lines += ["voutp ioutp 0 '{vdd} - 0.2'", "voutn ioutn 0 {vdd}"]
     return lines
 

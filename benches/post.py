@@ -89,7 +89,7 @@ def glitch():
     print(f"load_skew_ps = {load * 1e12:.2f}")
     print(f"edge_skew_ps = {direction * 1e12:.2f}")
 
-    levels = np.array(crossings("uplevel") + crossings("downlevel")) / logged("vddd_level")
+    levels = np.array(crossings("uplevel") + crossings("downlevel")) / logged("vdda_level")
     print(f"crossing_low = {levels.min():.3f}")
     print(f"crossing_high = {levels.max():.3f}")
 

@@ -28,7 +28,7 @@ xslave VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDD
 + U0 VSLV 0 flexsteer_slave_array
 
 * bit 5 switch, on
-vgate GATE 0 {vddd}
+vgate GATE 0 {vdd}
 xswitch U1 GATE 0 OUTP VDDA 0 flexsteer_switch
 voutp OUTP 0 {vdd-0.4} ac 1
 

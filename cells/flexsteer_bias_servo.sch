@@ -169,8 +169,7 @@ C {devices/iopin.sym} -500 -360 0 0 {name=p8 lab=IREF}
 C {devices/iopin.sym} -500 -340 0 0 {name=p9 lab=VPSET}
 C {devices/iopin.sym} -500 -320 0 0 {name=p10 lab=VPC}
 C {devices/iopin.sym} -500 -300 0 0 {name=p11 lab=VDDA}
-C {devices/iopin.sym} -500 -280 0 0 {name=p12 lab=VDDD}
-C {devices/iopin.sym} -500 -260 0 0 {name=p13 lab=VSS}
+C {devices/iopin.sym} -500 -280 0 0 {name=p13 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MPF L=7 W=700 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {i_set feed: same as mpd, 0.2 V vsd} 40 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -60 -200 0 0 {name=l1 lab=VPSET}
@@ -190,12 +189,12 @@ T {rl: 14.7 kohm as two strings of two, for matching, lowers the servo loop gain
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MXL[17:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {rl return: 18 mirror units take back the current of rl} 540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MSW L=0.15 W=2.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {replica switch: one unit of the array switch} 840 40 0 0 0.2 0.2 {}
+T {replica switch: one unit of the array switch, gate high at vdda as the drivers} 840 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 -100 0 1 {name=l10 lab=REPOUT}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l11 lab=IREF}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 520 70 0 0 {name=l13 lab=VSS}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l14 lab=VDDD}
+C {devices/lab_pin.sym} 740 0 0 0 {name=l14 lab=VDDA}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l16 lab=RSW}
 C {sky130_fd_pr/res_high_po.sym} 1200 -260 0 0 {name=RXA W=0.69 L=29.48 model=res_high_po spiceprefix=X mult=1}

@@ -3,7 +3,7 @@
 + VGA VG REPOUT REPIN VFA VFG
 xreference VGA VG IREF NS VDDA VSS flexsteer_bias_reference
 xtrim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF NS VPSET VPC VDDA VDDD VSS flexsteer_bias_trim
-xservo REPIN REPOUT RSW VFA VFG VR1 VR2 IREF VPSET VPC VDDA VDDD VSS flexsteer_bias_servo
+xservo REPIN REPOUT RSW VFA VFG VR1 VR2 IREF VPSET VPC VDDA VSS flexsteer_bias_servo
 xreplica RSW VAREP VR1 VR2 VCAS VDDA VSS flexsteer_master_unit
 xcascode VPSET VAREP IREF VCAS VSLV VDDA VSS flexsteer_bias_cascode
 .ends

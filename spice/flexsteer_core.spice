@@ -52,19 +52,20 @@ xsw1 sb1 gp1 gn1 IOUTP IOUTN VSS flexsteer_switch
 xsw0 sb0 gp0 gn0 IOUTP IOUTN VSS flexsteer_switch
 
 * dump held on into VDDA
-xswdump dump VDDD VSS VDDA VDDA VSS flexsteer_switch
+xswdump dump VDDA VSS VDDA VDDA VSS flexsteer_switch
 
 * drivers, inverting, so QN feeds the IOUTP side
-xdrv9 QN9 Q9 gp9 gn9 VDDD VSS flexsteer_driver
-xdrv8 QN8 Q8 gp8 gn8 VDDD VSS flexsteer_driver
-xdrv7 QN7 Q7 gp7 gn7 VDDD VSS flexsteer_driver
-xdrv6 QN6 Q6 gp6 gn6 VDDD VSS flexsteer_driver
-xdrv5 QN5 Q5 gp5 gn5 VDDD VSS flexsteer_driver
-xdrv4 QN4 Q4 gp4 gn4 VDDD VSS flexsteer_driver
-xdrv3 QN3 Q3 gp3 gn3 VDDD VSS flexsteer_driver
-xdrv2 QN2 Q2 gp2 gn2 VDDD VSS flexsteer_driver
-xdrv1 QN1 Q1 gp1 gn1 VDDD VSS flexsteer_driver
-xdrv0 QN0 Q0 gp0 gn0 VDDD VSS flexsteer_driver
+* the output side runs from VDDA, so the switch gates rise to the outputs' own supply
+xdrv9 QN9 Q9 gp9 gn9 VDDA VDDD VSS flexsteer_driver
+xdrv8 QN8 Q8 gp8 gn8 VDDA VDDD VSS flexsteer_driver
+xdrv7 QN7 Q7 gp7 gn7 VDDA VDDD VSS flexsteer_driver
+xdrv6 QN6 Q6 gp6 gn6 VDDA VDDD VSS flexsteer_driver
+xdrv5 QN5 Q5 gp5 gn5 VDDA VDDD VSS flexsteer_driver
+xdrv4 QN4 Q4 gp4 gn4 VDDA VDDD VSS flexsteer_driver
+xdrv3 QN3 Q3 gp3 gn3 VDDA VDDD VSS flexsteer_driver
+xdrv2 QN2 Q2 gp2 gn2 VDDA VDDD VSS flexsteer_driver
+xdrv1 QN1 Q1 gp1 gn1 VDDA VDDD VSS flexsteer_driver
+xdrv0 QN0 Q0 gp0 gn0 VDDA VDDD VSS flexsteer_driver
 
 * dummy switch pairs, so every driver sees the load of bit 9
 * a pair with its channel on VSS takes more gate charge than a steering pair,
