@@ -39,7 +39,8 @@ Operating points
 
 The table comes from the headroom bench of the models configuration (one
 ``signoff run`` at each corner, schematic netlists, trim code 16, every bit
-switched to IOUTP at VDDA - 0.4 V). Margins are Vds - Vdsat from the model.
+switched to IOUTP at VDDA - 0.4 V, switch gates at VDDA as the drivers
+leave them). Margins are Vds - Vdsat from the model.
 The slave figures are those of a bit 4 sub-unit, whose switch carries 16
 I_LSB and so sits lowest of the five slave bits.
 

@@ -130,7 +130,8 @@ Servo, VR1 and VR2
 ~~~~~~~~~~~~~~~~~~
 
 The replica master unit (the same cell, with its own Mp on ``VR2``) sinks
-I_SET through a replica switch (nfet_01v8_lvt, 2.75 / 0.15, gate on VDDD).
+I_SET through a replica switch (nfet_01v8_lvt, 2.75 / 0.15, gate on VDDA,
+the high level of the array's switch gates).
 A mirrored OTA (NMOS pair of W 4, L 8, lvt loads of 8 / 8, an output mirror
 of 4 / 16, rail-to-rail output)
 compares the replica output ``REPOUT`` with ``VREFS`` and drives an NMOS

@@ -16,10 +16,11 @@ to II.D). Unit 0 feeds a slave array of 32 sub-units that splits it into the
 five least significant bits, and sub-unit 0 is a dump that always flows to
 VDDA. NMOS switches steer the currents into two 200 ohm loads, and
 three-transistor drivers with a high crossing level keep at least one switch
-of a pair on. Data is latched in ten sky130_fd_sc_hd__dfrbp_1 flops. A
-resistor-programmed bias generator with a 5-bit trim sets full scale, and
-the one production trim is made on the tester by the procedure described
-below.
+of a pair on. The drivers take the register's outputs at VDDD level and
+drive the switch gates to VDDA. Data is latched in ten
+sky130_fd_sc_hd__dfrbp_1 flops. A resistor-programmed bias generator with a
+5-bit trim sets full scale, and the one production trim is made on the
+tester by the procedure described below.
 
 ::
 
@@ -47,11 +48,12 @@ Pins
    * - VDDA
      - supply
      - 1.62 to 1.98 V
-     - bias generator and arrays; the loads return here
+     - bias generator, arrays and the drivers' output stages; the loads
+       return here
    * - VDDD
      - supply
      - 1.62 to 1.98 V
-     - register and drivers
+     - register and the drivers' input stages
    * - VSS
      - ground
      -

@@ -218,32 +218,111 @@ its sign. Glitch, load skew and edge skew are given as tt / ss / ff.
      - Crossing at 0.75 to 0.89 of VDDD, where both gates move, so bit 9
        keeps step with the others. The 0 to 1 edges are 9 to 15 ps late at
        tt and ff. Missed at ff.
-   * - M15 and M16 from 1.68 to 2.2 um as well (final)
+   * - M15 and M16 from 1.68 to 2.2 um as well
      - 1.58 / 3.40 / 4.59
      - 2.1 / 1.2 / 2.9 and +10.0 / +4.3 / +13.3
      - Met at all three corners. Crossing at 0.74 to 0.86 (tt), 0.71 to
        0.79 (ss) and 0.77 to 0.86 (ff) of VDDD. The bit-to-bit skew is
        10.2 / 1.6 / 15.5 ps, so the 10 ps allowance is still exceeded at
-       tt and ff, by an edge skew that is common to every bit.
+       tt and ff, by an edge skew that is common to every bit. The glitch
+       was 5.53 pV-s at ff, 85 C, 1.62 V (edge skew +18.6 ps).
+   * - M14 from 1.26 to 0.84 um, with the gating stage onward on VDDA
+       (final)
+     - 0.67 / 3.56 / 3.72
+     - 2.2 / 1.2 / 3.2 and +2.7 / -13.3 / +8.2
+     - Met at all three corners, and 4.37 pV-s at ff, 85 C, 1.62 V (edge
+       skew +13.3 ps). M14 holds CN high against M15 and M16 while NQN
+       rises on a 0 to 1 edge, so a weaker M14 lets CN fall sooner. The
+       edge skew fell by 5 to 7 ps at tt, ff and the hot low-supply case,
+       and by 18 ps at ss, where it changed sign. Crossing at 0.76 to
+       0.83 (tt), 0.75 to 0.79 (ss) and 0.79 to 0.85 (ff) of VDDA. The
+       bit-to-bit skew is 2.9 / 10.6 / 10.6 ps.
 
-Crossings with the final driver
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Glitch at the crossing cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The glitch and settling benches were first run at each crossing case before
-the array's straps were mended. The figures of record are those of
-``make crossings`` on the final layout, in the section on the crossings
-below. The glitch misses the stretch goal of 5 pV-s only at ff, 85 C and
-1.62 V.
+the array's straps were mended. ``make crossings`` on the final layout, in
+the section on the crossings below, was run with M14 at 1.26 um and the
+drivers on VDDD. The glitch then missed the stretch goal of 5 pV-s only at
+ff, 85 C and 1.62 V.
 
 M15 and M16 at 2.8 um instead of 2.2 um were then tried in the ff, 85 C,
 1.62 V case alone. The glitch fell only to 5.37 pV-s (edge skew +16.5 ps), and
 the change was neither run at tt, ss and ff nor adopted.
 
+Most of the edge skew at that case comes from the flop. Its Q falls 9.5 ps
+before its QN falls after the same clock edge there, while at ss QN falls
+10.0 ps before Q (glitch bench). A development deck of one dfrbp_1, one
+driver and 16 switch pairs (schematic, outside the configuration) gave the
+same trend and was used to choose the next step. M11 at 0.6 and 0.5 um, M9 at
+3.5 um and M14 at 0.6, 0.84 and 1.0 um all moved the edge skew at ss by
+more than at the hot low-supply case. M14 at 0.84 um kept both within
+reach, and was then run on the glitch bench (final row above).
+
+Switch-gate level
+~~~~~~~~~~~~~~~~~
+
+The switch gates first rose to VDDD. With VDDA at 1.62 V and VDDD at 1.98 V
+(the crossing case tt with VDDA low) they lifted the switch sources to
+1.09 V, and with the outputs at VDDA - 0.4 V the bit 9 switch and unit 0's
+slave switch left saturation (least headroom -57.6 mV, ``make crossings``).
+The drivers, the dump switch's gate and the servo's replica switch were
+moved to VDDA in steps. The figures are from the headroom and glitch benches
+at the two crossing cases with the supplies apart, on the extracted master
+array without mismatch, unless a development deck is named (one dfrbp_1,
+one driver and 16 switch pairs, schematic, outside the configuration).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Driver supply
+     - Result and cause
+     - Fix
+   * - Whole driver on VDDA, Q and QN at VDDD level
+     - Least headroom 32.2 mV with VDDA low, so the row is met. The glitch
+       rose to 9.37 pV-s with VDDD low (4.71 before) at an edge skew of
+       only -1.2 ps, and was 4.30 pV-s with VDDA low. The input stage,
+       fed at VDDD level, detects a rising and a falling flop edge at
+       different points of their swing. The crossing level moved with the
+       difference of the supplies, to 0.67 of VDDA on the 1 to 0 edges
+       with VDDD low, against 0.90 on the 0 to 1 edges. The output dipped
+       by 12 to 15 mV in both directions. At a crossing that low both
+       switches of a pair are nearly off, and the bit's current node must
+       fall and recover.
+       In the development deck the crossing fell to 0.39 of VDDA at ss,
+       -40 C, with VDDD 0.36 V below VDDA.
+     - Not adopted.
+   * - B and output stages on VDDA (development deck)
+     - Crossing at 0.21 of VDDA at ss, -40 C, with VDDA at 1.98 V and VDDD
+       at 1.62 V. A single B-stage input at VDDD level moves the start of
+       the falling gate and of the rising gate in opposite directions.
+     - Not adopted.
+   * - Output stage alone on VDDA (development deck)
+     - Crossing at 0.41 of VDDA at ss, -40 C, with VDDA at 1.62 V and VDDD
+       at 1.98 V. With VDDD below VDDA the 12 um PMOS also sees 0.36 V of
+       Vsg when off.
+     - Not adopted.
+   * - Input and second stages on VDDD, gating stage onward on VDDA
+     - Glitch 1.30 pV-s with VDDD low (crossing 0.86 to 0.90 of VDDA) and
+       3.26 pV-s with VDDA low (0.67 to 0.78). Least headroom 32.2 mV with
+       VDDA low and 225 mV with VDDD low. The two inverter stages that
+       order the flop edges stay at VDDD, as before the change.
+     - Adopted.
+
+With VDDA low the least headroom now falls on unit 0's slave sub-unit
+(32.2 mV) and the bit 9 cascode (59.6 mV), because the switch sources sit
+at 0.80 V. In the development deck the crossing stays at 0.84 of VDDA or
+more at ss, -40 C, with VDDD 0.36 V below VDDA, but falls to 0.52 on the 0
+to 1 edges with VDDA 0.36 V below VDDD. No bench case covers ss with the
+supplies apart.
+
 Crossings of the specification's ranges
 ---------------------------------------
 
 ``make crossings`` ran every bench once, without mismatch, at six cases on
-the final drivers and the extracted master array (bias generator, slave
+the drivers before the switch-gate level moved to VDDA and the extracted master array (bias generator, slave
 array, switches and register as schematics). The cases are ss at -40 C and
 1.62 V, ff at 85 C and 1.62 V, tt with VDDA at 1.62 V and VDDD at 1.98 V and
 the other way round, ss transistors with low resistance and capacitance
@@ -356,7 +435,7 @@ CI ran beside them, and were run again alone with the same deck.
      - 1.144
      - 0.850
 
-Three figures miss, each listed as open with its figure:
+Three figures missed in that run:
 
 - At ff transistors with high resistance the tester procedure needs code
   31.10, past the top of the range, so code 31 still meets the window at
@@ -364,15 +443,42 @@ Three figures miss, each listed as open with its figure:
   I_SET follow the poly resistors, and the crossing of ff transistors with
   high resistance (and ss with low, code 4.21) widens the codes the corners
   need beyond what the models configuration's three corners show.
-- With VDDA at 1.62 V and VDDD at 1.98 V the switch gates rise to 1.98 V and
-  lift the switches' sources to 1.09 V, so with the outputs at VDDA - 0.4 V
-  the bit 9 switch (margin -43 mV) and unit 0's slave switch (-58 mV) leave
-  saturation. The cascodes keep 351 and 323 mV of margin and the linearity
-  there is 0.042 / 0.026 LSB, so the output resistance is held by the
-  cascodes. The headroom row of the project holds only where VDDD does not
-  exceed VDDA by this much.
-- The midscale glitch is 5.53 pV-s at ff, 85 C and 1.62 V against the 5 pV-s
+- With VDDA at 1.62 V and VDDD at 1.98 V the switch gates rose to 1.98 V and
+  lifted the switches' sources to 1.09 V, so with the outputs at VDDA - 0.4 V
+  the bit 9 switch (margin -43 mV) and unit 0's slave switch (-58 mV) left
+  saturation. The cascodes kept 351 and 323 mV of margin and the linearity
+  there was 0.042 / 0.026 LSB.
+- The midscale glitch was 5.53 pV-s at ff, 85 C and 1.62 V against the 5 pV-s
   stretch goal, by an edge skew of 18.6 ps common to every bit.
+
+The last two were mended afterwards by the drivers' supply split and the
+narrower M14 (see the drivers' notes above). On the present driver each of
+the following was run once at its case alone, without mismatch, on the
+extracted master array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 85 C, 1.62 V
+     - tt, VDDA low
+     - tt, VDDD low
+   * - Least headroom (mV), headroom
+     - not run
+     - 32.2
+     - 225
+   * - Glitch (pV-s), load / edge skew (ps), glitch
+     - 4.37, 1.4 / 13.3
+     - 3.26, 1.2 / 12.8
+     - 1.30, 2.0 / -7.0
+   * - Phase margin (deg), stability
+     - not run
+     - 68.5
+     - 66.5
+
+The other rows of the first table were not run again on the present driver.
+At ff, 85 C and 1.62 V both supplies are equal, so the headroom bench sees
+the same circuit as before (58.8 mV).
 
 Mismatch records
 ----------------

@@ -15,44 +15,71 @@ feeds INP from QN and INN from Q. GP (OUTP) is high and GN (OUTN) low when the
 bit is 1. Every driver is the same cell, and each device carries the reason
 for its size as a text item in the schematic.
 
+The input and second stages run from VDDD, and the gating, B and output
+stages from VDDA, so the switch gates rise to the supply that the outputs
+return to and the switch's Vds follows the output level. Gates at VDDD would
+lift the switch sources with VDDD, and with VDDD 0.36 V above VDDA the bit 9
+switch and unit 0's slave switch left saturation at the lowest output level
+(see the design notes). The dump switch's gate and the replica switch in the
+bias generator's servo are tied to VDDA for the same reason.
+
 .. list-table:: Driver stages
    :header-rows: 1
-   :widths: 20 30 50
+   :widths: 14 10 30 46
 
    * - Stage
+     - Supply
      - Devices (W in um, L 0.15 um)
      - Function
    * - Input
+     - VDDD
      - inverter 0.84 / 0.42 on QN (NQN) and on Q (NQ)
      - The same small load on both flop outputs.
    * - Second
+     - VDDD
      - inverter 0.84 / 0.42 on NQN (QND) and on NQ (QD)
      - Delayed copies of QN and Q.
    * - Gating
+     - VDDA
      - CP: PMOS 2.6 in series (NQ, QND), NMOS 0.84 in parallel. CN: PMOS
-       1.26 in parallel (QD, NQN), NMOS 2.2 in series
+       1.26 (QD) and 0.84 (NQN) in parallel, NMOS 2.2 in series
      - CP goes high and CN low only once Q is high and QN low. Either one
        going back returns them.
    * - B
+     - VDDA
      - inverter 2.5 / 3 on CP (BP) and on CN (BN)
      - Its PMOS sets when the falling gate starts, and so the crossing level.
    * - Output
+     - VDDA
      - PMOS 12 (4 fingers) over two NMOS of 5 (2 fingers) in series
      - Three-transistor inverter with a high threshold after Chin and Wu,
        "A 10-b 125-MHz CMOS digital-to-analog converter with
        threshold-voltage compensated current sources", section II.C and
        Fig. 7(a). Its output rises fast and falls slowly.
 
+The level changes at the gating stage, whose inputs swing to VDDD. With VDDD
+0.36 V below VDDA its PMOS devices see 0.36 V of Vsg when they should be off.
+They lose the fight against the NMOS devices, and each driver then draws
+about 1 uA from VDDA at rest (ff, 85 C, from a development deck of one
+dfrbp_1, one driver and 16 switch pairs, schematic, outside the
+configuration). Note that the change of level must not come earlier. An
+input stage on VDDA fed at VDDD level detects a rising and a falling flop
+edge at different points of their swing. The crossing level then moves
+with the difference of the supplies, and the glitch at tt with VDDD at
+1.62 V and VDDA at 1.98 V rose to 9.37 pV-s (glitch bench at that crossing
+case, extracted array, with the whole driver on VDDA).
+
 The gating stage makes both gates of a pair move on a falling flop output in
 both directions. On a 0 to 1 bit edge QN falls after Q rises, and it moves CP
 through QND and CN through NQN. On a 1 to 0 edge Q falls before QN rises, and
 it moves CP through NQ and CN through QD. Both falling flop edges come through
 NMOS pull-downs in dfrbp_1, so they track over the corners, while the rising
-edges do not. The sizes of M9 and M10 (the CP stack) and of M15 and M16 (the
-CN stack) set the 0 to 1 crossing against the 1 to 0 crossing.
+edges do not. The sizes of M9 and M10 (the CP stack), of M15 and M16 (the
+CN stack) and of M14, which holds CN high against that stack until NQN has
+risen, set the 0 to 1 crossing against the 1 to 0 crossing.
 
 The fast rise and slow fall of the output stages, with the falling gate
-starting late, make the gates of a pair cross high, at 0.71 to 0.86 of VDDD
+starting late, make the gates of a pair cross high, at 0.75 to 0.85 of VDDA
 in the glitch bench at tt, ss and ff.
 
 Equal loads
@@ -100,7 +127,9 @@ configuration, on the extracted master array without mismatch (source:
 extraction). The glitch bench steps 511 to 512 and back and prints the crossing
 of every pair, the load skew (the spread over the bits of the mean of a bit's
 two crossing delays), the edge skew (a bit's 0 to 1 delay less its 1 to 0
-delay, where it is largest) and the crossing level as a share of VDDD.
+delay, where it is largest) and the crossing level as a share of VDDA. The
+last three rows are crossing cases of the specification's ranges, each run
+alone with the crossings configuration.
 
 .. list-table:: Glitch bench
    :header-rows: 1
@@ -112,23 +141,41 @@ delay, where it is largest) and the crossing level as a share of VDDD.
      - Edge skew (ps)
      - Crossing level
    * - tt, 1.8 V, 27 C
-     - -1.58 / -0.07
-     - 10.2
-     - 2.1
-     - +10.0
-     - 0.74 to 0.86
-   * - ss, 1.62 V, -40 C
-     - -3.40 / +2.12
-     - 1.6
-     - 1.2
-     - +4.3
-     - 0.71 to 0.79
-   * - ff, 1.98 V, 85 C
-     - -2.75 / -4.59
-     - 15.5
+     - -0.50 / +0.67
      - 2.9
+     - 2.2
+     - +2.7
+     - 0.76 to 0.83
+   * - ss, 1.62 V, -40 C
+     - -2.03 / +3.56
+     - 10.6
+     - 1.2
+     - -13.3
+     - 0.75 to 0.79
+   * - ff, 1.98 V, 85 C
+     - -1.74 / -3.72
+     - 10.6
+     - 3.2
+     - +8.2
+     - 0.79 to 0.85
+   * - ff, 1.62 V, 85 C
+     - -4.37 / -4.06
+     - 12.9
+     - 1.4
      - +13.3
-     - 0.77 to 0.86
+     - 0.81 to 0.87
+   * - tt, VDDA 1.62 V, VDDD 1.98 V
+     - -3.26 / -0.55
+     - 12.1
+     - 1.2
+     - +12.8
+     - 0.67 to 0.78
+   * - tt, VDDA 1.98 V, VDDD 1.62 V
+     - +1.24 / +1.30
+     - 7.0
+     - 2.0
+     - -7.0
+     - 0.86 to 0.90
 
 .. list-table:: Settling and function benches
    :header-rows: 1
@@ -138,33 +185,38 @@ delay, where it is largest) and the crossing level as a share of VDDD.
      - Latest gate crossing after the clock edge (ns)
      - Code error (LSB)
    * - tt
-     - 4.09
-     - 0.74
-     - 0.038
-   * - ss
-     - 4.46
-     - 1.13
-     - 0.075
-   * - ff
-     - 4.02
-     - 0.57
+     - 4.07
+     - 0.73
      - 0.034
+   * - ss
+     - 4.44
+     - 1.13
+     - 0.068
+   * - ff
+     - 4.00
+     - 0.57
+     - 0.032
 
-The supply current at tt is 2.52 mA, of which 0.13 mA is VDDD (function
-bench). The latest gate crossing at ss stays inside the 1.9 ns allowance from
-the clock pin to the switch gates. Note that ngspice's ss corner is faster
-than the kit's ss_n40C_1v60 Liberty figures for dfrbp_1, and the Liberty path
-was not checked here.
+The supply current at tt is 2.480 mA, of which 2.443 mA is VDDA and
+0.037 mA VDDD (function bench). The drivers' gating, B and output stages
+draw from VDDA, so VDDD carries only the register, its clock buffer and the
+drivers' first two stages. The latest gate crossing at ss stays inside the
+1.9 ns allowance from the clock pin to the switch gates. Note that
+ngspice's ss corner is faster than the kit's ss_n40C_1v60 Liberty figures
+for dfrbp_1, and the Liberty path was not checked here.
 
 Open issues
 -----------
 
-The glitch is met at every corner, but the bit-to-bit skew exceeds the 10 ps
-allowance at tt and ff. There the 0 to 1 crossing of every bit is 10 to 13 ps
-later than its 1 to 0 crossing, and this edge skew sets most of the glitch
-that remains at ff. The load skew is 3 ps at most.
+The glitch is met at every corner and at the three crossing cases above,
+but the bit-to-bit skew exceeds the 10 ps allowance at ss, at ff and at two
+of the crossing cases, by 0.6 to 3 ps. The edge skew, which is common to
+every bit, sets it. Most of it comes from the flop, whose QN falls 9.5 ps
+after its Q at ff, 85 C, 1.62 V and 10.0 ps before it at ss (glitch bench),
+so one set of driver sizes leaves -13.3 ps at ss and +13.3 ps at ff, 85 C,
+1.62 V. The load skew is 3.2 ps at most.
 
-The edge skew grows with fast transistors at low VDDD. At ff, 85 C and 1.62 V
-it reaches 19 ps and the glitch is 5.76 pV-s, over the 5 pV-s goal (glitch
-bench at that crossing case, on the extracted array). Settling and the other
-crossing cases are listed in the design notes.
+With VDDA 0.36 V below VDDD at ss and -40 C, the crossing falls to 0.52 of
+VDDA on the 0 to 1 edges in a development deck (one dfrbp_1, one driver and
+16 switch pairs, schematic). No crossing case of the benches covers ss with
+the supplies apart, and the glitch there was not run.

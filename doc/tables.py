@@ -468,7 +468,7 @@ TIMING = (
     ("settling", "gate_ns", "Latest switch-gate crossing after the clock edge", "ns"),
     ("glitch", "skew_ps", "Bit-to-bit gate skew", "ps"),
     ("glitch", "edge_skew_ps", "0 to 1 less 1 to 0 crossing delay, largest bit", "ps"),
-    ("glitch", "crossing_low", "Lowest gate crossing level, share of VDDD", ""),
+    ("glitch", "crossing_low", "Lowest gate crossing level, share of VDDA", ""),
 )
 
 

@@ -95,8 +95,8 @@ are make targets whose results, misses included, are in the design notes.
 
 | Pin | Direction | Function |
 |---|---|---|
-| VDDA | supply, 1.62 to 1.98 V | bias generator and arrays; the loads return here |
-| VDDD | supply, 1.62 to 1.98 V | register and drivers |
+| VDDA | supply, 1.62 to 1.98 V | bias generator, arrays and the drivers' output stages; the loads return here |
+| VDDD | supply, 1.62 to 1.98 V | register and the drivers' input stages |
 | VSS | ground | the one ground and substrate tap |
 | CLK | input | data is sampled on the rising edge, 100 MHz at most |
 | RST_N | input | asynchronous, active low, loads code 0 |
