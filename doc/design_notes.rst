@@ -313,10 +313,11 @@ one driver and 16 switch pairs, schematic, outside the configuration).
 
 With VDDA low the least headroom now falls on unit 0's slave sub-unit
 (32.2 mV) and the bit 9 cascode (59.6 mV), because the switch sources sit
-at 0.80 V. In the development deck the crossing stays at 0.84 of VDDA or
-more at ss, -40 C, with VDDD 0.36 V below VDDA, but falls to 0.52 on the 0
-to 1 edges with VDDA 0.36 V below VDDD. No bench case covers ss with the
-supplies apart.
+at 0.80 V. ss at -40 C with the supplies 0.36 V apart is the case that
+moves the crossing most. The development deck put it at 0.84 of VDDA or
+more with VDDD low and at 0.52 on the 0 to 1 edges with VDDA low, so both
+orders were added to the crossings configuration as ``ss_vdda_low`` and
+``ss_vddd_low`` and run on the glitch bench (table below).
 
 Crossings of the specification's ranges
 ---------------------------------------
@@ -463,22 +464,44 @@ extracted master array.
      - ff, 85 C, 1.62 V
      - tt, VDDA low
      - tt, VDDD low
+     - ss, VDDA low
+     - ss, VDDD low
    * - Least headroom (mV), headroom
      - not run
      - 32.2
      - 225
+     - 81.6
+     - 236
+   * - Settling (ns), settling
+     - not run
+     - 4.13
+     - 4.17
+     - not run
+     - not run
    * - Glitch (pV-s), load / edge skew (ps), glitch
      - 4.37, 1.4 / 13.3
      - 3.26, 1.2 / 12.8
      - 1.30, 2.0 / -7.0
+     - 3.80, 1.2 / 10.0
+     - 4.04, 2.0 / -26.0
+   * - Crossing level (share of VDDA), glitch
+     - 0.81 to 0.87
+     - 0.67 to 0.78
+     - 0.86 to 0.90
+     - 0.61 to 0.73
+     - 0.83 to 0.91
    * - Phase margin (deg), stability
      - not run
      - 68.5
      - 66.5
+     - not run
+     - not run
 
-The other rows of the first table were not run again on the present driver.
-At ff, 85 C and 1.62 V both supplies are equal, so the headroom bench sees
-the same circuit as before (58.8 mV).
+The ss cases with the supplies apart are VDDA at 1.62 V with VDDD at 1.98 V
+and the other way round, at -40 C with high resistance and capacitance. The
+other rows of the first table were not run again on the present driver. At
+ff, 85 C and 1.62 V both supplies are equal, so the headroom bench sees the
+same circuit as before (58.8 mV).
 
 Mismatch records
 ----------------

@@ -128,7 +128,7 @@ extraction). The glitch bench steps 511 to 512 and back and prints the crossing
 of every pair, the load skew (the spread over the bits of the mean of a bit's
 two crossing delays), the edge skew (a bit's 0 to 1 delay less its 1 to 0
 delay, where it is largest) and the crossing level as a share of VDDA. The
-last three rows are crossing cases of the specification's ranges, each run
+last five rows are crossing cases of the specification's ranges, each run
 alone with the crossings configuration.
 
 .. list-table:: Glitch bench
@@ -176,6 +176,18 @@ alone with the crossings configuration.
      - 2.0
      - -7.0
      - 0.86 to 0.90
+   * - ss, VDDA 1.62 V, VDDD 1.98 V, -40 C
+     - -3.80 / +2.28
+     - 7.9
+     - 1.2
+     - +10.0
+     - 0.61 to 0.73
+   * - ss, VDDA 1.98 V, VDDD 1.62 V, -40 C
+     - +3.27 / +4.04
+     - 25.9
+     - 2.0
+     - -26.0
+     - 0.83 to 0.91
 
 .. list-table:: Settling and function benches
    :header-rows: 1
@@ -208,15 +220,18 @@ for dfrbp_1, and the Liberty path was not checked here.
 Open issues
 -----------
 
-The glitch is met at every corner and at the three crossing cases above,
-but the bit-to-bit skew exceeds the 10 ps allowance at ss, at ff and at two
-of the crossing cases, by 0.6 to 3 ps. The edge skew, which is common to
-every bit, sets it. Most of it comes from the flop, whose QN falls 9.5 ps
-after its Q at ff, 85 C, 1.62 V and 10.0 ps before it at ss (glitch bench),
-so one set of driver sizes leaves -13.3 ps at ss and +13.3 ps at ff, 85 C,
-1.62 V. The load skew is 3.2 ps at most.
+The glitch is met at every corner and at the five crossing cases above,
+but the bit-to-bit skew exceeds the 10 ps allowance at ss and ff by 0.6 ps,
+at two of the crossing cases by 2 to 3 ps, and at ss with VDDD below VDDA
+by 16 ps. The edge skew, which is common to every bit, sets it. Most of it
+comes from the flop, whose QN falls 9.5 ps after its Q at ff, 85 C, 1.62 V
+and 10.0 ps before it at ss (glitch bench), so one set of driver sizes
+leaves -13.3 ps at ss and +13.3 ps at ff, 85 C, 1.62 V. The load skew is
+3.2 ps at most.
 
-With VDDA 0.36 V below VDDD at ss and -40 C, the crossing falls to 0.52 of
-VDDA on the 0 to 1 edges in a development deck (one dfrbp_1, one driver and
-16 switch pairs, schematic). No crossing case of the benches covers ss with
-the supplies apart, and the glitch there was not run.
+The gating stage takes its inputs at VDDD level, so the crossing level and
+the edge skew still move with the difference of the supplies. At ss with
+the supplies 0.36 V apart the crossing falls to 0.61 of VDDA with VDDA low,
+and the edge skew reaches -26.0 ps with VDDD low, where the glitch is
+4.04 pV-s against the 5 pV-s goal. Settling, function and stability were
+not run at the ss cases with the supplies apart.
