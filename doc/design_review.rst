@@ -7,8 +7,8 @@ design, and the test or run that covers it. Findings 11 to 21 are numbered
 as in the review of the first landing and the review of the plan for the
 corners, the layout and the model. Findings 22 and
 23 came from a second reading of the plan, 24 from drawing the master
-array, and 25 to 27 from building the input register's RTL, its flow and
-the datasheet.
+array, 25 to 27 from building the input register's RTL, its flow and
+the datasheet, and 28 from the crossings of the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -273,3 +273,15 @@ the datasheet.
        names that run.
      - ``make datasheet``, which CI runs after ``make check`` and which fails
        on a missing figure or run folder
+   * - 28
+     - With VDDA at 1.62 V and VDDD at 1.98 V, switch gates driven from VDDD
+       lift the switch sources to 1.09 V, and with the outputs at
+       VDDA - 0.4 V the bit 9 switch and unit 0's slave switch leave
+       saturation (least headroom -57.6 mV on the extracted array).
+     - high
+     - the drivers' gating, B and output stages, the dump switch's gate and
+       the servo's replica switch run from VDDA, so the switch gates rise
+       to VDDA. The drivers' first two inverters stay on VDDD.
+     - headroom and glitch benches at the crossing cases tt_vdda_low,
+       tt_vddd_low, ss_vdda_low and ss_vddd_low, and the glitch bench at
+       ff_hot_low, recorded in the design notes
