@@ -49,7 +49,7 @@ check: netlists decks layout test
 
 # each block's benches once at the crossings of the specification's ranges;
 # misses are recorded, a case that cannot run fails the target
-CROSSINGS := ss,ff_hot_low,tt_vdda_low,tt_vddd_low,ss_rc_low,ff_rc_high
+CROSSINGS := ss,ff_hot_low,tt_vdda_low,tt_vddd_low,ss_vdda_low,ss_vddd_low,ss_rc_low,ff_rc_high
 crossings: netlists decks
 	signoff sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 \

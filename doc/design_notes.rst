@@ -323,8 +323,11 @@ Crossings of the specification's ranges
 ---------------------------------------
 
 ``make crossings`` ran every bench once, without mismatch, at six cases on
-the drivers before the switch-gate level moved to VDDA and the extracted master array (bias generator, slave
-array, switches and register as schematics). The cases are ss at -40 C and
+the drivers before the switch-gate level moved to VDDA and the extracted
+master array (bias generator, slave array, switches and register as
+schematics). The target now also holds ``ss_vdda_low`` and
+``ss_vddd_low``, which have been run only on the glitch and headroom
+benches, and the whole target has not been run on the present drivers. The cases are ss at -40 C and
 1.62 V, ff at 85 C and 1.62 V, tt with VDDA at 1.62 V and VDDD at 1.98 V and
 the other way round, ss transistors with low resistance and capacitance
 (-40 C, 1.62 V), and ff transistors with high resistance and capacitance
