@@ -43,7 +43,7 @@ BODY_OHM_SQUARE = 325.0
 
 # device groups by cell and name, first match wins
 GROUPS = [
-    ("flexsteer_bias_reference", r"MP[ABSTO]$", "reference mirror"),
+    ("flexsteer_bias_reference", r"MP[ABSTOR]$", "reference mirror"),
     ("flexsteer_bias_reference", r"M(N1|N2|PL1|PL2|NT|NTAIL)$", "reference amplifier"),
     ("flexsteer_bias_reference", r"Q", "PNPs"),
     ("flexsteer_bias_reference", r"R0", "R0"),
@@ -51,6 +51,7 @@ GROUPS = [
     ("flexsteer_bias_reference", r".", "reference start-up"),
     ("flexsteer_bias_trim", r"M(D|F|T\d)$", "trim mirror units"),
     ("flexsteer_bias_trim", r"MPD", "I_SET mirror"),
+    ("flexsteer_bias_trim", r"M(B|CB|SB)$", "servo sinks and loads"),
     ("flexsteer_bias_trim", r".", "trim cascodes and switches"),
     ("flexsteer_bias_servo", r"M(PF|PX)$", "I_SET mirror"),
     ("flexsteer_bias_servo", r"M(I1|I2|L\d|M1|M2)$", "servo amplifier"),

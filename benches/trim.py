@@ -35,7 +35,7 @@ def write_points(readings, result):
         "readings": {str(code): value for code, value in sorted(readings.items())},
         "picked_code": result.code,
         "line_code": result.line_code,
-        "slope_ma": result.slope_ma,
+        "step": result.step,
     }
     (Path(dc.environment("DIR")) / "trim_points.json").write_text(json.dumps(points, indent=1) + "\n")
 

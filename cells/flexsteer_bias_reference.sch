@@ -208,3 +208,10 @@ C {devices/iopin.sym} -400 -160 0 0 {name=p3 lab=IREF}
 C {devices/iopin.sym} -400 -140 0 0 {name=p4 lab=NS}
 C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=VDDA}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -250 0 0 {name=MPR L=16 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -280 0 0 {name=l230 lab=VDDA}
+C {devices/lab_pin.sym} 1180 -250 0 0 {name=l231 lab=VG}
+C {devices/lab_pin.sym} 1220 -220 0 0 {name=l232 lab=IBIAS}
+C {devices/lab_pin.sym} 1220 -250 0 0 {name=l233 lab=VDDA}
+T {bias leg for the servo and cascode mirrors: 0.12 x mpo, free of the trim code} 1240 -210 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=IBIAS}

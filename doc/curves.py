@@ -217,14 +217,14 @@ def trim_points(path):
     try:
         points = json.loads(required(path).read_text())
         readings = {int(code): float(value) for code, value in points["readings"].items()}
-        picked, line_code, slope = int(points["picked_code"]), float(points["line_code"]), float(points["slope_ma"])
+        picked, line_code, step = int(points["picked_code"]), float(points["line_code"]), float(points["step"])
         target, window = float(points["target_ma"]), float(points["window"])
         probes = [int(code) for code in points["probe_codes"]]
     except (ValueError, KeyError, TypeError) as error:
         raise CurveError(f"cannot read {path}: {error}") from error
     if any(code not in readings for code in probes + [picked]):
         raise CurveError(f"{path}: a probe or the picked code has no reading")
-    return readings, probes, picked, line_code, slope, target, window
+    return readings, probes, picked, line_code, step, target, window
 
 
 def trim(spec, out, label):
@@ -233,9 +233,9 @@ def trim(spec, out, label):
     codes = np.arange(32)
     target = window = None
     for corner, path in runs.items():
-        readings, probes, picked, line_code, slope, target, window = trim_points(path / "trim_points.json")
+        readings, probes, picked, line_code, step, target, window = trim_points(path / "trim_points.json")
         colour = COLOURS[corner]
-        axis.plot(codes, target + slope * (codes - line_code), color=colour, lw=0.8, ls="--")
+        axis.plot(codes, target * np.exp(step * (codes - line_code)), color=colour, lw=0.8, ls="--")
         axis.plot(probes, [readings[code] for code in probes], "o", color=colour, mfc="none",
                   label=f"{corner}, line code {line_code:.2f}")
         axis.plot([picked], [readings[picked]], "*", color=colour, ms=9)

@@ -1,7 +1,8 @@
 """Production trim of full-scale current.
 
 Full scale is measured at three trim codes, a code is picked from the line
-through them, and the picked code is measured again to verify it.
+through the logarithms of the readings, and the picked code is measured again
+to verify it.
 """
 
 import math
@@ -11,8 +12,20 @@ TARGET_MA = 2.00
 WINDOW = 0.01
 CODES = range(32)
 PROBE_CODES = (4, 16, 28)
-STEP_SHARE = 1.0 / 83.0
 LINEARITY_SLACK = 0.15
+
+# mirror units on each side at code 0: I_SET = I_REF (FIXED + TRIM) / (DIODE - TRIM)
+FIXED_UNITS = 134
+DIODE_UNITS = 163
+
+
+def mirror_ratio(code):
+    return (FIXED_UNITS + code) / (DIODE_UNITS - code)
+
+
+def mirror_step(low=PROBE_CODES[0], high=PROBE_CODES[-1]):
+    """Mean relative step per code of the mirror between two codes, as a logarithm."""
+    return math.log(mirror_ratio(high) / mirror_ratio(low)) / (high - low)
 
 
 class TrimError(RuntimeError):
@@ -26,7 +39,7 @@ class TrimResult:
     probes: dict
     passed: bool
     line_code: float
-    slope_ma: float
+    step: float
 
 
 def _checked(code, value):
@@ -38,28 +51,27 @@ def _checked(code, value):
 
 
 def line(probes):
-    """Slope in mA per code of the readings' line, and the middle reading it passes through."""
+    """Step per code of ln(full scale) through the readings, and the middle reading it passes through."""
     if len(probes) != 3:
         raise TrimError(f"need readings at three trim codes, got {sorted(probes)}")
     points = sorted((code, _checked(code, value)) for code, value in probes.items())
     (c0, f0), (c1, f1), (c2, f2) = points
     if not f0 < f1 < f2:
         raise TrimError(f"full scale is not monotonic in the trim code: {points}")
-    slope = (f2 - f0) / (c2 - c0)
-    expected_middle = f0 + slope * (c1 - c0)
-    if abs(f1 - expected_middle) > LINEARITY_SLACK * slope * (c2 - c0):
+    span = math.log(f2 / f0)
+    step = span / (c2 - c0)
+    expected_middle = math.log(f0) + step * (c1 - c0)
+    if abs(math.log(f1) - expected_middle) > LINEARITY_SLACK * span:
         raise TrimError(f"readings do not lie on a trim line: {points}")
-    # I_SET is proportional to 67 + TRIM, so the line meets zero near code -67
-    step = slope / f1 * (67 + c1)
-    if not 0.5 < step / 1.0 < 1.5:
-        raise TrimError(f"trim step of {slope:.4f} mA does not fit the mirror ratio: {points}")
-    return slope, c1, f1
+    if not 0.5 < step / mirror_step(c0, c2) < 1.5:
+        raise TrimError(f"trim step of {100 * step:.3f} % does not fit the mirror ratio: {points}")
+    return step, c1, f1
 
 
 def line_code(probes, target=TARGET_MA):
     """Unrounded, unclamped code where the line through the readings meets the target."""
-    slope, code, value = line(probes)
-    return code + (target - value) / slope
+    step, code, value = line(probes)
+    return code + math.log(target / value) / step
 
 
 def pick_code(probes, target=TARGET_MA):

@@ -11,8 +11,9 @@ from benches import netcopy
 ROOT = Path(__file__).resolve().parent.parent
 
 # unit devices of each vector instance, and every other device once
-TRIM = {"XMD": 83, "XMF": 67, "XMT0": 1, "XMT1": 2, "XMT2": 4, "XMT3": 8, "XMT4": 16}
-TRIM_SINGLE = ["XMCD", "XMCN", "XMPD", "XMPDC", "XMSD", "XMSF", "XMST0", "XMST1", "XMST2", "XMST3", "XMST4"]
+TRIM = {"XMD": 132, "XMF": 134, "XMT0": 1, "XMT1": 2, "XMT2": 4, "XMT3": 8, "XMT4": 16, "XMB": 10}
+TRIM_SINGLE = ["XMCD", "XMCN", "XMCB", "XMPD", "XMPDC", "XMSD", "XMSF", "XMSB"] + [
+    f"XM{kind}{bit}" for kind in ("ST", "LT", "DT", "IP", "IN") for bit in range(5)]
 SERVO = {"XMSNK": 100, "XMXL": 18, "XMXR": 10, "XMNY": 8, "XMNR2": 8, "XMTS": 6}
 SERVO_SINGLE = [
     "XCR1", "XMCC", "XMFOL", "XMI1", "XMI2", "XML1", "XML2", "XML3", "XML4", "XMM1", "XMM2",

@@ -1,23 +1,40 @@
+import math
+
 import pytest
 
-from flexsteer.trim import TrimError, line_code, pick_code, trim
+from flexsteer.trim import TrimError, line_code, mirror_ratio, mirror_step, pick_code, trim
 
 
 def dac(spread):
     """Full scale in mA of a part whose I_REF is off nominal by spread."""
-    return lambda code: 2.0 * (1 + spread) * (67 + code) / 83
+    return lambda code: 2.0 * (1 + spread) * (134 + code) / (163 - code) / (150 / 147)
 
 
-@pytest.mark.parametrize("spread,code", [(0.0, 16), (0.12, 7), (-0.10, 25), (0.17, 4)])
+def exact_code(spread):
+    # (134 + code) / (163 - code) = g, solved for code
+    ratio = 150 / 147 / (1 + spread)
+    return (163 * ratio - 134) / (1 + ratio)
+
+
+def test_mirror_law():
+    assert mirror_ratio(0) == pytest.approx(134 / 163)
+    assert mirror_ratio(31) == pytest.approx(165 / 132)
+    assert mirror_step() == pytest.approx(math.log(162 / 135 * 159 / 138) / 24)
+    steps = [mirror_ratio(code + 1) / mirror_ratio(code) - 1 for code in range(31)]
+    assert 0.0135 < min(steps) and max(steps) < 0.0138
+
+
+@pytest.mark.parametrize("spread,code", [(0.0, 16), (0.12, 8), (-0.10, 24), (0.17, 4), (-0.17, 30)])
 def test_picks_known_code(spread, code):
     result = trim(dac(spread))
     assert result.code == code
     assert result.full_scale_ma == pytest.approx(dac(spread)(code))
 
 
-def test_passes_within_window():
-    result = trim(dac(0.05))
-    assert result.passed and abs(result.full_scale_ma - 2.0) <= 0.02
+@pytest.mark.parametrize("spread", [0.19, 0.05, 0.0, -0.08, -0.18])
+def test_passes_within_half_a_step(spread):
+    result = trim(dac(spread))
+    assert result.passed and abs(result.full_scale_ma / 2.0 - 1) < 0.0070
 
 
 def test_out_of_range_is_not_passed():
@@ -41,22 +58,26 @@ def test_inconsistent_readings_fail():
         pick_code({4: 1.7, 16: 2.25, 28: 2.3})
     with pytest.raises(TrimError):
         pick_code({4: 0.0, 16: 2.0, 28: 2.3})
-    # a slope that is not proportional to 67 + code
+    # steps far from the mirror's 1.36 % a code
     with pytest.raises(TrimError):
         pick_code({4: 1.99, 16: 2.0, 28: 2.01})
+    with pytest.raises(TrimError):
+        pick_code({4: 1.2, 16: 2.0, 28: 3.3})
 
 
-@pytest.mark.parametrize("spread", [0.12, -0.10])
+@pytest.mark.parametrize("spread", [0.12, -0.10, 0.0])
 def test_line_code_is_unrounded(spread):
-    # I_SET goes as 67 + code, so the line meets 2 mA at 83 / (1 + spread) - 67
+    # the logarithm of the law is a line to within 0.05 % of full scale
     result = trim(dac(spread))
-    assert result.line_code == pytest.approx(83 / (1 + spread) - 67, abs=1e-9)
+    assert result.line_code == pytest.approx(exact_code(spread), abs=0.04)
+    assert result.step == pytest.approx(mirror_step(), rel=1e-9)
 
 
 def test_line_code_is_unclamped():
     low, high = trim(dac(0.30)), trim(dac(-0.25))
-    assert low.code == 0 and low.line_code == pytest.approx(83 / 1.30 - 67)
-    assert high.code == 31 and high.line_code == pytest.approx(83 / 0.75 - 67)
+    assert low.code == 0 and high.code == 31
+    assert low.line_code == pytest.approx(exact_code(0.30), abs=0.2)
+    assert high.line_code == pytest.approx(exact_code(-0.25), abs=0.2)
     assert low.line_code < 0 < 31 < high.line_code
 
 
