@@ -124,7 +124,7 @@ N 580 560 560 560 {lab=TRIM0}
 C {devices/lab_pin.sym} 560 560 0 0 {name=l31 lab=TRIM0}
 N 620 560 650 560 {lab=VSS}
 C {devices/lab_pin.sym} 650 560 0 1 {name=l32 lab=VSS}
-T {to the output} 660 580 0 0 0.2 0.2 {}
+T {to the output: 1 / 0.15 drops a few mV at 6 uA} 660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 740 0 0 {name=MDT0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 620 710 620 690 {lab=ND}
 C {devices/lab_pin.sym} 620 690 0 1 {name=l33 lab=ND}
@@ -144,6 +144,7 @@ N 580 920 560 920 {lab=TRIM0}
 C {devices/lab_pin.sym} 560 920 0 0 {name=l39 lab=TRIM0}
 N 620 920 650 920 {lab=VDDD}
 C {devices/lab_pin.sym} 650 920 0 1 {name=l40 lab=VDDD}
+T {complement: small, the trim pins are static} 660 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MIN0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 620 1070 620 1050 {lab=TN0}
 C {devices/lab_pin.sym} 620 1050 0 1 {name=l41 lab=TN0}
