@@ -73,6 +73,8 @@ Device       Type           W / L (um)    Reason
 ============ ============== ============= ===========================================
 MPA, MPB     pfet_01v8_lvt  40 / 16       branch mirror, 640 um2 (0.43 mV sigma(Vth))
 MPO          pfet_01v8_lvt  250 / 16      output leg, 6.25 times the branch
+MPR          pfet_01v8_lvt  30 / 16       bias leg of the servo and cascode mirrors,
+                                          0.12 of MPO
 MPS, MPT     pfet_01v8_lvt  10 / 4        sense and amplifier bias legs
 MN1, MN2     nfet_01v8_lvt  96 / 16       input pair, 1536 um2 (0.14 mV)
 MPL1, MPL2   pfet_01v8_lvt  16 / 8        mirror load at W/L 2, 128 um2 (0.96 mV)
@@ -105,19 +107,53 @@ still near ground.
 Trim mirror
 ~~~~~~~~~~~
 
-``flexsteer_bias_trim`` mirrors I_REF in NMOS units of W 2, L 2: a diode of 83
-units, a fixed leg of 67 units and binary legs of 1, 2, 4, 8 and 16 units.
-I_SET = I_REF (67 + TRIM)/83. Every unit is its own device, because wide or
-multi-finger legs did not track the single units (see the attempts below).
-The diode and fixed leg are vector instances (``MD[82:0]``, ``MF[66:0]``) and
-each binary leg is one (``MT4[15:0]`` and so on), which xschem netlists as one
-device per unit with its own mismatch draw.
-Each leg has an nfet_01v8 switch in its source, 1 um of width per unit, gated
-by its TRIM pin at VDDD level, and the diode and fixed leg have the same
-switch with the gate on VDDD. An NMOS switch whose source is on VSS works for
-any VDDA and VDDD in range, so no level shifter is needed. The diode and the
-legs are both cascoded from the sense node ``NS`` (about 1.1 V), so that
-diode and legs see the same Vds and VDDA drops out.
+``flexsteer_bias_trim`` mirrors I_REF in NMOS units of W 2, L 2: 132 fixed
+diode units, 134 fixed output units and 31 steered units in binary legs of 1,
+2, 4, 8 and 16. A set TRIM bit moves its leg from the diode to the output, so
+
+    I_SET = I_REF (134 + TRIM)/(163 - TRIM)
+
+and every step is 1.36 to 1.37 % of I_SET. With a fixed diode, a step is one
+unit of the output leg, so the same range would need a step of about 1.65 %
+at code 0 and 1.09 % at code 31. The 32 codes span 0.822 to
+1.250 I_REF, and code 16 gives 1.020 I_REF, so that the typical part lands
+near the middle of the range. The span covers the resistor corners, because
+I_REF and the array follow the poly resistors (see the crossings in the design
+notes).
+
+============ ============= ==================
+TRIM         I_SET / I_REF step to next code
+============ ============= ==================
+0            0.8221        1.368 %
+16           1.0204        1.356 %
+31           1.2500
+============ ============= ==================
+
+Every unit is its own device, because wide or multi-finger legs did not track
+the single units (see the attempts below). The diode, the fixed leg and each
+steered leg are vector instances (``MD[131:0]``, ``MF[133:0]``,
+``MT4[15:0]`` and so on), which xschem netlists as one device per unit with
+its own mismatch draw.
+
+Every group of units has an nfet_01v8 switch in its source, 1 um of width per
+unit, with its gate on VDDD, so that every unit sees the same source drop.
+The 132 and 134 um switches of the diode and the fixed leg are drawn as two
+fingers to stay inside the kit's 100 um bin. Each steered leg's drain goes to
+the output node ``NL`` through an nfet_01v8 switch of 1 / 0.15 gated by its
+TRIM pin, and to the diode node ``ND`` through a like switch gated by the
+complement from an inverter on VDDD. The drain switches drop a few mV at
+most, which only moves the leg's Vds. An NMOS switch whose source or drain
+sits below 0.3 V works for any VDDA and VDDD in range, so no level shifter is
+needed. The diode and the output are both cascoded from the sense node ``NS``
+(about 1.1 V), so that diode and legs see the same Vds and VDDA drops out.
+
+The diode's gate moves with the trim code, because I_REF is shared among 163 -
+TRIM units (0.38 to 0.47 uA each). The servo's and the cascode generator's
+mirror units must not follow the code, so the reference has a second output
+leg ``MPR`` (30 / 16, 0.12 of ``MPO``, 7.5 uA) into a diode of 10 units
+(``MB[9:0]`` with the cascode ``MCB`` of 1.2 / 2, at the current density of
+``MCD``). Its gate ``IBIAS`` gives those units 0.75 uA each, as I_REF / 83
+did before the steered trim.
 
 The summed legs feed the I_SET PMOS diode ``MPD`` (700 / 7, the same as the
 feed ``MPF``). Its drain is held at
@@ -176,8 +212,9 @@ never as one device with a multiplier.
 =========================== ======================= ============
 Cell                        Vector instances        Devices
 =========================== ======================= ============
-``flexsteer_bias_trim``     MD 83, MF 67, MT4 16,   192
-                            MT3 8, MT2 4, MT1 2
+``flexsteer_bias_trim``     MD 132, MF 134, MT4 16, 340
+                            MT3 8, MT2 4, MT1 2,
+                            MB 10
 ``flexsteer_bias_servo``    MSNK 100, MXL 18,       174
                             MXR 10, MNY 8, MNR2 8,
                             MTS 6
@@ -228,9 +265,10 @@ M2 Vov_eff (2 Id/gm)         0.511 V    0.387 V    0.642 V
 ============================ ========== ========== ==========
 
 The corner spread of the unit current (-11.5 % at ss, +16.3 % at ff) is
-inside the trim range of -19 % to +18 %. Trim codes 0, 1, 15, 16, 17 and 31
-give 80.5, 81.7, 98.8, 100, 101.2 and 118.4 % of the code 16 current at tt,
-monotonic with steps of 1.2 %.
+inside the trim range, which runs from -19.4 % to +22.5 % of the code 16
+current by the mirror law. The trim bench at tt (no mismatch) reads 1.6970,
+1.9956 and 2.3525 mA at codes 4, 16 and 28, which is 1.361 % a code on
+average against the law's 1.350 %.
 
 Headroom at ss, -40 C, both supplies at 1.62 V, outputs at VDDA - 0.4 V, from
 a development run. The headroom bench, which takes the slave figure from a bit
@@ -406,29 +444,53 @@ ss     1.7199 mA  16.5 uA   0.96 %       1.6962 to 1.7551
 ff     2.2625 mA  18.1 uA   0.80 %       2.2245 to 2.2923
 ====== ========== ========= ============ ==================
 
+The linearity bench's run above was made on the first trim mirror, whose code
+16 gave I_SET = I_REF. The steered mirror gives 1.020 I_REF there, and the
+trim bench's readings at code 16 over the same samples give a mean of
+1.9937 mA and a sigma of 0.83 % at tt, 1.7832 mA and 0.89 % at ss, and
+2.2958 mA and 0.77 % at ff (trim bench, 30 samples). The linearity bench's
+30-sample runs were not repeated on the steered mirror.
+
 The trim bench runs the tester procedure at 1.8 V and 27 C on the same 30
 samples at each process corner. The procedure's unrounded, unclamped code
 from the line through codes 4, 16 and 28 is the ``trim_code_margin`` row,
 judged as mean and 3 sigma within 0 to 31. Every sample's trimmed full scale
-is the ``fs_trimmed_mismatch`` row, with the limits of fs_trimmed.
+is the ``fs_trimmed_mismatch`` row, with the limits of fs_trimmed. One
+``signoff sim`` of the trim bench with 30 samples at each corner gives the
+table below.
 
 ====== ============= ============ ================= ============ =====================
 Corner line code     sigma        mean - 3 sigma    picked code  trimmed full scale
        mean                       to mean + 3 sigma
 ====== ============= ============ ================= ============ =====================
-tt     17.90         0.80         15.50 to 20.29    16 to 20     1.9898 to 2.0095 mA
-ss     27.87         0.93         25.07 to 30.67    26 to 30     1.9896 to 2.0113 mA
-ff     6.93          0.67         4.91 to 8.95      6 to 8       1.9882 to 2.0135 mA
+tt     16.23         0.61         14.40 to 18.06    15 to 17     1.9852 to 2.0133 mA
+ss     24.47         0.64         22.55 to 26.38    23 to 26     1.9865 to 2.0182 mA
+ff     6.01          0.59         4.23 to 7.78      5 to 7       1.9880 to 2.0170 mA
 ====== ============= ============ ================= ============ =====================
 
-Both rows are met, but the slow corner keeps only 0.33 of a code above its
-3 sigma point while the fast corner keeps 4.9 codes below its own. The range
-was not re-centred. Moving I_SET up by about 2.5 % would balance the two
-margins, but it moves the fast parts to codes 3 to 7, where one step is
-1.39 % of full scale, and a trimmed sample at ff reached 2.0197 mA in an
-earlier 30-sample run of the same sizes with the servo's first tail (a
-different mismatch draw). The next reduction would come from the amplifier
-loads and the trim mirror units.
+The resistor crossings need codes 3.14 (ss transistors, low resistance) and
+26.83 (ff transistors, high resistance) without mismatch, from the trim bench
+at those cases. With the models corners' 3 sigma of 1.8 to 1.9 codes and the
+0.81 code that the common VSS drop of the master array adds (see the master
+array layout in the design notes), the parts at those crossings would need
+about 1.2 to 29.5, inside the range. The crossings were not run with
+mismatch.
+
+Code 16 now gives 2.1 % more full scale than on the first trim mirror at tt
+(1.9956 against 1.9545 mA, trim bench without mismatch). The function bench
+at tt reads a code error of 0.0359 LSB and a supply current of 2.530 mA,
+against 0.0348 LSB and 2.479 mA in the CI run at commit 3a6aa52, and
+the linearity bench at tt without mismatch reads DNL 0.0553 LSB and INL
+0.0316 LSB, against 0.055 and 0.031 LSB before. The added supply current is
+the higher full scale and the 7.5 uA of ``MPR``.
+
+The first trim mirror kept only 0.33 of a code above the slow corner's 3
+sigma point (30.67) and needed 31.10 at the ff, high-resistance crossing. The
+trimmed error is the rounding to the nearest code, up to half of the 1.36 %
+step, plus the error of the line at the picked code. That line error comes
+from the mismatch of the steered legs and reached 0.22 of a code in the
+slow-corner sample that trimmed to 2.0182 mA (+0.91 %), where code 24 would
+have given about -0.45 %.
 
 Open points
 -----------
@@ -436,5 +498,6 @@ Open points
 The servo and the reference loop together set the start-up time, which the
 enlarged mirror lengthened. The replica current differed from I_SET by
 -0.8 % at ss and +1.4 % at ff in the first cut, a static error that the trim
-removes. The slow corner
-keeps only 0.33 of a code of trim range above its 3 sigma point (see above).
+removes. A trimmed sample can land within 0.1 % of the 1 % window, when the
+rounding residue is near half a step and the steered legs' mismatch moves the
+line the same way (see above).

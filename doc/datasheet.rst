@@ -120,8 +120,8 @@ Operating conditions
 
 Full scale at code 1023 is 2.000 mA, that is 1023 I_LSB, with
 I_LSB = 1.955 uA and one master unit I_M = 32 I_LSB = 62.56 uA. The trim sets
-I_SET = I_REF (67 + TRIM)/83, so one trim step is 1.2 % of nominal and the
-range is -19 % to +18 % around code 16. The differential output
+I_SET = I_REF (134 + TRIM)/(163 - TRIM), so every trim step is 1.36 to 1.37 %
+of full scale and the range is -19.4 % to +22.5 % around code 16. The differential output
 V(IOUTN) - V(IOUTP) is (2 code - 1023) x 0.391 mV, so 1 LSB is 0.782 mV.
 
 Electrical characteristics
@@ -543,13 +543,16 @@ the procedure in ``flexsteer/trim.py``. Full scale is read at IOUTN with
 RST_N low, where code 0 sinks 1023 I_LSB.
 
 1. Full scale is read at trim codes 4, 16 and 28.
-2. The readings must be finite, positive and rising with the code, and the
-   middle reading must lie within 15 % of the span from the line through the
-   outer two. The step that the slope implies, referred to the middle
-   reading as I_SET / (67 + TRIM), must lie between half and one and a half
-   times that of the mirror. Otherwise the procedure stops with an error.
-3. The line through the middle reading with the outer readings' slope is
-   solved for 2.00 mA. Its unrounded code is rounded and clamped to 0 to 31.
+2. The readings must be finite, positive and rising with the code. Because
+   every step is nearly the same share of full scale, the logarithm of full
+   scale is a line in the code to within 0.05 % over the whole range. The
+   middle reading's logarithm must lie within 15 % of the span from the line
+   through the outer two, and the step per code of that line must lie
+   between half and one and a half times the mirror's 1.35 % between codes 4
+   and 28. Otherwise the procedure stops with an error.
+3. The line through the logarithm of the middle reading, with the outer
+   readings' step, is solved for 2.00 mA. Its unrounded code is rounded and
+   clamped to 0 to 31.
 4. Full scale is read again at the picked code, and the part passes when it
    is within 1 % of 2.00 mA.
 
@@ -595,8 +598,9 @@ least SFDR (model bench, tt, source: model).
    :width: 80%
 
 Full scale against trim code at the three process corners, with the
-procedure's readings, its line and the picked code (trim bench at 1.8 V and
-27 C, source: extraction).
+procedure's readings, its line (a straight line in the logarithm of full
+scale) and the picked code (trim bench at 1.8 V and 27 C, source:
+extraction).
 
 .. image:: flexsteer_master_array.png
    :width: 100%

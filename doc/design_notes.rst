@@ -30,6 +30,12 @@ slave replica as one 16 / 8 device             unit 0 M2 drain 41 mV below the o
 wide single and multi-finger trim legs         code 15 to 16 stepped 1.5 codes, small legs    one W 2, L 2 device per unit
                                                differ in width and finger effects
 trim switches with one 1 um finger per unit    ss models stop on the 1 um, L 0.15 finger bin  one finger per switch
+trim legs steered between diode and output,    the diode's unit current fell from 0.75 to     a code-free gate ``IBIAS`` from a second
+servo and cascode mirrors on the diode's gate  0.43 uA, and with it the VR1, RL and RX sinks, reference leg into 10 units
+                                               the VR2 current, the servo tail and the
+                                               cascode stack; full scale read 2.419 mA at
+                                               code 16 against 1.995 mA (development runs,
+                                               tt, no mismatch)
 ============================================== ============================================== ==========================================
 
 - The first stability bench excited the reference and servo loops in the
@@ -118,12 +124,14 @@ DNL 0.055 LSB and INL 0.032 LSB, as on the capacitance extraction (0.055 and
 drop from the array's centre to the units lowers every unit's gate drive,
 while the bias generator's replica unit sees no such drop. The 1.1 % lies
 within one trim step and is removed by the tester's trim, at the cost of part
-of the trim range. That part is not spare at ss, where the 3 sigma point of
-the procedure's line code is already 30.71 of 31 on the capacitance
-extraction (trim bench, 30 samples). About one more code from the common
-drop would take it past the top of the range. The trim rows are judged on the
-capacitance extraction and do not show it, so it is listed as open until the
-replica unit senses VSS at the array's centre or the range is re-centred.
+of the trim range. On the first trim mirror that part was not spare at ss,
+where the 3 sigma point of the procedure's line code was already 30.71 of 31
+on the capacitance extraction (trim bench, 30 samples). The steered trim
+mirror re-centres the range, and its 1.36 % step turns the drop into 0.81 of
+a code. The slow corner's 3 sigma point is now 26.38 (trim bench, 30
+samples, capacitance extraction), which leaves 3.8 codes with the drop added.
+The trim rows are judged on the capacitance extraction and do not show the
+drop, and the replica unit still does not sense VSS at the array's centre.
 
 Drivers and input register
 --------------------------
@@ -356,14 +364,21 @@ CI ran beside them, and were run again alone with the same deck.
      - 1.144
      - 0.850
 
-Three figures miss, each listed as open with its figure:
+Three figures missed in that run:
 
-- At ff transistors with high resistance the tester procedure needs code
-  31.10, past the top of the range, so code 31 still meets the window at
-  nominal (2.0006 mA) but no margin is left for mismatch. The reference and
+- At ff transistors with high resistance the tester procedure needed code
+  31.10, past the top of the range, so code 31 still met the window at
+  nominal (2.0006 mA) but no margin was left for mismatch. The reference and
   I_SET follow the poly resistors, and the crossing of ff transistors with
   high resistance (and ss with low, code 4.21) widens the codes the corners
-  need beyond what the models configuration's three corners show.
+  need beyond what the models configuration's three corners show. The trim
+  mirror was then rebuilt with steered legs (see the bias chapter), and the
+  trim bench alone was run again at both resistor crossings (extracted
+  array, no mismatch). The line code is 3.14 at ss with low resistance and
+  26.83 at ff with high resistance, the picked codes 3 and 27 give 1.9977
+  and 2.0067 mA, and with the code held full scale stays within 1.9635 to
+  2.0013 mA and 1.9653 to 2.0259 mA over each case's supplies and
+  temperatures. The other benches of the table were not run again on it.
 - With VDDA at 1.62 V and VDDD at 1.98 V the switch gates rise to 1.98 V and
   lift the switches' sources to 1.09 V, so with the outputs at VDDA - 0.4 V
   the bit 9 switch (margin -43 mV) and unit 0's slave switch (-58 mV) leave

@@ -101,7 +101,7 @@ are make targets whose results, misses included, are in the design notes.
 | CLK | input | data is sampled on the rising edge, 100 MHz at most |
 | RST_N | input | asynchronous, active low, loads code 0 |
 | D[9:0] | input | offset binary code |
-| TRIM[4:0] | input, static | full-scale trim, nominal code 16, I_SET = I_REF (67 + TRIM)/83 |
+| TRIM[4:0] | input, static | full-scale trim, nominal code 16, I_SET = I_REF (134 + TRIM)/(163 - TRIM) |
 | IOUTP, IOUTN | output | IOUTP sinks code x I_LSB, IOUTN sinks (1023 - code) x I_LSB, I_LSB = 1.955 uA |
 
 ## Use
@@ -125,7 +125,8 @@ prints.
 
 The full-scale trim is done on the tester by the procedure in
 `flexsteer/trim.py`, which reads full scale at trim codes 4, 16 and 28, picks
-the code from the line through them and measures that code again.
+the code from the line through the logarithms of the readings and measures
+that code again.
 
 ## Input register
 
