@@ -378,7 +378,10 @@ Three figures missed in that run:
   26.83 at ff with high resistance, the picked codes 3 and 27 give 1.9977
   and 2.0067 mA, and with the code held full scale stays within 1.9635 to
   2.0013 mA and 1.9653 to 2.0259 mA over each case's supplies and
-  temperatures. The other benches of the table were not run again on it.
+  temperatures. The start-up bench at ff with high resistance, where the
+  second reference leg adds gate area to ``VG``, gives 15.9 us with the
+  100 ns ramp, 9.8 us with the 10 us ramp and 0 with the 1 ms ramp. The
+  other benches of the table were not run again on it.
 - With VDDA at 1.62 V and VDDD at 1.98 V the switch gates rise to 1.98 V and
   lift the switches' sources to 1.09 V, so with the outputs at VDDA - 0.4 V
   the bit 9 switch (margin -43 mV) and unit 0's slave switch (-58 mV) leave
