@@ -8,7 +8,7 @@ as in the review of the first landing and the review of the plan for the
 corners, the layout and the model. Findings 22 and
 23 came from a second reading of the plan, 24 from drawing the master
 array, 25 to 27 from building the input register's RTL, its flow and
-the datasheet, and 28 from the crossings of the specification's ranges.
+the datasheet, and 28 and 29 from the crossings of the specification's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +89,9 @@ the datasheet, and 28 from the crossings of the specification's ranges.
        scale at low resistance, so the residue can reach 0.82 % of the 1 %
        window.
      - medium
-     - I_SET = I_REF (67 + TRIM)/83, step 1.2 %, range -19 % to +18 %.
+     - first I_SET = I_REF (67 + TRIM)/83, a step of 1.2 % of nominal,
+       replaced after finding 29 by steered legs, I_SET = I_REF (134 +
+       TRIM)/(163 - TRIM), whose every step is 1.36 to 1.37 % of I_SET.
      - trim bench at every corner (fs_trimmed)
    * - 9
      - A start-up that needs a capacitive kick passes a ramp but lets an
@@ -285,3 +287,17 @@ the datasheet, and 28 from the crossings of the specification's ranges.
      - headroom and glitch benches at the crossing cases tt_vdda_low,
        tt_vddd_low, ss_vdda_low and ss_vddd_low, and the glitch bench at
        ff_hot_low, recorded in the design notes
+   * - 29
+     - At ff transistors with high poly resistance the tester procedure
+       needed code 31.10 of 31, and at ss with low resistance 4.21, with
+       about 0.9 codes of mismatch sigma and one more code from the common
+       VSS drop of the extracted array still to come.
+     - high
+     - each trim bit steers its leg from the trim diode to the output,
+       I_SET = I_REF (134 + TRIM)/(163 - TRIM), range -19.4 % to +22.5 %
+       around code 16. The servo and cascode mirrors take a code-free gate
+       from a second reference leg, and the tester procedure fits a line
+       through the logarithms of its three readings.
+     - the trim bench at tt, ss and ff with 30 samples (fs_trimmed_mismatch
+       and trim_code_margin rows) and at the crossing cases ss_rc_low and
+       ff_rc_high, recorded in the design notes
