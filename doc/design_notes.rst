@@ -527,6 +527,11 @@ same circuit as before (58.8 mV).
 Mismatch records
 ----------------
 
+Both records in this section were made before the drivers' output stages
+moved to VDDA and the trim legs were steered, and neither has been run again
+on the present circuit. At trim code 16 the steered mirror raises full scale
+by about 2.1 %.
+
 ``make records`` ran the linearity bench over 300 mismatch samples at tt and
 at ss (samples 1 to 300, master array extracted, bias generator, slave array
 and switches as schematics, trim code 16). Every sample converted, and the
