@@ -145,7 +145,7 @@ percent.
 
 .. begin electrical: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
+Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
 
 .. list-table::
    :header-rows: 1
@@ -160,55 +160,55 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - Bench
    * - Full scale after trim
      - tt, ss, ff at 1.8 V, 27 C
-     - 2.0020
-     - 2.0020
-     - 2.0032
+     - 1.9897
+     - 1.9956
+     - 2.0056
      - mA
      - extraction
      - trim
    * - Full scale, trim code held
      - tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C
-     - 1.9651
+     - 1.9518
      -
-     - 2.0113
+     - 2.0162
      - mA
      - extraction
      - trim
    * - DNL
      - tt, 30 samples
      -
-     - 0.1634
-     - 0.4425
+     - 0.137
+     - 0.3162
      - LSB
      - extraction
      - linearity
    * - Endpoint INL
      - tt, 30 samples
      -
-     - 0.1461
-     - 0.3239
+     - 0.1263
+     - 0.209
      - LSB
      - extraction
      - linearity
    * - Full-scale settling to 0.5 LSB
      - tt, ss, ff
      -
-     - 4.075
-     - 4.438
+     - 4.084
+     - 4.455
      - ns
      - extraction
      - settling
    * - Glitch at midscale
      - tt, ss, ff
      -
-     - 1.577
-     - 4.516
+     - 0.7158
+     - 3.761
      - pV-s
      - extraction
      - glitch
    * - Master unit output resistance with its switch
      - ss at 85 C
-     - 50.65
+     - 43.44
      -
      -
      - Mohm
@@ -217,31 +217,31 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
    * - Supply current, both supplies, loads included
      - tt
      -
-     - 2.4793
-     - 2.4793
+     - 2.5306
+     - 2.5306
      - mA
      - extraction
      - function
    * - Code error, whole macro at 100 MS/s, typical
      - tt
      -
-     - 0.0348
-     - 0.0348
+     - 0.0347
+     - 0.0347
      - LSB
      - extraction
      - function
    * - Code error, whole macro at 100 MS/s
      - tt, ss, ff
      -
-     - 0.0348
-     - 0.0679
+     - 0.0347
+     - 0.0769
      - LSB
      - extraction
      - function
    * - Worst phase margin of the bias loops
      - tt, ss, ff
-     - 67.39
-     - 67.39
+     - 67.45
+     - 67.45
      -
      - deg
      - extraction
@@ -250,39 +250,39 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - tt, ss, ff at ramps of 100 ns, 10 us and 1 ms
      -
      -
-     - 14.3
+     - 14.52
      - us
      - extraction
      - startup
    * - Model INL against transistors
      - tt, 5 samples
      -
-     - 0.006975
-     - 0.009983
+     - 0.007214
+     - 0.009724
      - LSB
      - model
      - model
    * - SFDR at 4.9 MHz
      - tt, 5 samples
-     - 68.59
-     - 72.53
+     - 70.27
+     - 74.8
      -
      - dBc
      - model
      - model
    * - Least Vds - Vdsat of a bit 9 path and unit 0's slave path
      - tt, ss, ff
-     - 81.92
-     - 183.5
+     - 70.68
+     - 168.4
      -
      - mV
      - extraction
      - headroom
    * - Unit current after a DC sweep of both supplies up from zero
      - tt, ss, ff
-     - 0.8587
-     - 0.9773
-     - 1.13
+     - 0.8764
+     - 0.9978
+     - 1.156
      - of I_M
      - extraction
      - bias_sweep
@@ -290,7 +290,7 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - ss, 30 samples
      -
      -
-     - 0.5842
+     - 0.4178
      - LSB
      - extraction
      - linearity
@@ -298,31 +298,31 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - ss, 30 samples
      -
      -
-     - 0.4302
+     - 0.2932
      - LSB
      - extraction
      - linearity
    * - Full scale after the tester procedure, every sample
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
-     - 1.9882
-     - 1.9996
-     - 2.0135
+     - 1.9852
+     - 1.9999
+     - 2.0182
      - mA
      - extraction
      - trim
    * - Unrounded trim code, mean and 3 sigma
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
-     - 4.912
-     - 17.9
-     - 30.67
+     - 4.226
+     - 16.23
+     - 26.38
      - code
      - extraction
      - trim
    * - Untrimmed full scale at code 16, sigma over mean
      - tt, ss, ff, 30 samples
      -
-     - 0.8273
-     - 0.9583
+     - 0.8172
+     - 0.9379
      - %
      - extraction
      - linearity
@@ -330,15 +330,15 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - tt, ss, ff at ramps of 100 ns, 10 us and 1 ms
      -
      -
-     - 15.11
+     - 14.99
      - us
      - extraction
      - startup_offset
    * - DNL of the model over all 1024 codes, without mismatch, every corner
      - tt, ss, ff
      -
-     - 0.05251
-     - 0.09788
+     - 0.05529
+     - 0.1127
      - LSB
      - model
      - model
@@ -346,7 +346,7 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - ss, 30 samples
      -
      -
-     - 0.1256
+     - 0.07677
      - %
      - extraction
      - array_match
@@ -366,7 +366,7 @@ capacitance.
 
 .. begin timing: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
+Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
 
 .. list-table::
    :header-rows: 1
@@ -379,30 +379,30 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - Source
      - Bench
    * - Latest switch-gate crossing after the clock edge
-     - 0.7373
-     - 1.132
-     - 0.5731
+     - 0.7338
+     - 1.127
+     - 0.5703
      - ns
      - extraction
      - settling
    * - Bit-to-bit gate skew
-     - 10.17
-     - 1.6
-     - 15.52
+     - 2.9
+     - 10.64
+     - 10.62
      - ps
      - extraction
      - glitch
    * - 0 to 1 less 1 to 0 crossing delay, largest bit
-     - 9.98
-     - 4.32
-     - 13.33
+     - 2.68
+     - -13.27
+     - 8.22
      - ps
      - extraction
      - glitch
-   * - Lowest gate crossing level, share of VDDD
-     - 0.741
-     - 0.714
-     - 0.774
+   * - Lowest gate crossing level, share of VDDA
+     - 0.757
+     - 0.746
+     - 0.789
      -
      - extraction
      - glitch
@@ -461,7 +461,7 @@ run folders at that corner.
 
 .. begin noise: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
+Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
 
 .. list-table::
    :header-rows: 1
@@ -473,21 +473,21 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - Unit
      - Source
    * - Output noise at code 1023, 0 to 50 MHz (.noise estimate)
-     - 135
-     - 128.1
-     - 144.5
+     - 137.8
+     - 130.2
+     - 147.6
      - uV
      - model, .noise
    * - Output noise at midscale, 0 to 50 MHz (.noise estimate)
-     - 30.79
-     - 28.22
-     - 33.1
+     - 30.91
+     - 28.3
+     - 33.22
      - uV
      - model, .noise
    * - SNR of the 4.9 MHz tone with that noise (.noise estimate)
-     - 60.04
-     - 59.07
-     - 60.74
+     - 60.32
+     - 60.48
+     - 60.89
      - dB
      - model, .noise
 
@@ -505,7 +505,7 @@ in the kit's Liberty.
 
 .. begin areas: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 3a6aa52 and the netlists.
+Written by ``doc/tables.py`` from the CI run at commit 0bba70b and the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -517,7 +517,7 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52 and the netlists.
      - 1.839e5 um2
      - layout, bounding box of the drawn array
    * - bias generator
-     - 1.246e5 um2
+     - 1.283e5 um2
      - estimate, device area times 3.75
    * - slave array
      - 3839 um2
@@ -526,13 +526,13 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52 and the netlists.
      - 395.9 um2
      - estimate, device area times 3.75
    * - drivers
-     - 415.2 um2
+     - 412.9 um2
      - estimate, device area times 3.75
    * - input register
      - 295.3 um2
      - estimate, 11 standard cells' Liberty area
    * - macro
-     - 3.134e5 um2
+     - 3.172e5 um2
      - estimate, sum of the above, without wiring between blocks
 
 .. end areas
@@ -618,7 +618,7 @@ still open, with their reasons, are listed in ``signoff/pending``.
 
 .. begin rows: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
+Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
 
 .. list-table::
    :header-rows: 1
@@ -631,85 +631,85 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - Source
    * - ``fs_trimmed``
      - 1.98 to 2.02 mA
-     - 2.0020 to 2.0032 mA
+     - 1.9897 to 2.0056 mA
      - tt, ss, ff at 1.8 V, 27 C
      - met
      - extraction
    * - ``fs_held``
      - 1.92 to 2.08 mA
-     - 1.9651 to 2.0113 mA
+     - 1.9518 to 2.0162 mA
      - tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C
      - met
      - extraction
    * - ``dnl``
      - <= 0.9 LSB
-     - 0.4425 LSB
-     - tt, sample 5
+     - 0.3162 LSB
+     - tt, sample 16
      - met
      - extraction
    * - ``inl``
      - <= 1.5 LSB
-     - 0.3239 LSB
-     - tt, sample 5
+     - 0.209 LSB
+     - tt, sample 16
      - met
      - extraction
    * - ``settling``
      - <= 6 ns
-     - 4.438 ns
+     - 4.455 ns
      - ss
      - met
      - extraction
    * - ``glitch``
      - <= 5 pV-s
-     - 4.516 pV-s
+     - 3.761 pV-s
      - ff
      - met (stretch)
      - extraction
    * - ``rout``
      - >= 5 Mohm
-     - 50.65 Mohm
+     - 43.44 Mohm
      - ss, 85 C
      - met
      - extraction
    * - ``supply_current``
      - <= 5.5 mA
-     - 2.4793 mA
+     - 2.5306 mA
      - tt
      - met
      - extraction
    * - ``function_typical``
      - <= 1 LSB
-     - 0.0348 LSB
+     - 0.0347 LSB
      - tt
      - met
      - extraction
    * - ``function``
      - <= 1 LSB
-     - 0.0679 LSB
+     - 0.0769 LSB
      - ss
      - met
      - extraction
    * - ``stability``
      - >= 60 deg
-     - 67.39 deg
+     - 67.45 deg
      - tt
      - met
      - extraction
    * - ``startup``
      - <= 20 us
-     - 14.3 us
+     - 14.52 us
      - ss, ramp of 100 ns
      - met
      - extraction
    * - ``model_inl``
      - <= 0.15 LSB
-     - 0.009983 LSB
-     - tt, sample 1
+     - 0.009724 LSB
+     - tt, sample 4
      - met
      - model
    * - ``sfdr``
      - >= 60 dBc
-     - 68.59 dBc
+     - 70.27 dBc
      - tt, sample 1
      - met (stretch)
      - model
@@ -745,61 +745,61 @@ Written by ``doc/tables.py`` from the CI run at commit 3a6aa52.
      - layout (bounding box)
    * - ``headroom``
      - >= 0 mV
-     - 81.92 mV
+     - 70.68 mV
      - ss
      - met
      - extraction
    * - ``bias_sweep``
      - 0.7 to 1.3 of I_M
-     - 0.9773 / 0.8587 / 1.13 of I_M
+     - 0.9978 / 0.8764 / 1.156 of I_M
      - tt / ss / ff
      - met
      - extraction
    * - ``dnl_ss``
      - <= 0.9 LSB
-     - 0.5842 LSB
-     - ss, sample 5
+     - 0.4178 LSB
+     - ss, sample 16
      - met
      - extraction
    * - ``inl_ss``
      - <= 1.5 LSB
-     - 0.4302 LSB
-     - ss, sample 5
+     - 0.2932 LSB
+     - ss, sample 17
      - met
      - extraction
    * - ``fs_trimmed_mismatch``
      - 1.98 to 2.02 mA
-     - 1.9882 to 2.0135 mA
+     - 1.9852 to 2.0182 mA
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
      - met
      - extraction
    * - ``trim_code_margin``
      - 0 to 31 code
-     - 4.912 to 30.67 code
+     - 4.226 to 26.38 code
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
      - met
      - extraction
    * - ``fs_untrimmed_spread``
      - <= 1.5 %
-     - 0.9583 %
+     - 0.9379 %
      - ss, sigma/mean of 30 samples
      - met
      - extraction
    * - ``startup_offset``
      - <= 20 us
-     - 15.11 us
-     - ff, ramp of 100 ns
+     - 14.99 us
+     - ss, ramp of 100 ns
      - met
      - extraction
    * - ``model_dnl``
      - <= 0.9 LSB
-     - 0.09788 LSB
+     - 0.1127 LSB
      - ss
      - met
      - model
    * - ``unit_match``
      - <= 0.14 %
-     - 0.1256 %
+     - 0.07677 %
      - ss, sigma/mean of 30 samples
      - met
      - extraction

@@ -617,7 +617,10 @@ CI time
 
 CI (``.ci/run`` in a clean clone) took 58.7 minutes at commit cc95e9e and
 47.5 minutes at commit 3a6aa52, against the 30 minutes aimed at, and 33
-minutes before the model bench (commit eaa5e04). ``make check`` runs
+minutes before the model bench (commit eaa5e04). With the changes below it
+took 41.0 minutes at commit 0bba70b (169.7 minutes of user CPU), of which
+the rows of the models configuration took 2,067 s and its planted faults
+273 s. ``make check`` runs
 ``signoff run`` on each configuration with five simulations side by side on
 this machine (the Makefile's bound by memory), so its wall time is about its
 CPU time over five.
@@ -631,8 +634,9 @@ The runs of ``make check`` are those of the rows: every corner and ``at``
 point of each row, its samples at its corners (tt where it names none), and
 each planted fault's row again at its corners. A mismatch sample was timed
 with ``--samples 2`` for trim and model (35 s and 76 to 96 s), and every
-sample and every ss and ff run is counted at its bench's tt figure. Whether
-``signoff run`` runs ``bias_breakdown``, which has no row, was not checked.
+sample and every ss and ff run is counted at its bench's tt figure. ``signoff run``
+does not run ``bias_breakdown``, which has no row (CI log at commit
+0bba70b).
 The figures were taken while other simulations shared the machine, so they
 are good to about 20 %.
 

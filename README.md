@@ -38,24 +38,24 @@ curves are in the datasheet.
 
 <!-- begin results: written by doc/tables.py, edit the generator and not this block -->
 
-Written by `doc/tables.py` from the CI run at commit 3a6aa52.
+Written by `doc/tables.py` from the CI run at commit 0bba70b.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Full scale after trim (trim bench) | 1.98 to 2.02 mA | 2.0020 to 2.0032 mA | tt, ss, ff at 1.8 V, 27 C | extraction |
-| Full scale, trim code held (trim bench) | 1.92 to 2.08 mA | 1.9651 to 2.0113 mA | tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C | extraction |
-| DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.4425 LSB | worst at tt, sample 5 | extraction |
-| Endpoint INL, worst of the mismatch run (linearity bench) | <= 1.5 LSB | 0.3239 LSB | worst at tt, sample 5 | extraction |
-| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.075 / 4.438 / 4.004 ns | tt / ss / ff | extraction |
-| Glitch at midscale (glitch bench) | <= 5 pV-s, stretch | 1.577 / 3.423 / 4.516 pV-s | tt / ss / ff | extraction |
-| Master unit output resistance with its switch (rout bench) | >= 5 Mohm | 50.65 Mohm | worst at ss, 85 C | extraction |
-| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.4793 mA | tt | extraction |
-| Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.0348 LSB | tt | extraction |
-| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.0348 / 0.0679 / 0.032 LSB | tt / ss / ff | extraction |
-| Worst phase margin of the bias loops (stability bench) | >= 60 deg | 67.39 / 69.35 / 69.68 deg | tt / ss / ff | extraction |
-| Start-up, ramps of 100 ns, 10 us and 1 ms (startup bench) | <= 20 us | 14.3 us | worst at ss, ramp of 100 ns | extraction |
-| Model INL against transistors (model bench) | <= 0.15 LSB | 0.009983 LSB | worst at tt, sample 1 | model |
-| SFDR at 4.9 MHz (model bench) | >= 60 dBc, stretch | 68.59 dBc | worst at tt, sample 1 | model |
+| Full scale after trim (trim bench) | 1.98 to 2.02 mA | 1.9897 to 2.0056 mA | tt, ss, ff at 1.8 V, 27 C | extraction |
+| Full scale, trim code held (trim bench) | 1.92 to 2.08 mA | 1.9518 to 2.0162 mA | tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C | extraction |
+| DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.3162 LSB | worst at tt, sample 16 | extraction |
+| Endpoint INL, worst of the mismatch run (linearity bench) | <= 1.5 LSB | 0.209 LSB | worst at tt, sample 16 | extraction |
+| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.084 / 4.455 / 4.012 ns | tt / ss / ff | extraction |
+| Glitch at midscale (glitch bench) | <= 5 pV-s, stretch | 0.7158 / 3.628 / 3.761 pV-s | tt / ss / ff | extraction |
+| Master unit output resistance with its switch (rout bench) | >= 5 Mohm | 43.44 Mohm | worst at ss, 85 C | extraction |
+| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.5306 mA | tt | extraction |
+| Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.0347 LSB | tt | extraction |
+| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.0347 / 0.0769 / 0.0317 LSB | tt / ss / ff | extraction |
+| Worst phase margin of the bias loops (stability bench) | >= 60 deg | 67.45 / 69.39 / 69.86 deg | tt / ss / ff | extraction |
+| Start-up, ramps of 100 ns, 10 us and 1 ms (startup bench) | <= 20 us | 14.52 us | worst at ss, ramp of 100 ns | extraction |
+| Model INL against transistors (model bench) | <= 0.15 LSB | 0.009724 LSB | worst at tt, sample 4 | model |
+| SFDR at 4.9 MHz (model bench) | >= 60 dBc, stretch | 70.27 dBc | worst at tt, sample 1 | model |
 | Register bench failures (logic bench) | <= 0 errors | 0 errors | tt | RTL in Icarus |
 | Register outputs unknown after reset (logic bench) | <= 0 bits | 0 bits | tt | RTL in Icarus |
 | Register flow violations (flow bench) | <= 0 violations | 0 violations | tt | OpenROAD flow |
@@ -66,21 +66,21 @@ The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Least Vds - Vdsat of a bit 9 path and unit 0's slave path (headroom bench) | >= 0 mV | 183.5 / 81.92 / 150.7 mV | tt / ss / ff | extraction |
-| Unit current after a DC sweep of both supplies up from zero (bias_sweep bench) | 0.7 to 1.3 of I_M | 0.9773 / 0.8587 / 1.13 of I_M | tt / ss / ff | extraction |
-| DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.5842 LSB | worst at ss, sample 5 | extraction |
-| Endpoint INL, worst of the mismatch run (linearity bench) | <= 1.5 LSB | 0.4302 LSB | worst at ss, sample 5 | extraction |
-| Full scale after the tester procedure, every sample (trim bench) | 1.98 to 2.02 mA | 1.9882 to 2.0135 mA | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
-| Unrounded trim code, mean and 3 sigma (trim bench) | 0 to 31 code | 4.912 to 30.67 code | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
-| Untrimmed full scale at code 16, sigma over mean (linearity bench) | <= 1.5 % | 0.9583 % | worst at ss | extraction |
-| Start-up with 3 sigma of the reference amplifier's offset, each sign (startup_offset bench) | <= 20 us | 15.11 us | worst at ff, ramp of 100 ns | extraction |
-| DNL of the model over all 1024 codes, without mismatch, every corner (model bench) | <= 0.9 LSB | 0.05251 / 0.09788 / 0.04429 LSB | tt / ss / ff | model |
-| Unit current sigma over mean, analog configuration (array_match bench) | <= 0.14 % | 0.1256 % | worst at ss | extraction |
+| Least Vds - Vdsat of a bit 9 path and unit 0's slave path (headroom bench) | >= 0 mV | 168.4 / 70.68 / 151.1 mV | tt / ss / ff | extraction |
+| Unit current after a DC sweep of both supplies up from zero (bias_sweep bench) | 0.7 to 1.3 of I_M | 0.9978 / 0.8764 / 1.156 of I_M | tt / ss / ff | extraction |
+| DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.4178 LSB | worst at ss, sample 16 | extraction |
+| Endpoint INL, worst of the mismatch run (linearity bench) | <= 1.5 LSB | 0.2932 LSB | worst at ss, sample 17 | extraction |
+| Full scale after the tester procedure, every sample (trim bench) | 1.98 to 2.02 mA | 1.9852 to 2.0182 mA | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
+| Unrounded trim code, mean and 3 sigma (trim bench) | 0 to 31 code | 4.226 to 26.38 code | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
+| Untrimmed full scale at code 16, sigma over mean (linearity bench) | <= 1.5 % | 0.9379 % | worst at ss | extraction |
+| Start-up with 3 sigma of the reference amplifier's offset, each sign (startup_offset bench) | <= 20 us | 14.99 us | worst at ss, ramp of 100 ns | extraction |
+| DNL of the model over all 1024 codes, without mismatch, every corner (model bench) | <= 0.9 LSB | 0.05529 / 0.1127 / 0.04551 LSB | tt / ss / ff | model |
+| Unit current sigma over mean, analog configuration (array_match bench) | <= 0.14 % | 0.07677 % | worst at ss | extraction |
 
 <!-- end results -->
 
 Both configurations end SIGNOFF PASS in the CI run named above (`.ci/run` in
-a clean clone with an empty HOME, 47.5 minutes on this 8-core machine, longer
+a clean clone with an empty HOME, 41.0 minutes on this 8-core machine, longer
 than the 30 minutes aimed at; the design notes give the CPU time of each
 bench under Macro and benches). The master array's analog configuration is DRC
 clean, LVS matched (192 devices, 38 ports), and its planted fault (an open M2
