@@ -426,13 +426,13 @@ two-level clock tree, is given for comparison and misses the allowance.
      - Source
    * - CLK pin to the last switch gate at the slow corner
      - 1.9 ns
-     - 1.666 ns
-     - 1.932 ns
+     - 1.661 ns
+     - 1.927 ns
      - Liberty ss_n40C_1v60 (register) and schematic at ss (drivers)
    * - The same with the 5 % late derate on the register
      -
-     - 1.728 ns
-     - 2.007 ns
+     - 1.722 ns
+     - 2.001 ns
      - as above
    * - Worst setup slack at 100 MHz, slow / fast, 5 % derate
      -

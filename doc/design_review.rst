@@ -246,10 +246,10 @@ the datasheet, and 28 and 29 from the crossings of the specification's ranges.
    * - 25
      - The stock flow's clock tree for ten flops is a clkbuf_8 root with two
        clkbuf_8 leaves. With the kit's ss_n40C_1v60 Liberty it takes the CLK
-       pin to the last switch gate to 1.932 ns, past the 1.9 ns allowance of
+       pin to the last switch gate to 1.927 ns, past the 1.9 ns allowance of
        finding 4.
      - medium
-     - the macro's benches keep the hand netlist with one clkbuf_4 (1.666 ns
+     - the macro's benches keep the hand netlist with one clkbuf_4 (1.661 ns
        by the same method). The flow's netlist can be swapped in with
        ``make netlists REGISTER=flow``. The item stays in the pending list
        until the tree is built by hand or shown out of reach.

@@ -230,20 +230,22 @@ at the kit's slow Liberty corner. ``make register-timing`` adds two parts:
      - 1.225 ns
      - 1.491 ns
    * - Drivers, ngspice ss
-     - 0.441 ns
-     - 0.441 ns
+     - 0.435 ns
+     - 0.435 ns
    * - Total
-     - 1.666 ns
-     - 1.932 ns
+     - 1.661 ns
+     - 1.927 ns
    * - Total with the 5 % late derate on the register
-     - 1.728 ns
-     - 2.007 ns
+     - 1.722 ns
+     - 2.001 ns
 
-Against the 1.9 ns allowance the hand netlist is met with 0.23 ns to spare,
-and the flow's netlist is missed by 32 ps. Most of the difference is the
+Against the 1.9 ns allowance the hand netlist is met with 0.24 ns to spare,
+and the flow's netlist is missed by 27 ps. Most of the difference is the
 flow's clock tree (0.51 ns for two clkbuf_8 levels against about 0.27 ns for
 one clkbuf_4). ngspice's ss corner gives 0.59 ns from the CLK pin to the
 latest falling flop output of the hand netlist, against 1.23 ns from the
 Liberty, so the transistor benches cannot show this margin. The drivers'
-delay was read from the glitch run at ss on the hand netlist (0.4409 ns) and
-on the flow's netlist (0.4410 ns).
+delay is read from the glitch run at ss on the hand netlist (0.4354 ns in
+``make register-timing`` with the drivers' output stages on VDDA), and the
+flow's total uses the same figure. Before the drivers' supply split the same
+run gave 0.4409 ns on the hand netlist and 0.4410 ns on the flow's netlist.

@@ -140,9 +140,9 @@ The macro's benches still simulate the hand netlist of the register
 (`spice/flexsteer_register.spice`, ten dfrbp_1 on one clkbuf_4), not the
 flow's netlist. The flow's netlist keeps each bit's Q and QN on one dfrbp_1
 and lowers the midscale glitch, but its clock tree has two buffer levels, and
-the CLK pin to the last switch gate then takes 1.932 ns at the kit's
+the CLK pin to the last switch gate then takes 1.927 ns at the kit's
 ss_n40C_1v60 Liberty, over the 1.9 ns allowance of the settling budget. The
-hand netlist takes 1.666 ns by the same method. `make netlists REGISTER=flow`
+hand netlist takes 1.661 ns by the same method. `make netlists REGISTER=flow`
 puts the flow's netlist in the benches, which then also need its kit cells in
 their cell lists. The item is listed in `signoff/pending` as
 `register_netlist`.
