@@ -165,7 +165,7 @@ register-timing: register netlists decks
 BENCHES += model
 
 # records of the model bench at tt and ss, with the run's CPU time; 300 samples
-# take about 16 CPU hours, so a shorter record is made with MODEL_SAMPLES=N
+# take about 15 CPU hours, so a shorter record is made with MODEL_SAMPLES=N
 MODEL_SAMPLES ?= 300
 .PHONY: model-records
 model-records: netlists layout

@@ -527,15 +527,15 @@ same circuit as before (58.8 mV).
 Mismatch records
 ----------------
 
-Both records in this section were made before the drivers' output stages
-moved to VDDA and the trim legs were steered, and neither has been run again
-on the present circuit. At trim code 16 the steered mirror raises full scale
-by about 2.1 %.
+Both records below were run at commit 6bc54e4, on the drivers with their
+output stages on VDDA and the steered trim legs. The records made before
+those changes are kept beside them for comparison. A sample number draws
+other mismatch once a netlist changes, so the two sets are different draws.
 
 ``make records`` ran the linearity bench over 300 mismatch samples at tt and
 at ss (samples 1 to 300, master array extracted, bias generator, slave array
 and switches as schematics, trim code 16). Every sample converted, and the
-worst DNL and INL stay well inside the specification's 0.9 and 1.5 LSB.
+worst DNL and INL stay inside the specification's 0.9 and 1.5 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -546,29 +546,42 @@ worst DNL and INL stay well inside the specification's 0.9 and 1.5 LSB.
      - Untrimmed full scale, range and mean (mA)
      - sigma / mean
    * - tt
+     - 0.601 / 0.169 / 0.409
+     - 0.315 / 0.145 / 0.286
+     - 1.9512 to 2.0329, 1.9957
+     - 0.79 %
+   * - ss
+     - 0.790 / 0.230 / 0.531
+     - 0.440 / 0.207 / 0.395
+     - 1.7070 to 1.7918, 1.7528
+     - 0.93 %
+   * - tt, before
      - 0.443 / 0.166 / 0.406
      - 0.324 / 0.143 / 0.285
      - 1.9070 to 2.0015, 1.9537
      - 0.90 %
-   * - ss
+   * - ss, before
      - 0.584 / 0.223 / 0.530
      - 0.430 / 0.197 / 0.388
      - 1.6698 to 1.7650, 1.7164
      - 1.07 %
 
-The spread of untrimmed full scale stays inside the 1.5 % allowed for it.
-Three sigma at ss is 3.2 % of full scale, about three trim codes.
+The means and 3 sigma points are those of the earlier record, while the
+worst sample lies further out (0.790 LSB at ss against 0.584), 0.11 LSB
+inside the limit. The spread of untrimmed full scale stays inside the 1.5 %
+allowed for it, and at code 16 the steered mirror raises full scale by about
+2.1 %.
 
-``make model-records MODEL_SAMPLES=60 JOBS=7`` ran the model bench over 60
-mismatch samples at tt and at ss, not the 300 asked for. The 120 runs took
-16,011 s of user and 196 s of system CPU in 40 minutes, about 135 s a run,
-most of it in the analyses (see Error model bench below). With the present
-bench a run's simulations take 86 to 106 s at tt, so 300 samples at two
-corners would take about 16 CPU hours. Every sample held
-the model's agreement with the transistors (worst 0.044 LSB at ss sample 21
-against 0.15 LSB), and the lowest SFDR is 61.94 dBc (ss sample 23). The
-model bench's sample numbers draw other mismatch than the linearity bench's,
-because its netlist differs.
+``make model-records MODEL_SAMPLES=60 JOBS=5`` ran the model bench over 60
+mismatch samples at tt and at ss, not the 300 asked for, while the linearity
+record above ran beside it. The 120 runs took 10,996 s of user and 192 s of
+system CPU in 38 minutes, about 92 s a run, so 300 samples at the two
+corners would take about 15 CPU hours. Every sample held the model's
+agreement with the transistors (worst 0.046 LSB at ss sample 41 against
+0.15 LSB), and the lowest SFDR is 65.06 dBc (ss sample 41). The model
+bench's sample numbers draw other mismatch than the linearity bench's,
+because its netlist differs. The earlier 60-sample record took 16,011 s of
+user CPU, before the model bench's sweep was made faster.
 
 .. list-table::
    :header-rows: 1
@@ -578,17 +591,26 @@ because its netlist differs.
      - INL worst / mean / mean + 3 sigma (LSB)
      - SFDR worst / mean / mean - 3 sigma (dBc)
    * - tt
+     - 0.382 / 0.172 / 0.397
+     - 0.264 / 0.141 / 0.260
+     - 69.23 / 73.33 / 64.92
+   * - ss
+     - 0.506 / 0.230 / 0.521
+     - 0.356 / 0.199 / 0.358
+     - 65.06 / 70.95 / 60.45
+   * - tt, before
      - 0.374 / 0.176 / 0.419
      - 0.292 / 0.149 / 0.304
      - 66.21 / 71.11 / 62.67
-   * - ss
+   * - ss, before
      - 0.495 / 0.235 / 0.546
      - 0.395 / 0.206 / 0.412
      - 61.94 / 66.30 / 58.84
 
-At ss the mean less 3 sigma of SFDR falls below the 60 dBc stretch goal. The
-midscale glitch term of the model sets it there (error model, Dynamic terms),
-and that term comes from kit buffers driving the drivers, not from the register.
+Before the drivers' supply split the mean less 3 sigma of SFDR at ss fell
+below the 60 dBc stretch goal, set by the model's midscale glitch term
+(error model, Dynamic terms). With the smaller glitch of the present drivers
+it is 60.45 dBc.
 
 Macro and benches
 -----------------

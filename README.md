@@ -152,7 +152,7 @@ one ngspice run of the model bench on a probed copy of the core at the same
 corner and sample, and is checked against the transistors at 33 DC codes
 (error model chapter). `make model-records` runs it over 300 mismatch samples
 at tt and ss and prints the worst and 3-sigma DNL, INL and SFDR with the CPU
-time. At about 100 s of CPU a sample this takes about 16 CPU hours,
+time. At about 92 s of CPU a sample this takes about 15 CPU hours,
 and the record in the design notes has 60 samples at each corner
 (`MODEL_SAMPLES=60`), so the item stays in `signoff/pending`.
 
