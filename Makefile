@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; s
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DECKS := $(addprefix build/benches/,function.sp settling.sp glitch.sp startup.sp)
+DECKS := $(addprefix build/benches/,function.sp settling.sp glitch.sp startup.sp headroom.sp rout.sp)
 BENCHES := function trim linearity settling glitch rout stability startup startup_offset headroom bias_sweep
 
 .PHONY: all netlists decks typical test check crossings records layout supply-drops clean
@@ -25,7 +25,7 @@ build/netlist/%.spice: cells/%.sch
 
 decks: $(DECKS)
 
-$(DECKS) &: benches/decks.py flexsteer/stimulus.py
+$(DECKS) &: benches/decks.py benches/tester.py flexsteer/stimulus.py
 	$(PYTHON) benches/decks.py build/benches
 
 # every bench at the typical corner in one run, side by side on the cores;

@@ -7,6 +7,15 @@ vdda VDDA 0 {vdd}
 vddd VDDD VDDA 0
 
 vlow VDDA OUTP 0.4
+
+* trim code 16
+vtrimlow TLOW 0 0
+vtrimhigh THIGH VDDD 0
+xtrim0 TLOW 0 0 VDDD VDDD TRIM0 sky130_fd_sc_hd__buf_2
+xtrim1 TLOW 0 0 VDDD VDDD TRIM1 sky130_fd_sc_hd__buf_2
+xtrim2 TLOW 0 0 VDDD VDDD TRIM2 sky130_fd_sc_hd__buf_2
+xtrim3 TLOW 0 0 VDDD VDDD TRIM3 sky130_fd_sc_hd__buf_2
+xtrim4 THIGH 0 0 VDDD VDDD TRIM4 sky130_fd_sc_hd__buf_2
 .include $ROOT/benches/bit_paths.spice
 
 .csparam top={vdd}

@@ -1,13 +1,4 @@
-* bias at trim code 16, every bit steered to OUTP, bit 9 through its own probe
-* trim code 16
-vtrimlow TLOW 0 0
-vtrimhigh THIGH 0 {vddd}
-xtrim0 TLOW 0 0 VDDD VDDD TRIM0 sky130_fd_sc_hd__buf_2
-xtrim1 TLOW 0 0 VDDD VDDD TRIM1 sky130_fd_sc_hd__buf_2
-xtrim2 TLOW 0 0 VDDD VDDD TRIM2 sky130_fd_sc_hd__buf_2
-xtrim3 TLOW 0 0 VDDD VDDD TRIM3 sky130_fd_sc_hd__buf_2
-xtrim4 THIGH 0 0 VDDD VDDD TRIM4 sky130_fd_sc_hd__buf_2
-
+* bias, every bit steered to OUTP, bit 9 through its own probe; the bench drives TRIM0 to TRIM4
 xbias TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VR1 VR2 VCAS VSLV VDDA VDDD 0 flexsteer_bias
 
 * code 1023, units in index order

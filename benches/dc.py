@@ -42,28 +42,39 @@ def preamble(vdd=None, vddd=None, temp=None):
     return lines
 
 
-def run(name, netlist, probes):
-    """Run an operating point and return {probe: value} for each 'print' expression."""
+def run_control(name, netlist, body):
+    """Run the netlist with a control body in the run folder and return ngspice's output."""
     folder = Path(environment("DIR"))
     deck = folder / f"{name}.sp"
-    prints = [f"let p{i} = {expression}" for i, expression in enumerate(probes)]
-    prints += [f'echo "value p{i} $&p{i}"' for i in range(len(probes))]
-    text = [f"{name} operating point"] + netlist + [
-        ".control",
-        "set num_threads=1",
-        "op",
-    ] + prints + [".endc", ".end"]
+    text = [f"{name} bench"] + netlist + [".control", "set num_threads=1"] + body + [".endc", ".end"]
     deck.write_text("\n".join(text) + "\n")
     result = subprocess.run(
         ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800
     )
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*(Error|error):", result.stdout + result.stderr, re.M):
-        raise SimulationError(f"ngspice failed on {deck}, see {name}.log")
-    values = dict(re.findall(rf"^value p(\d+) ({NUMBER})\s*$", result.stdout, re.M))
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*(Error|error):", output, re.M):
+        failure = re.findall(r"^tester pick failed: .*$", output, re.M)
+        raise SimulationError(f"ngspice failed on {deck}, see {name}.log" + (f" ({failure[0]})" if failure else ""))
+    return result.stdout
+
+
+def probe_lines(probes):
+    lines = [f"let p{i} = {expression}" for i, expression in enumerate(probes)]
+    return lines + [f'echo "value p{i} $&p{i}"' for i in range(len(probes))]
+
+
+def probe_values(output, probes, name):
+    values = dict(re.findall(rf"^value p(\d+) ({NUMBER})\s*$", output, re.M))
     if len(values) != len(probes):
         raise SimulationError(f"{name}: read {len(values)} of {len(probes)} values, see {name}.log")
     return [float(values[str(i)]) for i in range(len(probes))]
+
+
+def run(name, netlist, probes):
+    """Run an operating point and return the value of each probe expression."""
+    output = run_control(name, netlist, ["op"] + probe_lines(probes))
+    return probe_values(output, probes, name)
 
 
 def printed(text, names, error=SimulationError):

@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import tester  # noqa: E402
 from flexsteer import stimulus as st  # noqa: E402
 
 # the register netlist is put in build/netlist by make, from the hand netlist
@@ -127,15 +128,36 @@ def output_measures(name, start, stop, prefix="xdut"):
 
 
 def control(body):
-    head = [".csparam vddd_level={vddd}", ".control", "set num_threads=1", "option noinit", "let half = vddd_level / 2"]
+    head = [".csparam vddd_level={vddd}", ".csparam vdda_level={vdd}", ".control", "set num_threads=1", "option noinit"]
+    head += ["let half = vddd_level / 2"]
     return head + body + [".endc", ".end"]
+
+
+def trimmed(full_scale_ma, outputs=(), root="$ROOT"):
+    """The tester's readings and pick, then the run's own supplies at the picked code.
+
+    outputs holds (source, level at the tester, vector of the run's level) for
+    each held output that the tester's reading passes through.
+    """
+    supplies = [("vdda", "vdda_level"), ("vddd", "vddd_level"), ("vtb", "vddd_level")]
+    at_tester = [f"alter {source} dc = {tester.TESTER_VDD}" for source, _ in supplies]
+    at_tester += [f"alter {source} dc = {level}" for source, level, _ in outputs]
+    at_run = [f"alter {source} dc = $&{vector}" for source, vector in supplies]
+    at_run += [f"alter {source} dc = $&{vector}" for source, _, vector in outputs]
+    lines = tester.readings(full_scale_ma, at_tester, root) + tester.run_conditions(at_run)
+    lines += tester.apply_pick() + tester.print_pick()
+    return ["* trim code that the tester picks for this part"] + lines + [""]
+
+
+# full scale as the tester reads it, at IOUTN with RST_N low
+MACRO_FULL_SCALE = "(v(vdda) - v(ioutn)) / 200 * 1000"
 
 
 def function_deck():
     codes = st.FUNCTION_CODES
     stop = st.stop_time(codes)
     random_from = st.edge(len(st.TOGGLES))
-    body = [
+    body = trimmed(MACRO_FULL_SCALE) + [
         "save ioutp ioutn vdda#branch vddd#branch",
         f"tran 100p {stop:.4e} 0 100p",
         f"meas tran ia avg i(vdda) from={random_from:.4e} to={st.edge(len(codes)):.4e}",
@@ -154,7 +176,7 @@ def settling_deck():
     saves = "save ioutp ioutn hiioutp hiioutn loioutp loioutn " + " ".join(
         f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn"
     )
-    body = [saves, f"tran 5p {stop:.4e} 0 20p"]
+    body = trimmed(MACRO_FULL_SCALE) + [saves, f"tran 5p {stop:.4e} 0 20p"]
     body += gate_measures("gate", st.edge(0), st.edge(1))
     body += [
         "let diff = v(ioutn) - v(ioutp)",
@@ -172,7 +194,7 @@ def glitch_deck():
     stop = st.stop_time(codes)
     saves = "save ioutp ioutn clk " + " ".join(f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn")
     saves += " " + " ".join(f"xdut.{output}{bit}" for bit in range(10) for output in ("q", "qn"))
-    body = [saves, f"tran 5p {stop:.4e} 0 20p"]
+    body = trimmed(MACRO_FULL_SCALE) + [saves, f"tran 5p {stop:.4e} 0 20p"]
     for name, k in (("up", 1), ("down", 3)):
         body += gate_measures(name, st.edge(k), st.edge(k + 1))
         body += level_measures(name, st.edge(k), st.edge(k + 1))
@@ -183,7 +205,7 @@ def glitch_deck():
         "wrdata glitch.txt diff",
     ]
     lines = ["flexsteer glitch bench, midscale"] + includes() + supplies() + macro(codes)
-    return lines + [".csparam vdda_level={vdd}"] + control(body)
+    return lines + control(body)
 
 
 def startup_deck():
@@ -194,7 +216,7 @@ def startup_deck():
         "vrampd rvddd 0 dc 0 pwl(0 0 {ramp} {vddd})",
     ]
     lines += held_core("rp", 1023, "rvdda", "rvddd", "rvddd")
-    lines += [".csparam ramp_time={ramp}", ".csparam vdda_level={vdd}"]
+    lines += [".csparam ramp_time={ramp}"]
 
     # the final level is the .op at full supply. ngspice starts a transient
     # from the DC values where a source has one, so they go back to zero.
@@ -220,11 +242,130 @@ def startup_deck():
     return lines + control(body)
 
 
+def bit_paths(outp):
+    """Bias, arrays and every switch steered to OUTP at code 1023, bit 9 through its own probe."""
+    lines = [
+        ".include $ROOT/spice/flexsteer_bias.spice",
+        ".include $ROOT/spice/flexsteer_slave_array.spice",
+        "vdda VDDA 0 {vdd}",
+        "vddd VDDD 0 {vddd}",
+        "vtb vtb 0 {vddd}",
+        outp,
+    ]
+    lines += trim_pins("")
+    return lines + [".include $ROOT/benches/bit_paths.spice", ".csparam outp_level={vdd - 0.4}"]
+
+
+def dead_bias_check(current_ua):
+    """Stop the run when the unit current is more than 30 % off nominal."""
+    return [
+        f"let iset_ua = {current_ua}",
+        'echo "iset_ua = $&iset_ua"',
+        "if abs(iset_ua - 62.56) > 18.77",
+        'echo "bias dead, unit current $&iset_ua uA"',
+        "quit 1",
+        "end",
+    ]
+
+
+def margin(name, vds, vdsat):
+    return [
+        f"let {name}_vds = {vds}",
+        f"let {name}_vdsat = {vdsat}",
+        f"let {name}_margin_mv = 1000 * ({name}_vds - {name}_vdsat)",
+        f"print {name}_vds {name}_vdsat {name}_margin_mv",
+    ]
+
+
+def headroom_deck():
+    """Vds - Vdsat of every stacked device of a bit 9 path and of unit 0's slave path."""
+    lines = ["flexsteer headroom of the bit 9 and unit 0 stacks"] + bit_paths("vlow OUTP 0 {vdd - 0.4}")
+    body = trimmed("-i(vlow) * 1000", [("vlow", tester.TESTER_VDD - tester.OUTPUT_SWING, "outp_level")])
+
+    # the array may be an extraction, whose devices are renumbered, so its
+    # nodes are read by net name and each Vdsat is taken from the bias
+    # generator's replica unit, the same schematic cell at the same current
+    replica = "@m.xbias.xloops.xreplica.{}.msky130_fd_pr__nfet_01v8[vdsat]"
+    switch = "@m.{}.xm1.msky130_fd_pr__nfet_01v8_lvt[{}]"
+    slave = "@m.xslave.xs16.xm1.msky130_fd_pr__nfet_01v8[{}]"
+    body += ["op"] + dead_bias_check("i(vbit9) * 1e6 / 16")
+    body += [
+        "let vr1_v = v(VR1)",
+        "let vcas_v = v(VCAS)",
+        "let vslv_v = v(VSLV)",
+        "let bit9_source_v = v(B9)",
+        "let unit0_drain_v = v(U0)",
+        "print vr1_v vcas_v vslv_v bit9_source_v unit0_drain_v",
+        "",
+        "* bit 9 stack, unit 16",
+    ]
+    body += margin("m2", "v(xarray.xu16.d2)", replica.format("xm2a"))
+    body += margin("cas", "v(B9) - v(xarray.xu16.d2)", replica.format("xmcas"))
+    body += margin("sw", switch.format("xs9_0", "vds"), switch.format("xs9_0", "vdsat"))
+    body += ["", "* unit 0 stack, bit 4 sub-unit and switch"]
+    body += margin("unit0_m2", "v(xarray.xu0.d2)", "m2_vdsat")
+    body += margin("slave", slave.format("vds"), slave.format("vdsat"))
+    body += margin("slave_sw", switch.format("xs4_0", "vds"), switch.format("xs4_0", "vdsat"))
+    body += ["", "let headroom_mv = m2_margin_mv"]
+    for name in ("cas", "sw", "unit0_m2", "slave", "slave_sw"):
+        body += [f"if {name}_margin_mv < headroom_mv", f"let headroom_mv = {name}_margin_mv", "end"]
+    body += ["print headroom_mv"]
+    return lines + control(body)
+
+
+def rout_deck():
+    """Output resistance of unit 1 with its bit 5 switch on, at VDDA - 0.4 V."""
+    lines = [
+        "flexsteer master unit output resistance with its switch",
+        ".include $ROOT/spice/flexsteer_bias.spice",
+        ".include $ROOT/spice/flexsteer_slave_array.spice",
+        "vdda VDDA 0 {vdd}",
+        "vddd VDDD 0 {vddd}",
+        "vtb vtb 0 {vddd}",
+    ]
+    lines += trim_pins("")
+    lines += [
+        "xbias trim0 trim1 trim2 trim3 trim4 VR1 VR2 VCAS VSLV VDDA VDDD 0 flexsteer_bias",
+        "",
+        "* unit 1 is measured, units 2 to 31 sink into REST",
+        "xarray U0 U1" + " REST" * 30,
+        "+ VR1 VR2 VCAS VDDA VDDA 0 flexsteer_master_array",
+        "vrest REST 0 {vdd - 0.4}",
+        "",
+        "* unit 0 with its slave array, the dump into VDDA and the rest through a probe",
+        "xslave VDDA" + " SLAVE" * 31,
+        "+ U0 VSLV 0 flexsteer_slave_array",
+        "vslave VDDA SLAVE 0",
+        "",
+        "* bit 5 switch, on",
+        "vgate GATE 0 {vdd}",
+        "xswitch U1 GATE 0 OUTP VDDA 0 flexsteer_switch",
+        "voutp OUTP 0 {vdd - 0.4} ac 1",
+        ".csparam outp_level={vdd - 0.4}",
+    ]
+    swing = tester.TESTER_VDD - tester.OUTPUT_SWING
+    body = trimmed(
+        "(i(vslave) - i(vrest) - i(voutp)) * 1000",
+        [("vrest", swing, "outp_level"), ("voutp", swing, "outp_level"), ("vgate", tester.TESTER_VDD, "vdda_level")],
+    )
+    body += ["op"] + dead_bias_check("-i(voutp) * 1e6")
+    body += [
+        "",
+        "* a 1 Hz point so that no capacitance loads the output",
+        "ac lin 1 1 1",
+        "let rout_mohm = 1e-6 / abs(i(voutp))",
+        'echo "rout_mohm = $&rout_mohm"',
+    ]
+    return lines + control(body)
+
+
 DECKS = {
     "function": function_deck,
     "settling": settling_deck,
     "glitch": glitch_deck,
     "startup": startup_deck,
+    "headroom": headroom_deck,
+    "rout": rout_deck,
 }
 
 

@@ -2,7 +2,9 @@
 
 The arrays are wired as in flexsteer_core, from the same assignment table, with
 a 0 V probe in series with every unit and sub-unit output. Every switch is
-steered to IOUTP, which is held at VDDA - 0.2 V.
+steered to IOUTP, which is held at VDDA - 0.2 V. The currents are read at the
+trim code that the tester picks for the part, and untrimmed full scale at
+code 16.
 """
 
 import sys
@@ -10,8 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import dc  # noqa: E402
-from benches.decks import trim_nodes, trim_pins  # noqa: E402
+from benches import dc, tester  # noqa: E402
+from benches.decks import NOMINAL_TRIM, trimmed, trim_nodes, trim_pins  # noqa: E402
 from flexsteer import measure  # noqa: E402
 from flexsteer.assignment import read_table, subunit_net, unit_net  # noqa: E402
 
@@ -19,7 +21,7 @@ FULL_SCALE_A = 2.0e-3
 
 
 def arrays(master, slave):
-    lines = dc.supplies() + trim_pins("", 16)
+    lines = dc.supplies() + trim_pins("", NOMINAL_TRIM)
     lines += [f"xbias {trim_nodes('')} vr1 vr2 vcas vslv vdda vddd 0 flexsteer_bias"]
     lines += ["xmaster " + " ".join(f"u{i}" for i in range(32)), "+ vr1 vr2 vcas vdda vdda 0 flexsteer_master_array"]
     lines += ["xslave " + " ".join(f"s{i}" for i in range(32)), "+ u0 vslv 0 flexsteer_slave_array"]
@@ -40,7 +42,18 @@ def arrays(master, slave):
 def main():
     master, slave = read_table()
     probes = [f"i(vpu{i})" for i in range(1, 32)] + [f"i(vps{i})" for i in range(32)]
-    values = dc.run("linearity", dc.preamble() + arrays(master, slave), probes)
+    netlist = dc.preamble() + arrays(master, slave)
+    netlist += [".csparam vdda_level={vdd}", ".csparam vddd_level={vddd}", ".csparam outp_level={vdd - 0.2}"]
+    outputs = [("voutp", tester.TESTER_VDD - tester.OUTPUT_SWING, "outp_level"), ("voutn", tester.TESTER_VDD, "vdda_level")]
+
+    body = trimmed("-i(voutp) * 1000", outputs, dc.ROOT)
+    body += ["* untrimmed full scale"] + tester.code_alters(NOMINAL_TRIM) + ["op", "let untrimmed = -i(voutp) * 1000"]
+    body += ['echo "full_scale_ma = $&untrimmed"', "", "* unit and sub-unit currents at the picked code"]
+    body += tester.apply_pick() + ["op"] + dc.probe_lines(probes)
+    output = dc.run_control("linearity", netlist, body)
+    values = dc.probe_values(output, probes, "linearity")
+    figures = dc.printed(output, ["trim_code", "trim_line_code", "full_scale_ma"])
+
     units = [0.0] + values[:31]
     subunits = values[31:]
     full_scale = sum(units) + sum(subunits[1:])
@@ -50,7 +63,10 @@ def main():
     unit_mean = sum(units[1:]) / 31
     spread = (sum((u - unit_mean) ** 2 for u in units[1:]) / 30) ** 0.5
     dnl, inl = measure.linearity(units, subunits, (master, slave))
-    print(f"full_scale_ma = {full_scale * 1e3:.5f}")
+    print(f"trim_code = {figures['trim_code']:.0f}")
+    print(f"trim_line_code = {figures['trim_line_code']:.4f}")
+    print(f"full_scale_ma = {figures['full_scale_ma']:.5f}")
+    print(f"full_scale_trimmed_ma = {full_scale * 1e3:.5f}")
     print(f"unit_sigma_pct = {100 * spread / unit_mean:.4f}")
     print(f"dnl_lsb = {dnl:.4f}")
     print(f"inl_lsb = {inl:.4f}")

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import dc, netcopy  # noqa: E402
-from benches.decks import LOAD, LOAD_CAP, trim_nodes, trim_pins  # noqa: E402
+from benches.decks import LOAD, LOAD_CAP, MACRO_FULL_SCALE, NOMINAL_TRIM, trim_nodes, trim_pins, trimmed  # noqa: E402
 from flexsteer import measure, model  # noqa: E402
 from flexsteer.assignment import read_table, subunit_net, unit_net  # noqa: E402
 
@@ -105,8 +105,8 @@ def data_sources(bit, high):
 
 
 def netlist(probed_path, high):
-    lines = dc.preamble() + [f".include {probed_path}"] + dc.supplies() + trim_pins("", 16)
-    lines.append(dc.NO_DIRECT_NEWTON)
+    lines = dc.preamble() + [f".include {probed_path}"] + dc.supplies() + trim_pins("", NOMINAL_TRIM)
+    lines += [dc.NO_DIRECT_NEWTON, ".csparam vdda_level={vdd}", ".csparam vddd_level={vddd}"]
     lines.append("vcode code 0 dc 0")
     for bit in range(10):
         lines += data_sources(bit, high)
@@ -132,6 +132,9 @@ def bit9_units(table):
 
 def control(table):
     body = ["set num_threads=1", "set numdgt=12"]
+
+    # code 0 holds IOUTN at full scale, where the tester reads it
+    body += trimmed(MACRO_FULL_SCALE, root=dc.ROOT)
 
     # the check codes 33 k in one sweep, each point starting from the last.
     # In the HSPICE mode of the start-up file ngspice solves every .dc point
@@ -176,7 +179,7 @@ def read_results(folder, text, table):
     names = ["supply", "outp", "outn"]
     names += [f"{kind}_{i}" for kind in ("unit", "subunit") for i in range(32)]
     names += [f"conductance_{i}" for i in bit9_units(table)]
-    values = dc.printed(text, names, BenchError)
+    values = dc.printed(text, names + ["trim_code", "trim_line_code"], BenchError)
     try:
         codes, swept = measure.read_columns(folder / "sweep.txt", 1)
         noise = {code: measure.read_columns(folder / f"noise_{code}.txt", 1) for code in NOISE_CODES}
@@ -283,6 +286,8 @@ def main():
     values, swept, noise, transient = simulate(folder, table, high)
     figures, curves = evaluate(values, swept, noise, transient, table)
     np.savez(folder / "model.npz", **curves)
+    print(f"trim_code = {values['trim_code']:.0f}")
+    print(f"trim_line_code = {values['trim_line_code']:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -4,74 +4,62 @@ Full scale is read at IOUTN with RST_N low, where code 0 sinks 1023 I_LSB.
 """
 
 import json
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import dc  # noqa: E402
+from benches import dc, decks, tester  # noqa: E402
 from flexsteer import trim as procedure  # noqa: E402
 from flexsteer.measure import is_dead  # noqa: E402
 
-TRIM_VDD = 1.8
-TRIM_TEMP = 27
+FULL_SCALE = decks.MACRO_FULL_SCALE
 
 
-def full_scale_ma(code, vdd, vddd, temp, tag):
-    netlist = dc.preamble(vdd, vddd, temp) + [dc.NO_DIRECT_NEWTON] + dc.macro_in_reset(code)
-    (current,) = dc.run(f"fs_{tag}_{code}", netlist, ["(v(vdda) - v(ioutn)) / 200 * 1000"])
-    return current
-
-
-def write_points(readings, result):
+def write_points(probes, code, line_code, trimmed):
     """Leave the tester's readings and line in the run folder for the datasheet's curve."""
+    readings = {**probes, code: trimmed}
     points = {
-        "vdd": TRIM_VDD,
-        "temp": TRIM_TEMP,
+        "vdd": tester.TESTER_VDD,
+        "temp": tester.TESTER_TEMP,
         "target_ma": procedure.TARGET_MA,
         "window": procedure.WINDOW,
         "probe_codes": list(procedure.PROBE_CODES),
         "readings": {str(code): value for code, value in sorted(readings.items())},
-        "picked_code": result.code,
-        "line_code": result.line_code,
-        "step": result.step,
+        "picked_code": code,
+        "line_code": line_code,
+        "step": procedure.line(probes)[0],
     }
     (Path(dc.environment("DIR")) / "trim_points.json").write_text(json.dumps(points, indent=1) + "\n")
 
 
 def main():
-    readings = {}
+    netlist = dc.preamble() + [dc.NO_DIRECT_NEWTON] + dc.macro_in_reset(decks.NOMINAL_TRIM)
+    netlist += [".csparam vdda_level={vdd}", ".csparam vddd_level={vddd}"]
+    supplies = ("vdda", "vddd", "vtb")
+    body = tester.readings(FULL_SCALE, [f"alter {source} dc = {tester.TESTER_VDD}" for source in supplies], dc.ROOT)
 
-    def tester(code):
-        if code not in readings:
-            readings[code] = full_scale_ma(code, TRIM_VDD, TRIM_VDD, TRIM_TEMP, "tester")
-        return readings[code]
+    # the picked code read again at the tester's conditions, then held at the run's
+    body += tester.apply_pick() + tester.print_pick()
+    body += ["op", f"let trimmed = {FULL_SCALE}", 'echo "fs_trimmed_ma = $&trimmed"']
+    body += tester.run_conditions(["alter vdda dc = $&vdda_level", "alter vddd dc = $&vddd_level", "alter vtb dc = $&vddd_level"])
+    body += tester.apply_pick() + ["op", f"let held = {FULL_SCALE}", 'echo "fs_held_ma = $&held"']
+    output = dc.run_control("trim", netlist, body)
 
-    nominal = tester(procedure.PROBE_CODES[1])
-    if is_dead(nominal, procedure.TARGET_MA):
-        print(f"bias dead: {nominal:.4f} mA at trim code 16", file=sys.stderr)
-        return 1
-    result = procedure.trim(tester)
-    for code, value in sorted(readings.items()):
+    names = [f"tester_ma_{code}" for code in procedure.PROBE_CODES]
+    figures = dc.printed(output, names + ["trim_code", "trim_line_code", "fs_trimmed_ma", "fs_held_ma"])
+    readings = {code: figures[f"tester_ma_{code}"] for code in procedure.PROBE_CODES}
+    for name in ("fs_trimmed_ma", "fs_held_ma"):
+        if is_dead(figures[name], procedure.TARGET_MA):
+            print(f"bias dead: {name} {figures[name]:.4f} mA", file=sys.stderr)
+            return 1
+    for code, value in readings.items():
         print(f"reading code {code}: {value:.5f} mA")
-    print(f"trim_code = {result.code}")
-    print(f"trim_line_code = {result.line_code:.3f}")
-    print(f"fs_trimmed_ma = {result.full_scale_ma:.5f}")
-    write_points(readings, result)
-
-    # at the tester's own conditions the held deck is the tester's deck again
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    if (vdd, vddd, temp) == (TRIM_VDD, TRIM_VDD, TRIM_TEMP):
-        held = tester(result.code)
-    else:
-        held = full_scale_ma(result.code, vdd, vddd, temp, "held")
-    if is_dead(held, procedure.TARGET_MA):
-        print(f"bias dead: {held:.4f} mA with the code held", file=sys.stderr)
-        return 1
-    print(f"fs_held_ma = {held:.5f}")
+    print(f"trim_code = {figures['trim_code']:.0f}")
+    print(f"trim_line_code = {figures['trim_line_code']:.4f}")
+    print(f"fs_trimmed_ma = {figures['fs_trimmed_ma']:.5f}")
+    print(f"fs_held_ma = {figures['fs_held_ma']:.5f}")
+    write_points(readings, int(figures["trim_code"]), figures["trim_line_code"], figures["fs_trimmed_ma"])
     return 0
 
 

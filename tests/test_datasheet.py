@@ -317,7 +317,8 @@ def test_trim_bench_points_read_back(tmp_path, monkeypatch):
         return readings[code]
 
     result = procedure.trim(measure)
-    bench.write_points(readings, result)
+    probes = {code: readings[code] for code in procedure.PROBE_CODES}
+    bench.write_points(probes, result.code, result.line_code, result.full_scale_ma)
     values, probes, picked, line, step, target, window = curves.trim_points(tmp_path / "trim_points.json")
     assert (probes, picked, target, window) == ([4, 16, 28], result.code, 2.0, 0.01)
     assert values == readings and line == pytest.approx(result.line_code)

@@ -75,7 +75,7 @@ def test_bit_level_of_the_check_codes():
 
 def stdout(table, skip=None, twice=None):
     names = ["supply", "outp", "outn"] + [f"{kind}_{i}" for kind in ("unit", "subunit") for i in range(32)]
-    names += [f"conductance_{i}" for i in bench.bit9_units(table)]
+    names += [f"conductance_{i}" for i in bench.bit9_units(table)] + ["trim_code", "trim_line_code"]
     lines = []
     for name in names:
         if name != skip:
@@ -102,7 +102,7 @@ def test_complete_outputs_are_read(tmp_path):
     assert values["unit_5"] == 1e-5 and swept.size == 32 and set(noise) == {1023, 512}
 
 
-@pytest.mark.parametrize("skip,twice", [("unit_7", None), (None, "subunit_3"), ("conductance_1", None)])
+@pytest.mark.parametrize("skip,twice", [("unit_7", None), (None, "subunit_3"), ("conductance_1", None), (None, "trim_code")])
 def test_missing_or_repeated_print_fails(tmp_path, skip, twice):
     table = read_table()
     write_outputs(tmp_path)
