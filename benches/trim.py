@@ -4,6 +4,7 @@ Full scale is read at IOUTN with RST_N low, where code 0 sinks 1023 I_LSB.
 """
 
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -33,6 +34,14 @@ def write_points(probes, code, line_code, trimmed):
     (Path(dc.environment("DIR")) / "trim_points.json").write_text(json.dumps(points, indent=1) + "\n")
 
 
+def at_tester():
+    """True where the run's own conditions are the tester's, so the held code needs no second reading."""
+    vdd = float(dc.environment("VDD"))
+    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    temp = float(dc.environment("TEMP"))
+    return (vdd, vddd, temp) == (tester.TESTER_VDD, tester.TESTER_VDD, tester.TESTER_TEMP)
+
+
 def main():
     netlist = dc.preamble() + [dc.NO_DIRECT_NEWTON] + dc.macro_in_reset(decks.NOMINAL_TRIM)
     netlist += [".csparam vdda_level={vdd}", ".csparam vddd_level={vddd}"]
@@ -42,8 +51,11 @@ def main():
     # the picked code read again at the tester's conditions, then held at the run's
     body += tester.apply_pick() + tester.print_pick()
     body += ["op", f"let trimmed = {FULL_SCALE}", 'echo "fs_trimmed_ma = $&trimmed"']
-    body += tester.run_conditions(["alter vdda dc = $&vdda_level", "alter vddd dc = $&vddd_level", "alter vtb dc = $&vddd_level"])
-    body += tester.apply_pick() + ["op", f"let held = {FULL_SCALE}", 'echo "fs_held_ma = $&held"']
+    if at_tester():
+        body += ['echo "fs_held_ma = $&trimmed"']
+    else:
+        body += tester.run_conditions(["alter vdda dc = $&vdda_level", "alter vddd dc = $&vddd_level", "alter vtb dc = $&vddd_level"])
+        body += tester.apply_pick() + ["op", f"let held = {FULL_SCALE}", 'echo "fs_held_ma = $&held"']
     output = dc.run_control("trim", netlist, body)
 
     names = [f"tester_ma_{code}" for code in procedure.PROBE_CODES]

@@ -634,6 +634,50 @@ Macro and benches
   Makefile now bounds the number of simulations side by side by memory
   (4.5 GB each) as well as by cores, and passes it to ``signoff run``.
 
+Benches at the tester's code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench whose figure follows full scale (linearity, headroom, rout,
+settling, glitch, function, trim and model) reads full scale at codes 4, 16
+and 28 at 1.8 V and 27 C on its own circuit and mismatch sample, inside its
+own ngspice run. ngspice then runs ``benches/tester.py`` through ``shell``,
+which picks the code with the tester's procedure and writes a script that
+sets the trim pins. The bench sources it, returns to its own temperature and
+supplies, and prints the code as ``trim_code``.
+
+- The first deck kept each reading in a vector. Every ``op`` opens a new plot,
+  so the earlier readings were gone when the pick was written. They are now
+  kept in ngspice variables (``set``), as is the trim pins' high level.
+- The command benches (trim, linearity, model) wrote ``$ROOT`` into their
+  decks for the path of ``benches/tester.py``. signoff replaces ``$ROOT`` only
+  in the decks it runs itself, so the pick script was not found. The command
+  benches now write the project's path.
+- The three readings add about 4 to 10 s of CPU to a run (single runs at
+  tt, less signoff's own netlist time). Each of their operating points
+  starts with gmin stepping in the HSPICE mode of signoff's start-up file.
+
+Without mismatch and with the array extracted, the headroom bench at the
+tester's code gave the figures below before the output stack was
+re-divided (least Vds - Vdsat in mV, ``signoff sim`` over the headroom row's
+``at`` points). The tester picks code 16 at tt, 24 at ss and 6 at ff.
+
+============== ========= ========= ========= =========
+Corner, temp   1.62 V,   1.62 V,   1.98 V,   1.98 V,
+               VDDD 1.62 VDDD 1.98 VDDD 1.62 VDDD 1.98
+============== ========= ========= ========= =========
+tt, -40 C      90.8      90.6      245.8     246.1
+tt, 85 C       -11.6     -11.8     217.5     217.5
+ss, -40 C      17.0      16.7      279.6     280.1
+ss, 85 C       -68.4     -68.5     160.1     159.0
+ff, -40 C      179.5     179.3     212.6     212.7
+ff, 85 C       59.5      59.3      149.0     149.0
+============== ========= ========= ========= =========
+
+The columns give VDDA first. At ss, 85 C and 1.62 V the bit 9 cascode kept
+-35.5 mV and unit 0's slave sub-unit -68.4 mV, and the linearity bench at
+the same point gave 1.467 LSB of DNL (code 24, no mismatch). The rout bench
+at ss and 85 C gave 21.05 Mohm at code 24, against 41.0 Mohm at code 16.
+
 CI time
 ~~~~~~~
 
