@@ -149,8 +149,9 @@ def trimmed(full_scale_ma, outputs=(), root="$ROOT"):
     return ["* trim code that the tester picks for this part"] + lines + [""]
 
 
-# full scale as the tester reads it, at IOUTN with RST_N low
-MACRO_FULL_SCALE = "(v(vdda) - v(ioutn)) / 200 * 1000"
+# full scale as the tester reads it, both outputs' currents added with RST_N
+# low, so a part whose outputs are reversed still trims and then fails its test
+MACRO_FULL_SCALE = "(2 * v(vdda) - v(ioutp) - v(ioutn)) / 200 * 1000"
 
 
 def function_deck():

@@ -1,6 +1,7 @@
 """Trim bench: the tester procedure on the transistors, then the code held.
 
-Full scale is read at IOUTN with RST_N low, where code 0 sinks 1023 I_LSB.
+Full scale is the sum of the currents into IOUTP and IOUTN with RST_N low,
+1023 I_LSB.
 """
 
 import json

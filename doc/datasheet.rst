@@ -541,8 +541,10 @@ Full-scale trim
 ---------------
 
 The trim code on TRIM[4:0] is set once on the tester, at 1.8 V and 27 C, by
-the procedure in ``flexsteer/trim.py``. Full scale is read at IOUTN with
-RST_N low, where code 0 sinks 1023 I_LSB.
+the procedure in ``flexsteer/trim.py``. Full scale is read as the sum of the
+currents into IOUTP and IOUTN with RST_N low, 1023 I_LSB. The sum does not
+depend on the register's state, and a part whose outputs are reversed still
+trims and then fails its conversion test rather than its trim.
 
 1. Full scale is read at trim codes 4, 16 and 28.
 2. The readings must be finite, positive and rising with the code. Because

@@ -74,7 +74,8 @@ the datasheet, and 28 and 29 from the crossings of the specification's ranges.
        macro at code 1023 settles to an arbitrary state.
      - medium
      - settling finals from a core held at each code in the same deck,
-       full scale read at IOUTN with RST_N low.
+       full scale read with RST_N low, as the sum of the currents into
+       IOUTP and IOUTN.
      - settling and trim benches
    * - 7
      - With the outputs swapped or GP fed from the wrong flop output every
