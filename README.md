@@ -124,9 +124,18 @@ prints.
     make register-timing  # CLK pin to the last switch gate at the slow Liberty corner
 
 The full-scale trim is done on the tester by the procedure in
-`flexsteer/trim.py`, which reads full scale at trim codes 4, 16 and 28, picks
-the code from the line through the logarithms of the readings and measures
-that code again.
+`flexsteer/trim.py`, which reads full scale (both outputs' currents added,
+with RST_N low) at trim codes 4, 16 and 28, picks the code from the line
+through the logarithms of the readings and measures that code again.
+
+Every bench whose figure follows full scale (linearity, headroom, rout,
+settling, glitch, function, trim and model) runs at the code that this
+procedure picks for the part it simulates. It takes the three readings at
+1.8 V and 27 C on its own circuit and mismatch sample inside its own ngspice
+run, picks the code through `benches/tester.py`, measures at its own
+conditions and prints the code as `trim_code`. The linearity bench also
+prints untrimmed full scale at code 16 as `full_scale_ma`, which the spread
+row reads, and the trimmed one as `full_scale_trimmed_ma`.
 
 ## Input register
 
