@@ -151,19 +151,22 @@ def function_deck():
 def settling_deck():
     codes = st.SETTLING_CODES
     stop = st.stop_time(codes)
-    saves = "save ioutp ioutn hiioutp hiioutn loioutp loioutn " + " ".join(
-        f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn"
-    )
+    (up_edge, up_end, _), (_, down_end, _) = st.settling_steps()
+    saves = "save ioutp ioutn " + " ".join(f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn")
     body = [saves, f"tran 5p {stop:.4e} 0 20p"]
-    body += gate_measures("gate", st.edge(0), st.edge(1))
+    body += gate_measures("gate", up_edge, st.edge(1))
+
+    # final values from the same output at the end of each hold, written as
+    # constant columns beside the waveform
     body += [
         "let diff = v(ioutn) - v(ioutp)",
-        "let high = v(hiioutn) - v(hiioutp)",
-        "let low = v(loioutn) - v(loioutp)",
+        f"meas tran high_final find diff at={up_end:.4e}",
+        f"meas tran low_final find diff at={down_end:.4e}",
+        "let high = diff * 0 + high_final",
+        "let low = diff * 0 + low_final",
         "wrdata settling.txt diff high low",
     ]
     lines = ["flexsteer settling bench, full-scale steps"] + includes() + supplies() + macro(codes)
-    lines += held_core("hi", 1023) + held_core("lo", 0)
     return lines + control(body)
 
 

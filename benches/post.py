@@ -37,14 +37,28 @@ def function():
 def settling():
     t, diff, high, low = record("settling.txt", 3)
     band = ms.LSB_V / 2
-    up_final, down_final = high[-1], low[-1]
-    window = t <= st.edge(2)
-    up = ms.settling_time(t[window], diff[window], st.edge(0), up_final, band)
-    down = ms.settling_time(t, diff, st.edge(2), down_final, band)
+    (up_edge, _, up_before), (down_edge, _, down_before) = st.settling_steps()
+
+    # The finals are the output at the end of each hold. One that still moves
+    # by a tenth of the band over the hold's last period would hide a slow
+    # tail, so the hold is then too short and the run fails.
+    for name, final, before in (("high", high[-1], up_before), ("low", low[-1], down_before)):
+        drift = final - np.interp(before, t, diff)
+        if not abs(drift) <= band / 10:
+            raise ms.MeasureError(f"{name} final value moved {drift / ms.LSB_V:.3f} LSB over the last period of its hold")
+
+    # a dead or reversed step would settle at once onto its own final value
+    swing = (high[-1] - low[-1]) / ms.LSB_V
+    if ms.is_dead(swing, ms.CODES - 1):
+        raise ms.MeasureError(f"full-scale step of {swing:.1f} LSB, more than 30 % off 1023 LSB")
+
+    window = t <= down_edge
+    up = ms.settling_time(t[window], diff[window], up_edge, high[-1], band)
+    down = ms.settling_time(t, diff, down_edge, low[-1], band)
     print(f"settle_up_ns = {up * 1e9:.4f}")
     print(f"settle_down_ns = {down * 1e9:.4f}")
     print(f"settle_ns = {max(up, down) * 1e9:.4f}")
-    print(f"gate_ns = {(max(crossings('gate')) - st.edge(0)) * 1e9:.4f}")
+    print(f"gate_ns = {(max(crossings('gate')) - up_edge) * 1e9:.4f}")
 
 
 NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"

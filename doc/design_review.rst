@@ -73,8 +73,9 @@ the datasheet, and 28 and 29 from the crossings of the specification's ranges.
      - In dfrbp_1 one latch always holds at DC, so an operating point of the
        macro at code 1023 settles to an arbitrary state.
      - medium
-     - settling finals from a core held at each code in the same deck,
-       full scale read at IOUTN with RST_N low.
+     - settling finals read from the macro's own output in the transient,
+       at the end of a 20 ns hold of each code (at first a core held at each
+       code in the same deck), full scale read at IOUTN with RST_N low.
      - settling and trim benches
    * - 7
      - With the outputs swapped or GP fed from the wrong flop output every

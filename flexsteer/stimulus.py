@@ -20,7 +20,11 @@ def lfsr_codes(count, seed=0x2A5):
 
 
 FUNCTION_CODES = TOGGLES + lfsr_codes(32)
-SETTLING_CODES = [1023, 1023, 0, 0]
+# The settling bench reads each final value from the output at the end of its
+# hold. The datasheet curves (doc/curves.py) take the step down at edge 2, so
+# they must follow any change of the hold.
+SETTLING_HOLD = 2
+SETTLING_CODES = [1023] * SETTLING_HOLD + [0] * SETTLING_HOLD
 GLITCH_CODES = [511, 512, 512, 511, 511]
 
 
@@ -35,6 +39,15 @@ def sample_time(k):
 
 def stop_time(codes):
     return edge(len(codes)) + 1e-9
+
+
+def settling_steps():
+    """Edge, end of hold and one period before it, for the step up and the step down."""
+    steps = []
+    for first in (0, SETTLING_HOLD):
+        last = first + SETTLING_HOLD - 1
+        steps.append((edge(first), sample_time(last), sample_time(last - 1)))
+    return steps
 
 
 def _level(value, level):
