@@ -30,7 +30,7 @@ $(DECKS) &: benches/decks.py flexsteer/stimulus.py
 
 # every bench at the typical corner in one run, side by side on the cores;
 # a bench that fails or prints no figure line fails the target
-typical: netlists decks
+typical: netlists decks layout
 	@signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(JOBS) > build/typical.log 2>&1; \
 	  status=$$?; grep '^row ' build/typical.log; \
 	  for bench in $(BENCHES); do \
@@ -50,14 +50,14 @@ check: netlists decks layout test
 # each block's benches once at the crossings of the specification's ranges;
 # misses are recorded, a case that cannot run fails the target
 CROSSINGS := ss,ff_hot_low,tt_vdda_low,tt_vddd_low,ss_vdda_low,ss_vddd_low,ss_rc_low,ff_rc_high
-crossings: netlists decks
+crossings: netlists decks layout
 	signoff sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 \
 	  || { echo "a crossing case did not run, see build/crossings.log"; exit 1; }
 	@grep '^row ' build/crossings.log; cat build/crossings/spec/table.md
 
 # 300-sample linearity records at tt and ss
-records: netlists
+records: netlists layout
 	signoff sim $(CONFIG) linearity --corner tt,ss --samples 300 -j $(JOBS) \
 	  --out build/records > build/records.log 2>&1 \
 	  || { echo "the record run failed, see build/records.log"; exit 1; }
@@ -156,7 +156,7 @@ $(REGISTER_NETLIST): $(REGISTER_SOURCE) $(REGISTER_CHOICE)
 # CLK pin to the last switch gate at the slow corner: both registers from the
 # kit's ss_n40C_1v60 Liberty, the drivers from a glitch run at ss
 TIMING := build/register_timing
-register-timing: register netlists decks
+register-timing: register netlists decks layout
 	signoff sim $(CONFIG) glitch --corner ss --samples 0 --out $(TIMING) > $(TIMING).log 2>&1 \
 	  || { echo "the glitch run at ss failed, see $(TIMING).log"; exit 1; }
 	$(PYTHON) benches/register_timing.py $(dir $(REGISTER_CDL)) $(TIMING)/spec/glitch/ss $(TIMING)/sta

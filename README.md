@@ -113,7 +113,7 @@ whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the pending list (`signoff/pending`), which CI
 prints.
 
-    make               # netlists from xschem, decks, and every bench at the typical corner
+    make               # netlists from xschem, decks, the layout, and every bench at the typical corner
     make check         # pytest, then signoff run on every configuration in signoff/
     make layout        # the master array drawn by Magic, and its picture
     make supply-drops  # VSS and VR1 of the array on a resistance extraction (about 30 min)
