@@ -1,7 +1,7 @@
 PYTHON ?= python3
-# a settling run of three cores with the extracted array takes about 4 GB,
-# so the number of simulations side by side is bounded by memory too
-MEMORY_JOBS := $(shell awk '/^MemTotal/ {print int($$2 / 4500000)}' /proc/meminfo)
+# the largest run, the whole macro with the extracted array, peaks at 1.62 GB
+# in ngspice, so memory bounds the simulations side by side at 2.5 GB each
+MEMORY_JOBS := $(shell awk '/^MemTotal/ {print int($$2 / 2500000)}' /proc/meminfo)
 JOBS ?= $(shell n=$$(nproc); m=$(MEMORY_JOBS); [ $$m -lt 1 ] && m=1; [ $$m -lt $$n ] && n=$$m; echo $$n)
 CONFIG := signoff/flexsteer.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

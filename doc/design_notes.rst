@@ -629,10 +629,12 @@ Macro and benches
   the 1 ms ramp. The step limit is now a 2000th of the ramp, at least 20 ns.
 - The first CI run with the extracted array ran eight simulations side by
   side and the kernel stopped three settling runs and four start-up runs for
-  want of memory (exit code -9). A settling run of three cores takes about
-  4.1 GB and a start-up run 2.7 GB, against 24 GB on the machine. The
-  Makefile now bounds the number of simulations side by side by memory
-  (4.5 GB each) as well as by cores, and passes it to ``signoff run``.
+  want of memory (exit code -9). A settling run of three cores took about
+  4.1 GB and a start-up run of two cores 2.7 GB, against 24 GB on the
+  machine. The Makefile bounds the number of simulations side by side by
+  memory as well as by cores, and passes it to ``signoff run``. The bound
+  was 4.5 GB a simulation until the settling bench was moved onto one core
+  (see Settling bench on one core below), and is now 2.5 GB.
 
 CI time
 ~~~~~~~
@@ -642,10 +644,10 @@ CI (``.ci/run`` in a clean clone) took 58.7 minutes at commit cc95e9e and
 minutes before the model bench (commit eaa5e04). With the changes below it
 took 41.0 minutes at commit 0bba70b (169.7 minutes of user CPU), of which
 the rows of the models configuration took 2,067 s and its planted faults
-273 s. ``make check`` runs
+273 s. At that commit ``make check`` ran
 ``signoff run`` on each configuration with five simulations side by side on
-this machine (the Makefile's bound by memory), so its wall time is about its
-CPU time over five.
+this machine (the Makefile's bound by memory then), so its wall time is about
+its CPU time over five.
 
 The table counts the CPU time of ``make check`` from single runs. Each
 bench was run with ``signoff sim CONFIG BENCH --corner tt --samples 0 -j 1``
@@ -775,9 +777,71 @@ against the same command before it:
   about 5 s of the 10 s of the hand run above, so this should be timed again
   without other simulations on the machine.
 
-The function, settling and glitch benches were not shortened. Their step
-limits are set by what they measure (for the function bench, see the first
-note above), and their runs were only timed.
+The function and glitch benches were not shortened. Their step limits are
+set by what they measure (for the function bench, see the first note above),
+and their runs were only timed. The settling bench keeps its step limit and
+was moved onto one core, as below.
+
+Settling bench on one core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling deck simulated the macro beside two copies of the core held at
+codes 1023 and 0, whose DC outputs were the final values. Such a run took
+4.49 GB, which held ``make check`` to five simulations side by side on this
+machine. The deck now simulates the macro alone. It holds each code for two
+clock periods (20 ns), and the final value of each step is the macro's own
+output at the end of its hold, 0.5 ns before the next clock edge. A slow
+tail is still counted, because the post script fails the run when that
+output moved by more than 0.05 LSB (a tenth of the band) over the last period
+of the hold. It also fails when the step from 0 to 1023 is more than 30 %
+off 1023 LSB, because a dead or reversed step would otherwise settle at
+once onto its own final value. The printed figures keep their meaning: the
+step from code 0 to 1023 and back, from the clock edge to the last exit from
+a 0.5 LSB band around the final value.
+
+Both decks were run with ``signoff sim signoff/flexsteer.toml settling
+--corner tt,ss,ff --samples 0 -j 3`` (settling bench, tt, ss and ff, source:
+extraction). Both decks took the same time points, their outputs differ by
+less than 0.00001 LSB, and the figures agree to within 1.7 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_up_ns, before / after
+     - settle_down_ns, before / after
+     - gate_ns, before / after
+     - Final less held core's level, up / down (LSB)
+     - Change over the hold's last period, up / down (LSB)
+   * - tt
+     - 4.0843 / 4.0841
+     - 4.0820 / 4.0817
+     - 0.7338 / 0.7338
+     - -0.0002 / +0.0003
+     - +0.0003 / -0.0003
+   * - ss
+     - 4.4552 / 4.4540
+     - 4.4427 / 4.4410
+     - 1.1266 / 1.1266
+     - -0.0013 / +0.0017
+     - +0.0055 / -0.0053
+   * - ff
+     - 4.0120 / 4.0121
+     - 4.0068 / 4.0069
+     - 0.5703 / 0.5703
+     - +0.0002 / -0.0001
+     - -0.0013 / +0.0013
+
+The step is 1020.8, 896.6 and 1182.6 LSB at tt, ss and ff with trim code 16.
+Peak resident memory was read from ``/usr/bin/time -v`` around ``signoff sim
+signoff/flexsteer.toml BENCH --corner ss --samples 0 -j 1``. The settling
+run took 4.49 GB before and 1.62 GB after, and the function run, whose deck
+is unchanged, 1.62 GB. In one ``signoff sim`` of the trim, model and
+startup benches at ss, the peak of each ngspice process was 1.62, 1.61 and
+1.46 GB. The Makefile therefore allows 2.5 GB a simulation, which gives
+eight on this machine. The three settling corners took 1,395 s of user CPU
+before and 366 s after, each command including signoff's own netlist work.
+CI was not run again.
 
 Input register
 --------------
