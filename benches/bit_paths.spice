@@ -51,9 +51,13 @@ xs9_12 B9 VDDA 0 OUT9 VDDA 0 flexsteer_switch
 xs9_13 B9 VDDA 0 OUT9 VDDA 0 flexsteer_switch
 xs9_14 B9 VDDA 0 OUT9 VDDA 0 flexsteer_switch
 xs9_15 B9 VDDA 0 OUT9 VDDA 0 flexsteer_switch
-xs0_0 B0 VDDA 0 OUTP VDDA 0 flexsteer_switch
-xs1_0 B1 VDDA 0 OUTP VDDA 0 flexsteer_switch
-xs2_0 B2 VDDA 0 OUTP VDDA 0 flexsteer_switch
-xs3_0 B3 VDDA 0 OUTP VDDA 0 flexsteer_switch
-xs4_0 B4 VDDA 0 OUTP VDDA 0 flexsteer_switch
-xdump D VDDA 0 VDDA VDDA 0 flexsteer_switch
+xs0_0 B0 VDDA 0 OUTP VDDA 0 flexsteer_slave_switch
+xs1_0 B1 VDDA 0 OUTP VDDA 0 flexsteer_slave_switch
+xs2_0 B2 VDDA 0 OUTP VDDA 0 flexsteer_slave_switch
+xs3_0 B3 VDDA 0 OUTP VDDA 0 flexsteer_slave_switch
+xs3_1 B3 VDDA 0 OUTP VDDA 0 flexsteer_slave_switch
+xs4_0 B4 VDDA 0 OUTP VDDA 0 flexsteer_slave_switch
+xs4_1 B4 VDDA 0 OUTP VDDA 0 flexsteer_slave_switch
+xs4_2 B4 VDDA 0 OUTP VDDA 0 flexsteer_slave_switch
+xs4_3 B4 VDDA 0 OUTP VDDA 0 flexsteer_slave_switch
+xdump D VDDA 0 VDDA VDDA 0 flexsteer_slave_switch

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import dc  # noqa: E402
 from benches.decks import trim_nodes, trim_pins  # noqa: E402
 from flexsteer import measure  # noqa: E402
-from flexsteer.assignment import read_table, subunit_net, unit_net  # noqa: E402
+from flexsteer.assignment import SLAVE_SWITCHES, read_table, subunit_net, unit_net  # noqa: E402
 
 FULL_SCALE_A = 2.0e-3
 
@@ -31,8 +31,9 @@ def arrays(master, slave):
         for k in range(2 ** (bit - 5)):
             lines.append(f"xsw{bit}_{k} ub{bit} vdda 0 ioutp ioutn 0 flexsteer_switch")
     for bit in range(5):
-        lines.append(f"xsw{bit} sb{bit} vdda 0 ioutp ioutn 0 flexsteer_switch")
-    lines += ["xswdump dump vdda 0 vdda vdda 0 flexsteer_switch"]
+        for k in range(SLAVE_SWITCHES[bit]):
+            lines.append(f"xsw{bit}_{k} sb{bit} vdda 0 ioutp ioutn 0 flexsteer_slave_switch")
+    lines += ["xswdump dump vdda 0 vdda vdda 0 flexsteer_slave_switch"]
     lines += ["voutp ioutp 0 '{vdd} - 0.2'", "voutn ioutn 0 {vdd}"]
     return lines
 

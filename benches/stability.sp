@@ -30,37 +30,37 @@ vservo repin repout dc 0 ac 0
 * array load, unit 0 into the slave array
 xarray u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 vr1 vr2 vcas vdda vdda 0 flexsteer_master_array
 xslave outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs outs u0 vslv 0 flexsteer_slave_array
-xsw1 outs vdda u1 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw2 outs vdda u2 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw3 outs vdda u3 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw4 outs vdda u4 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw5 outs vdda u5 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw6 outs vdda u6 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw7 outs vdda u7 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw8 outs vdda u8 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw9 outs vdda u9 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw10 outs vdda u10 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw11 outs vdda u11 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw12 outs vdda u12 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw13 outs vdda u13 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw14 outs vdda u14 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw15 outs vdda u15 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw16 outs vdda u16 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw17 outs vdda u17 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw18 outs vdda u18 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw19 outs vdda u19 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw20 outs vdda u20 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw21 outs vdda u21 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw22 outs vdda u22 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw23 outs vdda u23 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw24 outs vdda u24 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw25 outs vdda u25 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw26 outs vdda u26 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw27 outs vdda u27 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw28 outs vdda u28 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw29 outs vdda u29 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw30 outs vdda u30 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
-xsw31 outs vdda u31 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.75 nf=1 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xsw1 outs vdda u1 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw2 outs vdda u2 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw3 outs vdda u3 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw4 outs vdda u4 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw5 outs vdda u5 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw6 outs vdda u6 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw7 outs vdda u7 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw8 outs vdda u8 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw9 outs vdda u9 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw10 outs vdda u10 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw11 outs vdda u11 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw12 outs vdda u12 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw13 outs vdda u13 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw14 outs vdda u14 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw15 outs vdda u15 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw16 outs vdda u16 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw17 outs vdda u17 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw18 outs vdda u18 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw19 outs vdda u19 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw20 outs vdda u20 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw21 outs vdda u21 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw22 outs vdda u22 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw23 outs vdda u23 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw24 outs vdda u24 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw25 outs vdda u25 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw26 outs vdda u26 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw27 outs vdda u27 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw28 outs vdda u28 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw29 outs vdda u29 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw30 outs vdda u30 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xsw31 outs vdda u31 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 .control
 set num_threads=1

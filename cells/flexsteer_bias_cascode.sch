@@ -58,8 +58,8 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l33 lab=VDDA}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=VAREP}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l35 lab=NT}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=RC W=0.69 L=14.41 model=res_high_po spiceprefix=X mult=1}
-T {rc: 7.6 kohm, stack current lifts nc 0.18 V above the follower} 340 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=RC W=0.69 L=9.8 model=res_high_po spiceprefix=X mult=1}
+T {rc: 5.1 kohm, lifts nc 0.12 v above the follower; longer crushes the cascode at ss, 85 c, 1.62 v, shorter takes m2 under vdsat + 0.1 v at ff, 85 c} 340 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l37 lab=NC}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l38 lab=NT}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l39 lab=VSS}

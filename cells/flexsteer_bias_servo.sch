@@ -188,8 +188,8 @@ C {devices/lab_pin.sym} 260 -170 0 0 {name=l9 lab=VSS}
 T {rl: 14.7 kohm as two strings of two, for matching, lowers the servo loop gain} 330 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MXL[17:0] L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {rl return: 18 mirror units take back the current of rl} 540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MSW L=0.15 W=2.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {replica switch: one unit of the array switch, gate high at vdda as the drivers} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MSW L=0.15 W=4.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {replica switch: one master unit switch, 4.8 um, gate high at vdda as the drivers} 840 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 -100 0 1 {name=l10 lab=REPOUT}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l11 lab=IREF}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l12 lab=VSS}

@@ -567,7 +567,8 @@ def area_block(rows, label):
         "bias generator": [(cell, 1) for cell in BIAS_CELLS],
         "slave array": [("flexsteer_slave_unit", instances("spice/flexsteer_slave_array.spice",
                                                           "flexsteer_slave_unit"))],
-        "switches and dummy pairs": [("flexsteer_switch", instances(CORE, "flexsteer_switch"))],
+        "switches and dummy pairs": [(cell, instances(CORE, cell))
+                                     for cell in ("flexsteer_switch", "flexsteer_slave_switch")],
         "drivers": [("flexsteer_driver", instances(CORE, "flexsteer_driver"))],
     }
     total = bounding_box

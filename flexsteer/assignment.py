@@ -8,6 +8,9 @@ TABLE = Path(__file__).resolve().parent.parent / "spice" / "assignment.csv"
 MASTER_BITS = range(5, 10)
 SLAVE_BITS = range(0, 5)
 
+# switch cells on each slave bit: bits 3 and 4 run at bit 2's current density
+SLAVE_SWITCHES = {0: 1, 1: 1, 2: 1, 3: 2, 4: 4}
+
 
 def read_table(path=TABLE):
     master, slave = {}, {}

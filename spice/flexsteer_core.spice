@@ -13,7 +13,7 @@ xslave dump sb4 sb3 sb4 sb2 sb4 sb3 sb4 sb1 sb4 sb3 sb4 sb2 sb4 sb3
 + sb4 sb0 sb4 sb3 sb4 sb2 sb4 sb3 sb4 sb1 sb4 sb3 sb4 sb2 sb4 sb3 sb4
 + slave_in vslv VSS flexsteer_slave_array
 
-* switches, one per master unit of a bit
+* master switches, one per unit of a bit
 xsw9_0 ub9 gp9 gn9 IOUTP IOUTN VSS flexsteer_switch
 xsw9_1 ub9 gp9 gn9 IOUTP IOUTN VSS flexsteer_switch
 xsw9_2 ub9 gp9 gn9 IOUTP IOUTN VSS flexsteer_switch
@@ -45,14 +45,21 @@ xsw7_3 ub7 gp7 gn7 IOUTP IOUTN VSS flexsteer_switch
 xsw6_0 ub6 gp6 gn6 IOUTP IOUTN VSS flexsteer_switch
 xsw6_1 ub6 gp6 gn6 IOUTP IOUTN VSS flexsteer_switch
 xsw5_0 ub5 gp5 gn5 IOUTP IOUTN VSS flexsteer_switch
-xsw4 sb4 gp4 gn4 IOUTP IOUTN VSS flexsteer_switch
-xsw3 sb3 gp3 gn3 IOUTP IOUTN VSS flexsteer_switch
-xsw2 sb2 gp2 gn2 IOUTP IOUTN VSS flexsteer_switch
-xsw1 sb1 gp1 gn1 IOUTP IOUTN VSS flexsteer_switch
-xsw0 sb0 gp0 gn0 IOUTP IOUTN VSS flexsteer_switch
+
+* slave switches: bits 3 and 4 repeat the cell to run at bit 2's current
+* density, so their sub-units keep bit 2's Vds
+xsw4_0 sb4 gp4 gn4 IOUTP IOUTN VSS flexsteer_slave_switch
+xsw4_1 sb4 gp4 gn4 IOUTP IOUTN VSS flexsteer_slave_switch
+xsw4_2 sb4 gp4 gn4 IOUTP IOUTN VSS flexsteer_slave_switch
+xsw4_3 sb4 gp4 gn4 IOUTP IOUTN VSS flexsteer_slave_switch
+xsw3_0 sb3 gp3 gn3 IOUTP IOUTN VSS flexsteer_slave_switch
+xsw3_1 sb3 gp3 gn3 IOUTP IOUTN VSS flexsteer_slave_switch
+xsw2_0 sb2 gp2 gn2 IOUTP IOUTN VSS flexsteer_slave_switch
+xsw1_0 sb1 gp1 gn1 IOUTP IOUTN VSS flexsteer_slave_switch
+xsw0_0 sb0 gp0 gn0 IOUTP IOUTN VSS flexsteer_slave_switch
 
 * dump held on into VDDA
-xswdump dump VDDA VSS VDDA VDDA VSS flexsteer_switch
+xswdump dump VDDA VSS VDDA VDDA VSS flexsteer_slave_switch
 
 * drivers, inverting, so QN feeds the IOUTP side
 * the output side runs from VDDA, so the switch gates rise to the outputs' own supply
@@ -68,8 +75,10 @@ xdrv1 QN1 Q1 gp1 gn1 VDDA VDDD VSS flexsteer_driver
 xdrv0 QN0 Q0 gp0 gn0 VDDA VDDD VSS flexsteer_driver
 
 * dummy switch pairs, so every driver sees the load of bit 9
-* a pair with its channel on VSS takes more gate charge than a steering pair,
-* so each driver gets about 0.73 dummy pairs for each switch it lacks.
+* a dummy pair with its channel on VSS takes more gate charge than a steering
+* pair, so a driver gets about 0.67 dummy pair for each master switch it lacks,
+* less about 0.3 for each slave switch it has. the counts were trimmed on the
+* glitch bench's gate crossing times.
 * never tie a dummy channel to a bit's current node: its charge is then
 * steered into the outputs, 18 to 43 pV-s at midscale
 xdummy0_0 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
@@ -82,7 +91,6 @@ xdummy0_6 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
 xdummy0_7 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
 xdummy0_8 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
 xdummy0_9 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
-xdummy0_10 VSS gp0 gn0 VSS VSS VSS flexsteer_switch
 xdummy1_0 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
 xdummy1_1 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
 xdummy1_2 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
@@ -93,7 +101,6 @@ xdummy1_6 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
 xdummy1_7 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
 xdummy1_8 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
 xdummy1_9 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
-xdummy1_10 VSS gp1 gn1 VSS VSS VSS flexsteer_switch
 xdummy2_0 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
 xdummy2_1 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
 xdummy2_2 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
@@ -104,7 +111,6 @@ xdummy2_6 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
 xdummy2_7 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
 xdummy2_8 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
 xdummy2_9 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
-xdummy2_10 VSS gp2 gn2 VSS VSS VSS flexsteer_switch
 xdummy3_0 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
 xdummy3_1 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
 xdummy3_2 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
@@ -115,7 +121,6 @@ xdummy3_6 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
 xdummy3_7 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
 xdummy3_8 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
 xdummy3_9 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
-xdummy3_10 VSS gp3 gn3 VSS VSS VSS flexsteer_switch
 xdummy4_0 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
 xdummy4_1 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
 xdummy4_2 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
@@ -125,8 +130,6 @@ xdummy4_5 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
 xdummy4_6 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
 xdummy4_7 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
 xdummy4_8 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
-xdummy4_9 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
-xdummy4_10 VSS gp4 gn4 VSS VSS VSS flexsteer_switch
 xdummy5_0 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
 xdummy5_1 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
 xdummy5_2 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
@@ -137,7 +140,6 @@ xdummy5_6 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
 xdummy5_7 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
 xdummy5_8 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
 xdummy5_9 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
-xdummy5_10 VSS gp5 gn5 VSS VSS VSS flexsteer_switch
 xdummy6_0 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
 xdummy6_1 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
 xdummy6_2 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
@@ -147,7 +149,6 @@ xdummy6_5 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
 xdummy6_6 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
 xdummy6_7 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
 xdummy6_8 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
-xdummy6_9 VSS gp6 gn6 VSS VSS VSS flexsteer_switch
 xdummy7_0 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
 xdummy7_1 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
 xdummy7_2 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
@@ -156,7 +157,6 @@ xdummy7_4 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
 xdummy7_5 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
 xdummy7_6 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
 xdummy7_7 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
-xdummy7_8 VSS gp7 gn7 VSS VSS VSS flexsteer_switch
 xdummy8_0 VSS gp8 gn8 VSS VSS VSS flexsteer_switch
 xdummy8_1 VSS gp8 gn8 VSS VSS VSS flexsteer_switch
 xdummy8_2 VSS gp8 gn8 VSS VSS VSS flexsteer_switch

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from flexsteer.assignment import read_table, subunit_net, unit_net, units_of_bit
+from flexsteer.assignment import SLAVE_SWITCHES, read_table, subunit_net, unit_net, units_of_bit
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -55,8 +55,19 @@ def test_switch_count_per_bit(core):
     for bit in range(5, 10):
         assert sum(1 for s in sources if s[0] == f"ub{bit}") == 2 ** (bit - 5)
         assert all(s[1:] == (f"gp{bit}", f"gn{bit}") for s in sources if s[0] == f"ub{bit}")
+    assert all(s[0].startswith("ub") for s in sources)
+    slave = re.findall(r"^xsw\S* (\S+) (\S+) (\S+) IOUTP IOUTN VSS flexsteer_slave_switch", core, re.M)
     for bit in range(5):
-        assert [s for s in sources if s[0] == f"sb{bit}"] == [(f"sb{bit}", f"gp{bit}", f"gn{bit}")]
+        assert [s for s in slave if s[0] == f"sb{bit}"] == [(f"sb{bit}", f"gp{bit}", f"gn{bit}")] * SLAVE_SWITCHES[bit]
+    assert len(slave) == sum(SLAVE_SWITCHES.values())
+
+
+def test_bit_paths_switches_follow_the_core(core):
+    bench = (ROOT / "benches" / "bit_paths.spice").read_text()
+    steered = re.findall(r"^xs\S* B(\d) VDDA 0 OUT[P9] VDDA 0 (flexsteer_\w*switch)", bench, re.M)
+    for bit in range(10):
+        in_core = re.findall(rf"^xsw\S* [us]b{bit} gp{bit} gn{bit} IOUTP IOUTN VSS (\S+)", core, re.M)
+        assert sorted(cell for b, cell in steered if b == str(bit)) == sorted(in_core)
 
 
 def test_drivers_invert_onto_ioutp(core):
