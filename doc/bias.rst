@@ -166,8 +166,8 @@ Servo, VR1 and VR2
 ~~~~~~~~~~~~~~~~~~
 
 The replica master unit (the same cell, with its own Mp on ``VR2``) sinks
-I_SET through a replica switch (nfet_01v8_lvt, 2.75 / 0.15, gate on VDDA,
-the high level of the array's switch gates).
+I_SET through a replica switch (nfet_01v8_lvt, 4.8 / 0.15 as one master
+unit's switch, gate on VDDA, the high level of the array's switch gates).
 A mirrored OTA (NMOS pair of W 4, L 8, lvt loads of 8 / 8, an output mirror
 of 4 / 16, rail-to-rail output)
 compares the replica output ``REPOUT`` with ``VREFS`` and drives an NMOS
@@ -193,13 +193,25 @@ Cascode and slave gates
 
 ``flexsteer_bias_cascode`` builds the M2 drain target ``NC`` from the replica
 gate ``VAREP``: an lvt follower gives ``VAREP - Vgs``, which tracks Vov_eff of
-M2, and the two stack currents lift ``NC`` 0.18 V higher through RC
-(7.6 kohm). The two PMOS feeds of the stack (175 / 7 and 87.5 / 7) have the
-length of ``MPD``. ``VCAS`` is ``NC`` plus a cascode replica (2.5 / 0.5 at I_M/4,
+M2, and the two stack currents lift ``NC`` about 0.12 V higher through RC
+(W 0.69, L 9.8, 5.1 kohm at tt and 27 C in the kit's model). The two PMOS
+feeds of the stack (175 / 7 and 87.5 / 7) have the length of ``MPD``.
+
+RC sets how far M2's drain sits above its Vdsat, and what is left for the
+cascode and the slave sub-units above it. It was 14.41 um long (7.3 kohm),
+which left the cascode crushed at ss, 85 C and 1.62 V. At 9.8 um the least M2
+margin over the supply and temperature range is 101 mV (unit 0, ff, 85 C,
+1.62 V, headroom bench at code 7), just above the Vdsat + 0.1 V that the
+budget keeps for M2. Note that RC moves ``NC`` less at ss, 85 C and 1.62 V than
+at the other corners, because ``VCAS`` and ``VSLV`` then sit within 0.12 V of
+VDDA and the PMOS feeds run in triode with less than their share of the
+current. Shortening RC from 14.41 to 9 um lowered ``NC`` by 28 mV there
+(development runs of the headroom deck, extracted array). ``VCAS`` is ``NC`` plus a cascode replica (2.5 / 0.5 at I_M/4,
 the unit's current density). ``VSLV`` is ``NC`` plus a closed cascode replica
 (gate on VDDA, 1.25 / 0.5 at I_M/8) and four slave replicas (4 / 8 each at
-I_LSB), so unit 0's M2 drain lands within 7 mV of the other units' drains at
-ss.
+I_LSB), so unit 0's M2 drain lands 1.0 to 9.2 mV below the other units'
+drains over the corners, temperatures and supplies of the headroom runs in the
+arrays chapter.
 
 Unit arrays in the schematics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -240,7 +252,8 @@ models configuration named beside it, which simulates the master array's
 capacitance extraction, or from a development run outside the configuration,
 which says so. The development runs and the operating-point tables below were
 made on the first cut's bias sizes with the array's schematic and were not
-repeated on the enlarged mirrors.
+repeated on the enlarged mirrors, nor on the shorter RC and the wider
+switches, whose stack is tabulated in the arrays chapter.
 
 The table below is a DC operating point, from a development run, of
 ``flexsteer_bias`` with 32 master
@@ -290,8 +303,9 @@ keeps 0.19 V.
 
 Loop stability from the stability bench (32 units of
 ``flexsteer_master_array`` as load, unit 0 into ``flexsteer_slave_array``),
-one ``signoff sim`` at each corner (bias generator schematic, master array
-extracted). The reference loop is opened between the
+one ``signoff sim`` at each corner at trim code 16 (bias generator schematic,
+master array extracted), run again on the 4.8 um switches and the 9.8 um RC.
+The reference loop is opened between the
 OTA output and the mirror gates with a voltage and a current injection
 (Middlebrook), the servo loop at the OTA input, which is a pure gate. Each
 injection has an AC run of its own. The servo's dominant pole is the 34 pF
@@ -301,14 +315,14 @@ sits near the servo crossover.
 ====== ============== ============ ============ ============
 Corner reference fu   reference PM servo fu     servo PM
 ====== ============== ============ ============ ============
-tt     197 kHz        74.6 deg     251 kHz      67.4 deg
-ss     264 kHz        69.3 deg     324 kHz      69.4 deg
-ff     153 kHz        78.4 deg     180 kHz      69.7 deg
+tt     182 kHz        75.8 deg     251 kHz      67.4 deg
+ss     245 kHz        70.9 deg     325 kHz      69.4 deg
+ff     141 kHz        79.3 deg     178 kHz      69.9 deg
 ====== ============== ============ ============ ============
 
 The reference loop crossed at 1.7 to 2.4 MHz in the first cut. The enlarged
 mirror puts about ten times the gate capacitance on ``VG``, which moved it
-down to 150 to 260 kHz. A development run of the first cut's deck with two
+down to 140 to 250 kHz. A development run of the first cut's deck with two
 more measures found the servo loop gain at least 13 dB below unity from 1 MHz
 to 1 GHz, and the reference loop gain at least 6 dB below unity from 5 MHz to
 1 GHz. That run was not repeated on the present sizes.

@@ -83,6 +83,75 @@ Arrays and switches
 - An ``.option seed=N`` placed after a corner header that already sets a seed
   did not change the mismatch draw. The seed has to be changed in the header's
   own ``.option`` line.
+- A copy of a deck that ``signoff sim`` wrote, run by ngspice alone, reads
+  no start-up file and so runs without the HSPICE compatibility mode. The
+  headroom deck then read margins up to 1.3 mV apart from the bench's. Such a
+  copy must run with ``SPICE_USERINIT_DIR`` pointing at the ``spice`` folder of
+  a signoff run.
+
+Output stack at slow, hot and low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stack was re-divided at ss, 85 C, both supplies at 1.62 V and trim code
+24, where the bit 9 cascode had -35.5 mV and unit 0's slave path -68.4 mV.
+Note that the cascode was crushed from above: the bit 9 switch source (0.762 V)
+held M2's drain 28 mV below the target ``NC``, so lowering ``NC`` alone moved
+M2's drain little until the cascode left triode. Unless named otherwise, the
+figures come from development runs of the headroom deck that ``signoff sim``
+wrote for that point, with the bench's own start-up file and the extracted
+master array, and from the glitch bench on copies set to the picked codes
+(16 at tt, 24 at ss, 7 at ff).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Attempt
+     - Result and cause
+     - Fix
+   * - RC shortened from 14.41 to 12, 9 and 7 um, switches at 4.125 um
+     - ``NC`` fell only 12, 28 and 41 mV at ss, 85 C, 1.62 V, where the full
+       stack current would give about 70 mV at 9 um. ``VCAS`` and
+       ``VSLV`` sit within 0.12 V of VDDA there, so the PMOS feeds of the
+       cascode generator run in triode and carry less than their current,
+       while at the other corners the full lift goes. At 9 um the cascode
+       kept 19.6 mV at ss, 85 C, and unit 0's M2 96.7 mV at ff, 85 C,
+       1.62 V, under the Vdsat + 0.1 V of the budget.
+     - Master switches at 4.8 um with RC at 10 um, 26.9 mV on the cascode
+       and 102 mV on unit 0's M2 at those two points. RC at 9.8 um then
+       gave the slave path its last 0.8 mV.
+   * - One switch cell of 4.125 um for every bit, slave bits 4 and 3 with
+       four and two cells
+     - Glitch 3.18 / -3.22 pV-s at tt (0.72 before, glitch bench). The
+       gate-to-drain coupling of the switches of bits 0 to 8 is no longer
+       balanced by bit 9's, because the slave cells add 37 um of switch to
+       bits 0 to 8 against the one master switch that bit 9 has more than
+       bits 5 to 8.
+     - A second leaf, ``flexsteer_slave_switch``, for the slave bits and
+       the dump.
+   * - Slave cell of 3.3 um, and of 3.0 um
+     - Slave margin 31.6 and 25.5 mV at ss, 85 C, 1.62 V, but glitch 6.11
+       and 5.54 pV-s at ff (glitch bench). The antisymmetric part of the
+       glitch grows by about 0.2 pV-s at ff for each um of slave switch.
+     - Slave cell of 2.75 um: 20.6 mV and 5.04 pV-s, the ff glitch still
+       0.04 pV-s over the goal.
+   * - One slave cell of 0.7, 0.75 or 0.8 um per sub-unit
+     - Slave margin -16.7, -11.5 and -6.7 mV at ss, 85 C, 1.62 V. The narrow
+       devices' Vth is higher, so the nodes sit lower than the width ratio
+       suggests.
+     - Not adopted.
+   * - Slave sub-units and the four slave replicas at 8 / 8
+     - Slave margin 41.7 mV with 2.75 um cells, but unit 0's M2 drain rose
+       13 mV above the other units', because the replicas no longer match
+       the sub-units' operating point.
+     - Not pursued. It would need the ``VSLV`` replica reworked and a new
+       slave mismatch record.
+   * - Dummy pairs at 0.72 for each missing master switch and 0.47 for each
+       slave cell, from the earlier 0.73
+     - Bit 9 crossed 4 to 5 ps before the other bits at tt and ff, load
+       skew 6.0 / 4.6 / 6.9 ps at tt / ss / ff. One dummy pair moves a bit
+       by about 4 to 5 ps.
+     - One pair less on every bit except 8: load skew 3.0 / 4.7 / 3.3 ps.
 
 Master array layout
 -------------------

@@ -85,12 +85,17 @@ in the glitch bench at tt, ss and ff.
 Equal loads
 ~~~~~~~~~~~
 
-The driver is sized for bit 9, which drives 16 switch pairs (44 um of
-nfet_01v8_lvt gate on each side) and 10 fF of wire. Every lighter driver gets
-dummy switch pairs in ``flexsteer_core``, whose source and drains are on
-VSS. A dummy pair takes more gate charge than a steering pair, whose source
-sits near 0.74 V, so each driver gets about 0.73 dummy pair for each switch
-it lacks.
+The driver was sized for bit 9 when its 16 switch pairs had 44 um of
+nfet_01v8_lvt gate on each side. With the master switches at 4.8 um (see the
+arrays chapter) bit 9 drives 76.8 um on each side and 10 fF of wire, and the
+stages were kept. Every lighter driver gets dummy pairs of the master switch
+cell in ``flexsteer_core``, whose source and drains are on VSS. A dummy pair
+takes more gate charge than a steering pair, whose source sits at 0.77 to
+1.25 V, so each driver gets about 0.67 dummy pair for each master switch it
+lacks, less about 0.3 for each slave switch (2.75 um) it has. The counts were
+first set from the gate charge of one pair in a transient at tt, ss and ff
+(development runs, source held at the bench's node voltage) and then trimmed
+by one pair on the glitch bench's gate crossing times.
 
 .. list-table:: Switch and dummy pairs on each driver
    :header-rows: 1
@@ -98,15 +103,24 @@ it lacks.
    * - Bit
      - Switch pairs
      - Dummy pairs
-   * - 0 to 5
+   * - 0 to 2
+     - 1 slave
+     - 10
+   * - 3
+     - 2 slave
+     - 10
+   * - 4
+     - 4 slave
+     - 9
+   * - 5
      - 1
-     - 11
+     - 10
    * - 6
      - 2
-     - 10
+     - 9
    * - 7
      - 4
-     - 9
+     - 8
    * - 8
      - 8
      - 6
@@ -128,8 +142,9 @@ extraction). The glitch bench steps 511 to 512 and back and prints the crossing
 of every pair, the load skew (the spread over the bits of the mean of a bit's
 two crossing delays), the edge skew (a bit's 0 to 1 delay less its 1 to 0
 delay, where it is largest) and the crossing level as a share of VDDA. The
-last five rows are crossing cases of the specification's ranges, each run
-alone with the crossings configuration.
+runs below were made on copies of the benches with the trim pins at the code
+that the tester's procedure picks at each corner (16 at tt, 24 at ss, 7 at
+ff).
 
 .. list-table:: Glitch bench
    :header-rows: 1
@@ -140,24 +155,47 @@ alone with the crossings configuration.
      - Load skew (ps)
      - Edge skew (ps)
      - Crossing level
-   * - tt, 1.8 V, 27 C
-     - -0.50 / +0.67
-     - 2.9
-     - 2.2
-     - +2.7
-     - 0.76 to 0.83
-   * - ss, 1.62 V, -40 C
-     - -2.03 / +3.56
-     - 10.6
-     - 1.2
-     - -13.3
-     - 0.75 to 0.79
-   * - ff, 1.98 V, 85 C
-     - -1.74 / -3.72
-     - 10.6
+   * - tt, 1.8 V, 27 C, code 16
+     - +0.58 / -0.53
      - 3.2
-     - +8.2
-     - 0.79 to 0.85
+     - 3.0
+     - +2.5
+     - 0.74 to 0.80
+   * - ss, 1.62 V, -40 C, code 24
+     - +0.26 / +3.72
+     - 13.3
+     - 4.7
+     - -13.2
+     - 0.71 to 0.74
+   * - ff, 1.98 V, 85 C, code 7
+     - -0.13 / -5.04
+     - 10.3
+     - 3.3
+     - +7.8
+     - 0.77 to 0.81
+
+The same runs on the switches before the output stack's re-division (2.75 um
+on every bit, 11 dummy pairs on bits 0 to 5) gave -0.48 / +0.72, -1.73 / +4.06
+and -1.44 / -3.54 pV-s. The wider switches move the antisymmetric part of the
+glitch, which follows the gate-to-drain coupling of the switches of bits 0 to
+8 less that of bit 9 (see the design notes), so it eased ss and raised ff
+over the 5 pV-s goal by 0.04 pV-s. At code 16, where the committed benches
+still run, the glitch bench gives 3.29 pV-s at ss and 5.20 pV-s at ff. The
+heavier gates also lowered the crossing by 0.02 to 0.04 of VDDA.
+
+The crossing cases below were run alone with the crossings configuration on
+the switches before the re-division, at trim code 16, and have not been
+repeated.
+
+.. list-table:: Glitch bench at the crossing cases, before the re-division
+   :header-rows: 1
+
+   * - Corner
+     - Glitch up / down (pV-s)
+     - Bit-to-bit skew (ps)
+     - Load skew (ps)
+     - Edge skew (ps)
+     - Crossing level
    * - ff, 1.62 V, 85 C
      - -4.37 / -4.06
      - 12.9
@@ -196,38 +234,43 @@ alone with the crossings configuration.
      - Settling (ns)
      - Latest gate crossing after the clock edge (ns)
      - Code error (LSB)
-   * - tt
-     - 4.07
-     - 0.73
-     - 0.034
-   * - ss
-     - 4.44
-     - 1.13
-     - 0.068
-   * - ff
-     - 4.00
-     - 0.57
-     - 0.032
+   * - tt, code 16
+     - 4.17
+     - 0.75
+     - 0.025
+   * - ss, code 24
+     - 4.55
+     - 1.15
+     - 0.047
+   * - ff, code 7
+     - 4.05
+     - 0.59
+     - 0.029
 
-The supply current at tt is 2.480 mA, of which 2.443 mA is VDDA and
-0.037 mA VDDD (function bench). The drivers' gating, B and output stages
-draw from VDDA, so VDDD carries only the register, its clock buffer and the
-drivers' first two stages. The latest gate crossing at ss stays inside the
-1.9 ns allowance from the clock pin to the switch gates. Note that
+The supply current at tt is 2.552 mA at code 16, of which 2.515 mA is VDDA
+and 0.037 mA VDDD (function bench), against 2.531 mA in the CI run at commit
+0bba70b. The drivers' gating, B and output
+stages draw from VDDA, so VDDD carries only the register, its clock buffer
+and the drivers' first two stages. The latest gate crossing at ss, 1.15 ns
+with the heavier switch gates, stays inside the 1.9 ns allowance from the
+clock pin to the switch gates. Note that
 ngspice's ss corner is faster than the kit's ss_n40C_1v60 Liberty figures
 for dfrbp_1, and the Liberty path was not checked here.
 
 Open issues
 -----------
 
-The glitch is met at every corner and at the five crossing cases above,
-but the bit-to-bit skew exceeds the 10 ps allowance at ss and ff by 0.6 ps,
-at two of the crossing cases by 2 to 3 ps, and at ss with VDDD below VDDA
-by 16 ps. The edge skew, which is common to every bit, sets it. Most of it
+The glitch misses the 5 pV-s goal at ff by 0.04 pV-s since the output stack's
+re-division, and is met at tt and ss. It was met at the five crossing cases
+above before the re-division, and they have not been repeated. The bit-to-bit
+skew exceeds the 10 ps allowance at ss by 3.3 ps and at ff by 0.3 ps, at two
+of the crossing cases by 2 to 3 ps, and at ss with VDDD below VDDA by 16 ps.
+The edge skew, which is common to every bit, sets it. Most of it
 comes from the flop, whose QN falls 9.5 ps after its Q at ff, 85 C, 1.62 V
 and 10.0 ps before it at ss (glitch bench), so one set of driver sizes
-leaves -13.3 ps at ss and +13.3 ps at ff, 85 C, 1.62 V. The load skew is
-3.2 ps at most.
+leaves -13.2 ps at ss and, before the re-division, +13.3 ps at ff, 85 C,
+1.62 V. The load skew is
+4.7 ps at most, at ss.
 
 The gating stage takes its inputs at VDDD level, so the crossing level and
 the edge skew still move with the difference of the supplies. At ss with
