@@ -174,8 +174,8 @@ cw_slave_in slave_in VSS 10f
 cw_sb0 sb0 VSS 5f
 cw_sb1 sb1 VSS 5f
 cw_sb2 sb2 VSS 5f
-cw_sb3 sb3 VSS 5f
-cw_sb4 sb4 VSS 5f
+cw_sb3 sb3 VSS 7f
+cw_sb4 sb4 VSS 10f
 cw_dump dump VSS 5f
 cw_gp0 gp0 VSS 10f
 cw_gn0 gn0 VSS 10f
