@@ -9,6 +9,9 @@ corners, the layout and the model. Findings 22 and
 23 came from a second reading of the plan, 24 from drawing the master
 array, 25 to 27 from building the input register's RTL, its flow and
 the datasheet, and 28 and 29 from the crossings of the specification's ranges.
+Findings 30 to 33 came from the review of the drawn array, the model, the
+register and the datasheet, and 34 to 36 from the review of the plan for the
+repairs.
 
 .. list-table::
    :header-rows: 1
@@ -303,3 +306,76 @@ the datasheet, and 28 and 29 from the crossings of the specification's ranges.
      - the trim bench at tt, ss and ff with 30 samples (fs_trimmed_mismatch
        and trim_code_margin rows) and at the crossing cases ss_rc_low and
        ff_rc_high, recorded in the design notes
+   * - 30
+     - At ss, 85 C and 1.62 V, without mismatch, the bit 9 cascode had
+       -9 mV of Vds - Vdsat and unit 0's slave path -40.6 mV at code 16,
+       and -35.5 and -68.4 mV at code 24, which the tester picks for an ss
+       part. DNL was 1.47 LSB there. The servo holds the current while M2's
+       Vdsat rises from 0.30 V at -40 C to 0.46 V at 85 C, so hot, not
+       cold, is the headroom corner, and the slow corner is cold.
+     - high
+     - the output stack re-divided at ss, 85 C, 1.62 V and code 24 (see 34)
+     - the headroom row at every corner over -40 and 85 C and both supplies
+       at 1.62 and 1.98 V in every order, and the DNL and INL rows over 30
+       samples at ss at -40 and 85 C
+   * - 31
+     - Every bench ran at trim code 16, while the tester raises an ss part
+       to about code 24 and lowers an ff part to about code 6, so headroom,
+       output resistance (41.0 against 21.1 Mohm at ss, 85 C), DNL,
+       settling and glitch were judged where no shipped part runs.
+     - high
+     - every bench whose figure follows full scale takes the tester's three
+       readings at 1.8 V and 27 C inside its own ngspice run, picks the code
+       with the tester's procedure and measures there, and prints the code
+     - the rows of the linearity, headroom, rout, settling, glitch,
+       function, trim and model benches, each of which prints
+       ``trim_code``; known-answer tests of the pick and of the chain in
+       ngspice (``tests/test_tester.py``)
+   * - 32
+     - CI took 40.8 minutes against 30, bounded by memory: the settling
+       deck carried three cores (4.5 GB a run), so five simulations ran side
+       by side, and the trim bench's 105 runs took 63 CPU minutes.
+     - medium
+     - the settling bench reads its final values from its own output at the
+       end of a 20 ns hold of each code (1.62 GB a run), the jobs are bounded
+       at 2.5 GB each (eight on this machine), and the trim bench makes its
+       readings in one ngspice run
+     - ``.ci/run`` in a clean clone, and the CPU table of each bench in the
+       design notes
+   * - 33
+     - ``make`` in a clean clone ran the typical benches before the layout
+       existed, and every row reported that the master array's GDS was
+       missing.
+     - medium
+     - ``make``, ``make records``, ``make crossings`` and ``make
+       register-timing`` depend on the layout
+     - ``make`` in a clean clone
+   * - 34
+     - The moves first named for finding 30 could not close the stack at
+       code 24: the budget's 0.15 V for the cascode or slave device lay
+       below their own Vdsat (0.185 and 0.217 V), and slave switches at the
+       master's current density would have lowered bit 4's node from 0.814
+       to 0.742 V.
+     - high
+     - master switches of 4.8 um (1.75 times the first), a second switch
+       leaf for the slave bits (one 2.75 um cell for bits 0 to 2, two for
+       bit 3 and four for bit 4), and RC of the cascode generator at 9.8 um,
+       so the bit 9 switch source sits at 0.812 V and bit 4's slave node at
+       0.891 V at ss, 85 C, 1.62 V, code 24
+     - the headroom row at its 24 points, the rout row, and the DNL and INL
+       rows at ss, -40 and 85 C
+   * - 35
+     - Moved to the picked code, the linearity bench's full scale would be
+       the trimmed one, whose spread is the rounding residue, so the
+       untrimmed-spread row would pass even with the first cut's 3.4 %.
+     - medium
+     - the linearity bench prints untrimmed full scale at code 16 as
+       ``full_scale_ma`` and the trimmed one as ``full_scale_trimmed_ma``
+     - the fs_untrimmed_spread row
+   * - 36
+     - The pick taken as the trim bench took it, about 35 s of separate
+       runs, would have grown CI from 170 to about 256 CPU minutes.
+     - medium
+     - the three readings are taken inside each bench's own ngspice run
+       (about 4 to 10 s of CPU), and the jobs are bounded at eight
+     - ``.ci/run`` time, and the CPU table of each bench in the design notes
