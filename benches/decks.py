@@ -160,7 +160,7 @@ def function_deck():
     random_from = st.edge(len(st.TOGGLES))
     body = trimmed(MACRO_FULL_SCALE) + [
         "save ioutp ioutn vdda#branch vddd#branch",
-        f"tran 100p {stop:.4e} 0 100p",
+        f"tran 100p {stop:.4e} 0 250p",
         f"meas tran ia avg i(vdda) from={random_from:.4e} to={st.edge(len(codes)):.4e}",
         f"meas tran id avg i(vddd) from={random_from:.4e} to={st.edge(len(codes)):.4e}",
         "let idd_ma = -(ia + id) * 1000",

@@ -134,7 +134,10 @@ capacitance) and ff (1.98 V, 85 C, low resistance and capacitance), with
 VDDD equal to VDDA. In every bench the master array is its capacitance
 extraction from the Magic layout and the other blocks are schematics with
 junction areas and estimated wire loads (source: extraction). The error
-model's figures have the model as their source.
+model's figures have the model as their source. Every figure that follows
+full scale is taken at the trim code that the tester's procedure picks for
+the simulated part and sample, as a shipped part runs. Without mismatch the
+procedure picks code 16 at tt, 24 at ss and 6 at ff.
 
 Min and Max are the least and greatest figure over every corner, condition
 and mismatch sample that the row was judged at, and each is given only where

@@ -59,6 +59,8 @@ LABELS = {
     "bias_sweep": "Unit current after a DC sweep of both supplies up from zero",
     "dnl_ss": "DNL, worst of the mismatch run",
     "inl_ss": "Endpoint INL, worst of the mismatch run",
+    "dnl_ss_hot": "DNL, worst of the mismatch run at 85 C",
+    "inl_ss_hot": "Endpoint INL, worst of the mismatch run at 85 C",
     "fs_trimmed_mismatch": "Full scale after the tester procedure, every sample",
     "trim_code_margin": "Unrounded trim code, mean and 3 sigma",
     "fs_untrimmed_spread": "Untrimmed full scale at code 16, sigma over mean",
@@ -67,7 +69,14 @@ LABELS = {
 }
 
 # the electrical table gives mean and worst, so its names drop the worst
-SHORT_LABELS = {"dnl": "DNL", "inl": "Endpoint INL", "dnl_ss": "DNL", "inl_ss": "Endpoint INL"}
+SHORT_LABELS = {
+    "dnl": "DNL",
+    "inl": "Endpoint INL",
+    "dnl_ss": "DNL",
+    "inl_ss": "Endpoint INL",
+    "dnl_ss_hot": "DNL",
+    "inl_ss_hot": "Endpoint INL",
+}
 
 CONDITION_UNITS = {"vdd": "V", "vddd": "V", "temp": "C"}
 CONDITION_ORDER = ("vdd", "vddd", "temp", "ramp")
