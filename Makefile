@@ -41,16 +41,11 @@ typical: netlists decks layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the other configurations are light beside the models one, so they run
-# alongside it, and their reports follow its own
-OTHER_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 check: netlists decks layout test
-	@status=0; runs=""; for config in $(OTHER_CONFIGS); do \
-	  log=build/check_$$(basename $$config .toml).log; \
-	  signoff run -j $(JOBS) $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
-	done; \
-	signoff run -j $(JOBS) $(CONFIG) || status=1; \
-	for run in $$runs; do wait $${run%%:*} || status=1; cat $${run#*:}; done; exit $$status
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run -j $(JOBS) $$config || status=1; \
+	done; exit $$status
 
 # each block's benches once at the crossings of the specification's ranges;
 # misses are recorded, a case that cannot run fails the target

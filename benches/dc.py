@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.decks import LEVELS, buffered, trim_nodes, trim_pins  # noqa: E402
+from benches.decks import LEVELS, SOLVER, buffered, trim_nodes, trim_pins  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -46,7 +46,7 @@ def run_control(name, netlist, body):
     """Run the netlist with a control body in the run folder and return ngspice's output."""
     folder = Path(environment("DIR"))
     deck = folder / f"{name}.sp"
-    text = [f"{name} bench"] + netlist + [".control", "set num_threads=1"] + body + [".endc", ".end"]
+    text = [f"{name} bench"] + netlist + [SOLVER, ".control", "set num_threads=1"] + body + [".endc", ".end"]
     deck.write_text("\n".join(text) + "\n")
     result = subprocess.run(
         ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800

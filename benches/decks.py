@@ -127,8 +127,17 @@ def output_measures(name, start, stop, prefix="xdut"):
     return lines
 
 
-def control(body):
-    head = [".csparam vddd_level={vddd}", ".csparam vdda_level={vdd}", ".control", "set num_threads=1", "option noinit"]
+# KLU solves the whole macro about a third faster than ngspice's default
+# solver, with the same DC and transient figures. It is kept out of .noise,
+# which it breaks, and out of the rout bench's 1 Hz .ac, where it read 15 %
+# apart from the default solver.
+SOLVER = ".option klu"
+DEFAULT_SOLVER = "* default solver"
+
+
+def control(body, solver=SOLVER):
+    head = [solver, ".csparam vddd_level={vddd}", ".csparam vdda_level={vdd}", ".control", "set num_threads=1"]
+    head += ["option noinit"]
     head += ["let half = vddd_level / 2"]
     return head + body + [".endc", ".end"]
 
@@ -360,7 +369,7 @@ def rout_deck():
         "let rout_mohm = 1e-6 / abs(i(voutp))",
         'echo "rout_mohm = $&rout_mohm"',
     ]
-    return lines + control(body)
+    return lines + control(body, DEFAULT_SOLVER)
 
 
 DECKS = {
