@@ -148,7 +148,7 @@ percent.
 
 .. begin electrical: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
+Written by ``doc/tables.py`` from the CI run at commit 37129c6.
 
 .. list-table::
    :header-rows: 1
@@ -173,45 +173,45 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C
      - 1.9518
      -
-     - 2.0162
+     - 2.0163
      - mA
      - extraction
      - trim
    * - DNL
      - tt, 30 samples
      -
-     - 0.137
-     - 0.3162
+     - 0.1313
+     - 0.3152
      - LSB
      - extraction
      - linearity
    * - Endpoint INL
      - tt, 30 samples
      -
-     - 0.1263
-     - 0.209
+     - 0.1173
+     - 0.2015
      - LSB
      - extraction
      - linearity
    * - Full-scale settling to 0.5 LSB
      - tt, ss, ff
      -
-     - 4.084
-     - 4.455
+     - 4.168
+     - 4.549
      - ns
      - extraction
      - settling
    * - Glitch at midscale
      - tt, ss, ff
      -
-     - 0.7158
-     - 3.761
+     - 0.6054
+     - 5.045
      - pV-s
      - extraction
      - glitch
    * - Master unit output resistance with its switch
      - ss at 85 C
-     - 43.44
+     - 55.66
      -
      -
      - Mohm
@@ -220,31 +220,31 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
    * - Supply current, both supplies, loads included
      - tt
      -
-     - 2.5306
-     - 2.5306
+     - 2.5509
+     - 2.5509
      - mA
      - extraction
      - function
    * - Code error, whole macro at 100 MS/s, typical
      - tt
      -
-     - 0.0347
-     - 0.0347
+     - 0.0237
+     - 0.0237
      - LSB
      - extraction
      - function
    * - Code error, whole macro at 100 MS/s
      - tt, ss, ff
      -
-     - 0.0347
-     - 0.0769
+     - 0.0237
+     - 0.0459
      - LSB
      - extraction
      - function
    * - Worst phase margin of the bias loops
      - tt, ss, ff
-     - 67.45
-     - 67.45
+     - 67.42
+     - 67.42
      -
      - deg
      - extraction
@@ -260,23 +260,23 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
    * - Model INL against transistors
      - tt, 5 samples
      -
-     - 0.007214
-     - 0.009724
+     - 0.00473
+     - 0.005724
      - LSB
      - model
      - model
    * - SFDR at 4.9 MHz
      - tt, 5 samples
-     - 70.27
-     - 74.8
+     - 70.67
+     - 73.67
      -
      - dBc
      - model
      - model
    * - Least Vds - Vdsat of a bit 9 path and unit 0's slave path
-     - tt, ss, ff
-     - 70.68
-     - 168.4
+     - tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C
+     - 20.62
+     -
      -
      - mV
      - extraction
@@ -293,7 +293,7 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - ss, 30 samples
      -
      -
-     - 0.4178
+     - 0.3908
      - LSB
      - extraction
      - linearity
@@ -301,13 +301,29 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - ss, 30 samples
      -
      -
-     - 0.2932
+     - 0.252
+     - LSB
+     - extraction
+     - linearity
+   * - DNL
+     - ss at 85 C, 30 samples
+     -
+     -
+     - 0.2842
+     - LSB
+     - extraction
+     - linearity
+   * - Endpoint INL
+     - ss at 85 C, 30 samples
+     -
+     -
+     - 0.2144
      - LSB
      - extraction
      - linearity
    * - Full scale after the tester procedure, every sample
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
-     - 1.9852
+     - 1.9829
      - 1.9999
      - 2.0182
      - mA
@@ -315,7 +331,7 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - trim
    * - Unrounded trim code, mean and 3 sigma
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
-     - 4.226
+     - 4.225
      - 16.23
      - 26.38
      - code
@@ -324,8 +340,8 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
    * - Untrimmed full scale at code 16, sigma over mean
      - tt, ss, ff, 30 samples
      -
-     - 0.8172
-     - 0.9379
+     - 0.8173
+     - 0.938
      - %
      - extraction
      - linearity
@@ -333,15 +349,15 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - tt, ss, ff at ramps of 100 ns, 10 us and 1 ms
      -
      -
-     - 14.99
+     - 15
      - us
      - extraction
      - startup_offset
    * - DNL of the model over all 1024 codes, without mismatch, every corner
      - tt, ss, ff
      -
-     - 0.05529
-     - 0.1127
+     - 0.00774
+     - 0.01104
      - LSB
      - model
      - model
@@ -349,7 +365,7 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - ss, 30 samples
      -
      -
-     - 0.07677
+     - 0.0768
      - %
      - extraction
      - array_match
@@ -369,7 +385,7 @@ capacitance.
 
 .. begin timing: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
+Written by ``doc/tables.py`` from the CI run at commit 37129c6.
 
 .. list-table::
    :header-rows: 1
@@ -382,30 +398,30 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - Source
      - Bench
    * - Latest switch-gate crossing after the clock edge
-     - 0.7338
-     - 1.127
-     - 0.5703
+     - 0.7521
+     - 1.151
+     - 0.5857
      - ns
      - extraction
      - settling
    * - Bit-to-bit gate skew
-     - 2.9
-     - 10.64
-     - 10.62
+     - 3.15
+     - 13.3
+     - 10.31
      - ps
      - extraction
      - glitch
    * - 0 to 1 less 1 to 0 crossing delay, largest bit
-     - 2.68
-     - -13.27
-     - 8.22
+     - 2.52
+     - -13.19
+     - 7.81
      - ps
      - extraction
      - glitch
    * - Lowest gate crossing level, share of VDDA
-     - 0.757
-     - 0.746
-     - 0.789
+     - 0.738
+     - 0.706
+     - 0.77
      -
      - extraction
      - glitch
@@ -464,7 +480,7 @@ run folders at that corner.
 
 .. begin noise: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
+Written by ``doc/tables.py`` from the CI run at commit 37129c6.
 
 .. list-table::
    :header-rows: 1
@@ -476,21 +492,21 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - Unit
      - Source
    * - Output noise at code 1023, 0 to 50 MHz (.noise estimate)
-     - 137.8
-     - 130.2
-     - 147.6
+     - 139.3
+     - 141
+     - 136.3
      - uV
      - model, .noise
    * - Output noise at midscale, 0 to 50 MHz (.noise estimate)
-     - 30.91
-     - 28.3
-     - 33.22
+     - 30.89
+     - 28.87
+     - 32.34
      - uV
      - model, .noise
    * - SNR of the 4.9 MHz tone with that noise (.noise estimate)
      - 60.32
-     - 60.48
-     - 60.89
+     - 60.39
+     - 60.57
      - dB
      - model, .noise
 
@@ -508,7 +524,7 @@ in the kit's Liberty.
 
 .. begin areas: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 0bba70b and the netlists.
+Written by ``doc/tables.py`` from the CI run at commit 37129c6 and the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +542,7 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b and the netlists.
      - 3839 um2
      - estimate, device area times 3.75
    * - switches and dummy pairs
-     - 395.9 um2
+     - 640.9 um2
      - estimate, device area times 3.75
    * - drivers
      - 412.9 um2
@@ -535,7 +551,7 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b and the netlists.
      - 295.3 um2
      - estimate, 11 standard cells' Liberty area
    * - macro
-     - 3.172e5 um2
+     - 3.174e5 um2
      - estimate, sum of the above, without wiring between blocks
 
 .. end areas
@@ -623,7 +639,7 @@ still open, with their reasons, are listed in ``signoff/pending``.
 
 .. begin rows: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
+Written by ``doc/tables.py`` from the CI run at commit 37129c6.
 
 .. list-table::
    :header-rows: 1
@@ -642,61 +658,61 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - extraction
    * - ``fs_held``
      - 1.92 to 2.08 mA
-     - 1.9518 to 2.0162 mA
+     - 1.9518 to 2.0163 mA
      - tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C
      - met
      - extraction
    * - ``dnl``
      - <= 0.9 LSB
-     - 0.3162 LSB
+     - 0.3152 LSB
      - tt, sample 16
      - met
      - extraction
    * - ``inl``
      - <= 1.5 LSB
-     - 0.209 LSB
+     - 0.2015 LSB
      - tt, sample 16
      - met
      - extraction
    * - ``settling``
      - <= 6 ns
-     - 4.455 ns
+     - 4.549 ns
      - ss
      - met
      - extraction
    * - ``glitch``
      - <= 5 pV-s
-     - 3.761 pV-s
+     - 5.045 pV-s
      - ff
-     - met (stretch)
+     - missed (stretch)
      - extraction
    * - ``rout``
      - >= 5 Mohm
-     - 43.44 Mohm
+     - 55.66 Mohm
      - ss, 85 C
      - met
      - extraction
    * - ``supply_current``
      - <= 5.5 mA
-     - 2.5306 mA
+     - 2.5509 mA
      - tt
      - met
      - extraction
    * - ``function_typical``
      - <= 1 LSB
-     - 0.0347 LSB
+     - 0.0237 LSB
      - tt
      - met
      - extraction
    * - ``function``
      - <= 1 LSB
-     - 0.0769 LSB
+     - 0.0459 LSB
      - ss
      - met
      - extraction
    * - ``stability``
      - >= 60 deg
-     - 67.45 deg
+     - 67.42 deg
      - tt
      - met
      - extraction
@@ -708,14 +724,14 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - extraction
    * - ``model_inl``
      - <= 0.15 LSB
-     - 0.009724 LSB
-     - tt, sample 4
+     - 0.005724 LSB
+     - tt, sample 5
      - met
      - model
    * - ``sfdr``
      - >= 60 dBc
-     - 70.27 dBc
-     - tt, sample 1
+     - 70.67 dBc
+     - tt, sample 4
      - met (stretch)
      - model
    * - ``logic_bench``
@@ -750,8 +766,8 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - layout (bounding box)
    * - ``headroom``
      - >= 0 mV
-     - 70.68 mV
-     - ss
+     - 20.62 mV
+     - ss, 1.62 V, VDDD 1.98 V, 85 C
      - met
      - extraction
    * - ``bias_sweep``
@@ -762,49 +778,61 @@ Written by ``doc/tables.py`` from the CI run at commit 0bba70b.
      - extraction
    * - ``dnl_ss``
      - <= 0.9 LSB
-     - 0.4178 LSB
+     - 0.3908 LSB
      - ss, sample 16
      - met
      - extraction
    * - ``inl_ss``
      - <= 1.5 LSB
-     - 0.2932 LSB
-     - ss, sample 17
+     - 0.252 LSB
+     - ss, sample 16
+     - met
+     - extraction
+   * - ``dnl_ss_hot``
+     - <= 0.9 LSB
+     - 0.2842 LSB
+     - ss, 85 C, sample 16
+     - met
+     - extraction
+   * - ``inl_ss_hot``
+     - <= 1.5 LSB
+     - 0.2144 LSB
+     - ss, 85 C, sample 16
      - met
      - extraction
    * - ``fs_trimmed_mismatch``
      - 1.98 to 2.02 mA
-     - 1.9852 to 2.0182 mA
+     - 1.9829 to 2.0182 mA
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
      - met
      - extraction
    * - ``trim_code_margin``
      - 0 to 31 code
-     - 4.226 to 26.38 code
+     - 4.225 to 26.38 code
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
      - met
      - extraction
    * - ``fs_untrimmed_spread``
      - <= 1.5 %
-     - 0.9379 %
+     - 0.938 %
      - ss, sigma/mean of 30 samples
      - met
      - extraction
    * - ``startup_offset``
      - <= 20 us
-     - 14.99 us
+     - 15 us
      - ss, ramp of 100 ns
      - met
      - extraction
    * - ``model_dnl``
      - <= 0.9 LSB
-     - 0.1127 LSB
-     - ss
+     - 0.01104 LSB
+     - ff
      - met
      - model
    * - ``unit_match``
      - <= 0.14 %
-     - 0.07677 %
+     - 0.0768 %
      - ss, sigma/mean of 30 samples
      - met
      - extraction

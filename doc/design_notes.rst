@@ -752,6 +752,116 @@ at ss and 85 C gave 21.05 Mohm at code 24, against 41.0 Mohm at code 16.
 CI time
 ~~~~~~~
 
+With every bench at the tester's code, the headroom row at 24 points and the
+slow corner's DNL and INL at 85 C as well, ``.ci/run`` in a clean clone with
+an empty HOME took the times below (eight simulations side by side, both
+configurations SIGNOFF PASS in each run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - Models rows (s)
+     - Faults (s)
+     - ``.ci/run`` (min)
+   * - f6f4336
+     - benches at the tester's code, stack re-divided, settling on one core,
+       eight jobs
+     - 1,419
+     - 435
+     - 32.95
+   * - ef2f595
+     - function bench steps up to 250 ps, the slow corner's -40 C samples
+       run once, the drawn array's configuration run beside the models one
+     - 1,635
+     - 307
+     - 32.73
+   * - 37129c6
+     - KLU for the DC and transient benches, configurations one after the
+       other again
+     - 1,284
+     - 267
+     - 27.85
+
+Running the drawn array's configuration beside the models one gained 13 s
+in all, while the models rows took 216 s longer, so it was dropped. The
+function bench's transient with steps of up to 250 ps instead of 100 ps gave
+a code error of 0.0237 against 0.0245 LSB and a supply current of 2.55094
+against 2.55175 mA at tt, in 303 against 449 s of CPU (three decks side by
+side). KLU gave the same figures as the default solver to the printed digits
+on the trim, function, glitch, settling, headroom, start-up and linearity
+benches at tt (one run each), in 17.4 against 23.1 s for a trim run and 189
+against 271 s for a function run. On the rout bench's 1 Hz ``.ac`` it read
+271.8 against 321.7 Mohm at tt and 85 C, so that bench keeps the default
+solver, and so does the model bench, whose ``.noise`` KLU breaks.
+
+The CPU time of one ``signoff sim CONFIG BENCH --corner tt --samples 0 -j 1``
+command for each bench, four commands side by side, at commit 37129c6, is
+given below with the runs that ``make check`` makes of that bench (counted in
+the CI run at commit ef2f595). Each command also spends about 35 to 40 s on
+signoff's own netlists and extraction (the rout, bias sweep and stability
+commands are little more than that), which ``make check`` spends once for
+each configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in make check
+     - Runs in the tt command
+     - CPU of the tt command (s)
+   * - trim
+     - 105
+     - 5
+     - 128.7
+   * - linearity
+     - 120
+     - 1
+     - 37.5
+   * - headroom
+     - 24
+     - 8
+     - 102.4
+   * - startup_offset
+     - 9
+     - 3
+     - 415.9
+   * - startup
+     - 9
+     - 3
+     - 209.5
+   * - model
+     - 8, and 3 for a planted fault
+     - 1
+     - 204.2
+   * - function
+     - 3, and 1 for a planted fault
+     - 1
+     - 246.3
+   * - glitch
+     - 3
+     - 1
+     - 156.6
+   * - settling
+     - 3
+     - 1
+     - 133.1
+   * - stability
+     - 3
+     - 1
+     - 42.8
+   * - bias_sweep
+     - 3
+     - 1
+     - 40.3
+   * - rout
+     - 1
+     - 1
+     - 39.6
+
+The account below is that of commit 0bba70b, before these changes.
+
 CI (``.ci/run`` in a clean clone) took 58.7 minutes at commit cc95e9e and
 47.5 minutes at commit 3a6aa52, against the 30 minutes aimed at, and 33
 minutes before the model bench (commit eaa5e04). With the changes below it
