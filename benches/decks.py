@@ -135,8 +135,13 @@ SOLVER = ".option klu"
 DEFAULT_SOLVER = "* default solver"
 
 
+# the run's supply levels, for setting the supplies back after the tester's readings
+LEVEL_PARAMS = [".csparam vddd_level={vddd}", ".csparam vdda_level={vdd}"]
+SUPPLY_LEVELS = [("vdda", "vdda_level"), ("vddd", "vddd_level"), ("vtb", "vddd_level")]
+
+
 def control(body, solver=SOLVER):
-    head = [solver, ".csparam vddd_level={vddd}", ".csparam vdda_level={vdd}", ".control", "set num_threads=1"]
+    head = [solver, *LEVEL_PARAMS, ".control", "set num_threads=1"]
     head += ["option noinit"]
     head += ["let half = vddd_level / 2"]
     return head + body + [".endc", ".end"]
@@ -148,14 +153,19 @@ def trimmed(full_scale_ma, outputs=(), root="$ROOT"):
     outputs holds (source, level at the tester, vector of the run's level) for
     each held output that the tester's reading passes through.
     """
-    supplies = [("vdda", "vdda_level"), ("vddd", "vddd_level"), ("vtb", "vddd_level")]
-    at_tester = [f"alter {source} dc = {tester.TESTER_VDD}" for source, _ in supplies]
-    at_tester += [f"alter {source} dc = {level}" for source, level, _ in outputs]
-    at_run = [f"alter {source} dc = $&{vector}" for source, vector in supplies]
-    at_run += [f"alter {source} dc = $&{vector}" for source, _, vector in outputs]
-    lines = tester.readings(full_scale_ma, at_tester, root) + tester.run_conditions(at_run)
+    lines = tester.readings(full_scale_ma, at_tester(outputs), root) + tester.run_conditions(at_run(outputs))
     lines += tester.apply_pick() + tester.print_pick()
     return ["* trim code that the tester picks for this part"] + lines + [""]
+
+
+def at_tester(outputs=()):
+    lines = [f"alter {source} dc = {tester.TESTER_VDD}" for source, _ in SUPPLY_LEVELS]
+    return lines + [f"alter {source} dc = {level}" for source, level, _ in outputs]
+
+
+def at_run(outputs=()):
+    lines = [f"alter {source} dc = $&{vector}" for source, vector in SUPPLY_LEVELS]
+    return lines + [f"alter {source} dc = $&{vector}" for source, _, vector in outputs]
 
 
 # full scale as the tester reads it, both outputs' currents added with RST_N
@@ -255,17 +265,19 @@ def startup_deck():
     return lines + control(body)
 
 
-def bit_paths(outp):
-    """Bias, arrays and every switch steered to OUTP at code 1023, bit 9 through its own probe."""
-    lines = [
+def bias_supplies():
+    return [
         ".include $ROOT/spice/flexsteer_bias.spice",
         ".include $ROOT/spice/flexsteer_slave_array.spice",
         "vdda VDDA 0 {vdd}",
         "vddd VDDD 0 {vddd}",
         "vtb vtb 0 {vddd}",
-        outp,
     ]
-    lines += trim_pins("")
+
+
+def bit_paths(outp):
+    """Bias, arrays and every switch steered to OUTP at code 1023, bit 9 through its own probe."""
+    lines = bias_supplies() + [outp] + trim_pins("")
     return lines + [".include $ROOT/benches/bit_paths.spice", ".csparam outp_level={vdd - 0.4}"]
 
 
@@ -328,15 +340,7 @@ def headroom_deck():
 
 def rout_deck():
     """Output resistance of unit 1 with its bit 5 switch on, at VDDA - 0.4 V."""
-    lines = [
-        "flexsteer master unit output resistance with its switch",
-        ".include $ROOT/spice/flexsteer_bias.spice",
-        ".include $ROOT/spice/flexsteer_slave_array.spice",
-        "vdda VDDA 0 {vdd}",
-        "vddd VDDD 0 {vddd}",
-        "vtb vtb 0 {vddd}",
-    ]
-    lines += trim_pins("")
+    lines = ["flexsteer master unit output resistance with its switch"] + bias_supplies() + trim_pins("")
     lines += [
         "xbias trim0 trim1 trim2 trim3 trim4 VR1 VR2 VCAS VSLV VDDA VDDD 0 flexsteer_bias",
         "",

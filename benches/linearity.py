@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import dc, tester  # noqa: E402
-from benches.decks import NOMINAL_TRIM, trimmed, trim_nodes, trim_pins  # noqa: E402
+from benches.decks import LEVEL_PARAMS, NOMINAL_TRIM, trimmed, trim_nodes, trim_pins  # noqa: E402
 from flexsteer import measure  # noqa: E402
 from flexsteer.assignment import SLAVE_SWITCHES, read_table, subunit_net, unit_net  # noqa: E402
 
@@ -44,7 +44,7 @@ def main():
     master, slave = read_table()
     probes = [f"i(vpu{i})" for i in range(1, 32)] + [f"i(vps{i})" for i in range(32)]
     netlist = dc.preamble() + arrays(master, slave)
-    netlist += [".csparam vdda_level={vdd}", ".csparam vddd_level={vddd}", ".csparam outp_level={vdd - 0.2}"]
+    netlist += LEVEL_PARAMS + [".csparam outp_level={vdd - 0.2}"]
     outputs = [("voutp", tester.TESTER_VDD - tester.OUTPUT_SWING, "outp_level"), ("voutn", tester.TESTER_VDD, "vdda_level")]
 
     body = trimmed("-i(voutp) * 1000", outputs, dc.ROOT)

@@ -12,7 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import dc, netcopy  # noqa: E402
-from benches.decks import LOAD, LOAD_CAP, MACRO_FULL_SCALE, NOMINAL_TRIM, trim_nodes, trim_pins, trimmed  # noqa: E402
+from benches.decks import (  # noqa: E402
+    LEVEL_PARAMS,
+    LOAD,
+    LOAD_CAP,
+    MACRO_FULL_SCALE,
+    NOMINAL_TRIM,
+    trim_nodes,
+    trim_pins,
+    trimmed,
+)
 from flexsteer import measure, model  # noqa: E402
 from flexsteer.assignment import read_table, subunit_net, unit_net  # noqa: E402
 
@@ -106,7 +115,7 @@ def data_sources(bit, high):
 
 def netlist(probed_path, high):
     lines = dc.preamble() + [f".include {probed_path}"] + dc.supplies() + trim_pins("", NOMINAL_TRIM)
-    lines += [dc.NO_DIRECT_NEWTON, ".csparam vdda_level={vdd}", ".csparam vddd_level={vddd}"]
+    lines += [dc.NO_DIRECT_NEWTON, *LEVEL_PARAMS]
     lines.append("vcode code 0 dc 0")
     for bit in range(10):
         lines += data_sources(bit, high)
@@ -133,7 +142,7 @@ def bit9_units(table):
 def control(table):
     body = ["set num_threads=1", "set numdgt=12"]
 
-    # code 0 holds IOUTN at full scale, where the tester reads it
+    # code 0, as in reset, where the tester reads full scale
     body += trimmed(MACRO_FULL_SCALE, root=dc.ROOT)
 
     # the check codes 33 k in one sweep, each point starting from the last.

@@ -71,7 +71,7 @@ def pick_script(values):
         raise procedure.TrimError(f"need {len(procedure.PROBE_CODES)} readings, got {len(values)}")
     probes = dict(zip(procedure.PROBE_CODES, values))
     nominal = probes[procedure.PROBE_CODES[1]]
-    if not isinstance(nominal, float) or is_dead(nominal, procedure.TARGET_MA):
+    if is_dead(nominal, procedure.TARGET_MA):
         raise procedure.TrimError(
             f"{nominal} mA at trim code {procedure.PROBE_CODES[1]} is over 30 % off full scale"
             " (a dead bias, or no current at the reading pin)"

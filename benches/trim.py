@@ -45,9 +45,8 @@ def at_tester():
 
 def main():
     netlist = dc.preamble() + [dc.NO_DIRECT_NEWTON] + dc.macro_in_reset(decks.NOMINAL_TRIM)
-    netlist += [".csparam vdda_level={vdd}", ".csparam vddd_level={vddd}"]
-    supplies = ("vdda", "vddd", "vtb")
-    body = tester.readings(FULL_SCALE, [f"alter {source} dc = {tester.TESTER_VDD}" for source in supplies], dc.ROOT)
+    netlist += decks.LEVEL_PARAMS
+    body = tester.readings(FULL_SCALE, decks.at_tester(), dc.ROOT)
 
     # the picked code read again at the tester's conditions, then held at the run's
     body += tester.apply_pick() + tester.print_pick()
@@ -55,7 +54,7 @@ def main():
     if at_tester():
         body += ['echo "fs_held_ma = $&trimmed"']
     else:
-        body += tester.run_conditions(["alter vdda dc = $&vdda_level", "alter vddd dc = $&vddd_level", "alter vtb dc = $&vddd_level"])
+        body += tester.run_conditions(decks.at_run())
         body += tester.apply_pick() + ["op", f"let held = {FULL_SCALE}", 'echo "fs_held_ma = $&held"']
     output = dc.run_control("trim", netlist, body)
 

@@ -137,7 +137,8 @@ junction areas and estimated wire loads (source: extraction). The error
 model's figures have the model as their source. Every figure that follows
 full scale is taken at the trim code that the tester's procedure picks for
 the simulated part and sample, as a shipped part runs. Without mismatch the
-procedure picks code 16 at tt, 24 at ss and 6 at ff.
+procedure picks code 16 at tt, 24 at ss and 6 at ff (trim bench at 1.8 V and
+27 C, source: extraction).
 
 Min and Max are the least and greatest figure over every corner, condition
 and mismatch sample that the row was judged at, and each is given only where

@@ -723,6 +723,12 @@ supplies, and prints the code as ``trim_code``.
   decks for the path of ``benches/tester.py``. signoff replaces ``$ROOT`` only
   in the decks it runs itself, so the pick script was not found. The command
   benches now write the project's path.
+- With the tester reading IOUTN alone, the planted fault that swaps the
+  outputs left almost no current at the reading pin, the pick stopped the
+  function bench, and signoff does not count a run that stops as a caught
+  fault. The tester now adds the currents of both outputs, which is 1023
+  I_LSB whatever the register holds, and the fault fails the function row at
+  1021.9 LSB (function bench at tt, CI run at commit f6f4336).
 - The three readings add about 4 to 10 s of CPU to a run (single runs at
   tt, less signoff's own netlist time). Each of their operating points
   starts with gmin stepping in the HSPICE mode of signoff's start-up file.
@@ -791,7 +797,7 @@ a code error of 0.0237 against 0.0245 LSB and a supply current of 2.55094
 against 2.55175 mA at tt, in 303 against 449 s of CPU (three decks side by
 side). KLU gave the same figures as the default solver to the printed digits
 on the trim, function, glitch, settling, headroom, start-up and linearity
-benches at tt (one run each), in 17.4 against 23.1 s for a trim run and 189
+benches at tt (one run each, extracted array), in 17.4 against 23.1 s for a trim run and 189
 against 271 s for a function run. On the rout bench's 1 Hz ``.ac`` it read
 271.8 against 321.7 Mohm at tt and 85 C, so that bench keeps the default
 solver, and so does the model bench, whose ``.noise`` KLU breaks.

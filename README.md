@@ -85,7 +85,8 @@ Both configurations end SIGNOFF PASS in the CI run named above (`.ci/run` in
 a clean clone with an empty HOME, 27.9 minutes on this 8-core machine with
 eight simulations side by side; the design notes give the CPU time of each
 bench under Macro and benches). The midscale glitch, a stretch row, reads
-5.045 pV-s at ff, over its 5 pV-s goal, and is listed in `signoff/pending`. The master array's analog configuration is DRC
+5.045 pV-s at ff (glitch bench, source: extraction), over its 5 pV-s goal, and
+is listed in `signoff/pending`. The master array's analog configuration is DRC
 clean, LVS matched (192 devices, 38 ports), and its planted fault (an open M2
 piece) is caught by LVS. In the models configuration every row is met, and
 its three planted faults (swapped outputs, a dead sub-unit and swapped
