@@ -789,6 +789,16 @@ configurations SIGNOFF PASS in each run).
      - 1,284
      - 267
      - 27.85
+   * - 7620e52
+     - the same benches, the tester's alters shared in the bench code (the
+       decks are unchanged but for the order of two ``.csparam`` lines)
+     - 838
+     - 233
+     - 19.60
+
+The last two runs simulate the same decks, so the spread between 27.85 and
+19.60 minutes is that of the machine. Other simulations shared it during
+parts of the earlier runs.
 
 Running the drawn array's configuration beside the models one gained 13 s
 in all, while the models rows took 216 s longer, so it was dropped. The
