@@ -796,9 +796,10 @@ configurations SIGNOFF PASS in each run).
      - 233
      - 19.60
 
-The last two runs simulate the same decks, so the spread between 27.85 and
-19.60 minutes is that of the machine. Other simulations shared it during
-parts of the earlier runs.
+The last two runs simulate the same decks, yet took 27.85 and 19.60
+minutes. Short development runs shared the machine during parts of the
+earlier three, which does not account for the whole difference, so the CI
+time is good to about a third.
 
 Running the drawn array's configuration beside the models one gained 13 s
 in all, while the models rows took 216 s longer, so it was dropped. The
