@@ -111,29 +111,18 @@ datasheet: tables
 	$(PYTHON) doc/curves.py $(SPEC) doc/curves --only $(CURVES) $(LABEL_OPTION)
 
 # input register: the stock OpenROAD flow, and its netlist as SPICE of kit
-# cells (OpenROAD's CDL, renamed to the macro's pins). The macro's benches
-# simulate the hand netlist, because the flow's clock tree misses the
-# clock-to-gate allowance at the kit's slow Liberty corner. REGISTER=flow puts
-# the flow's netlist in its place, and its kit cells must then be named in
-# the benches' cell lists.
-REGISTER ?= hand
+# cells (OpenROAD's CDL, renamed to the macro's pins). The netlist is
+# committed as spice/flexsteer_register.spice and written again by
+# make register; the flow bench fails when the flow's netlist differs.
 REGISTER_FLOW := build/register_flow
-REGISTER_CDL := $(REGISTER_FLOW)/results/sky130hd/flexsteer_register/base/6_final.cdl
-REGISTER_FLOW_NETLIST := $(REGISTER_FLOW)/flexsteer_register.spice
-REGISTER_NETLIST := build/netlist/flexsteer_register.spice
-REGISTER_CHOICE := build/netlist/register.$(REGISTER)
+REGISTER_RESULTS := $(REGISTER_FLOW)/results/sky130hd/flexsteer_register/base
+REGISTER_CDL := $(REGISTER_RESULTS)/6_final.cdl
 REGISTER_SOURCES := rtl/flexsteer_register.sv flow/config.mk flow/flexsteer_register.sdc flow/post_cts.tcl
-ifeq ($(REGISTER),flow)
-REGISTER_SOURCE := $(REGISTER_FLOW_NETLIST)
-else
-REGISTER_SOURCE := spice/flexsteer_register.spice
-endif
 
 .PHONY: register register-timing
 
-register: $(REGISTER_FLOW_NETLIST)
-
-netlists: $(REGISTER_NETLIST)
+register: $(REGISTER_CDL) flow/netlist.py
+	$(PYTHON) flow/netlist.py $(REGISTER_CDL) spice/flexsteer_register.spice
 
 # the flow's CDL rule does not wait for the final constraints, so finish is
 # made first
@@ -144,22 +133,19 @@ $(REGISTER_CDL): $(REGISTER_SOURCES)
 	  > $(REGISTER_FLOW)/flow.log 2>&1 \
 	  || { echo "the register's flow failed, see $(REGISTER_FLOW)/flow.log"; exit 1; }
 
-$(REGISTER_FLOW_NETLIST): flow/netlist.py $(REGISTER_CDL)
-	$(PYTHON) flow/netlist.py $(REGISTER_CDL) $@
-
-$(REGISTER_CHOICE):
-	@mkdir -p build/netlist && rm -f build/netlist/register.* && touch $@
-
-$(REGISTER_NETLIST): $(REGISTER_SOURCE) $(REGISTER_CHOICE)
-	cp $(REGISTER_SOURCE) $@
-
-# CLK pin to the last switch gate at the slow corner: both registers from the
-# kit's ss_n40C_1v60 Liberty, the drivers from a glitch run at ss
+# the settling budget at the slow corner: CLK pin to the last switch gate (the
+# register from the kit's ss_n40C_1v60 Liberty with the late derate, the
+# drivers from a glitch run at ss) plus the settling bench's time from the
+# last gate crossing to the band. The --at values are the ss corner's own, so
+# that the glitch bench's dip row does not add its other points.
 TIMING := build/register_timing
-register-timing: register netlists decks layout
-	signoff sim $(CONFIG) glitch --corner ss --samples 0 --out $(TIMING) > $(TIMING).log 2>&1 \
-	  || { echo "the glitch run at ss failed, see $(TIMING).log"; exit 1; }
-	$(PYTHON) benches/register_timing.py $(dir $(REGISTER_CDL)) $(TIMING)/spec/glitch/ss $(TIMING)/sta
+SLOW_POINT := ss_temp_-40.0_vdd_1.62_vddd_1.62
+register-timing: $(REGISTER_CDL) netlists decks layout
+	signoff sim $(CONFIG) glitch settling --corner ss --at temp=-40 --at vdd=1.62 --at vddd=1.62 \
+	  --samples 0 -j 2 --out $(TIMING) > $(TIMING).log 2>&1 \
+	  || { echo "the glitch and settling runs at ss failed, see $(TIMING).log"; exit 1; }
+	$(PYTHON) benches/register_timing.py $(REGISTER_RESULTS) $(TIMING)/spec/glitch/$(SLOW_POINT) \
+	  $(TIMING)/spec/settling/$(SLOW_POINT) $(TIMING)/sta
 
 # error model: its bench joins the typical run, and its long records
 BENCHES += model

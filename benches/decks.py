@@ -9,14 +9,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import tester  # noqa: E402
+from flexsteer import assignment  # noqa: E402
 from flexsteer import stimulus as st  # noqa: E402
 
-# the register netlist is put in build/netlist by make, from the hand netlist
-# or from the OpenROAD flow
 LEVELS = [
     "spice/flexsteer.spice",
     "spice/flexsteer_core.spice",
-    "build/netlist/flexsteer_register.spice",
+    "spice/flexsteer_register.spice",
     "spice/flexsteer_bias.spice",
     "spice/flexsteer_slave_array.spice",
 ]
@@ -193,10 +192,11 @@ def function_deck():
 def settling_deck():
     codes = st.SETTLING_CODES
     stop = st.stop_time(codes)
-    (up_edge, up_end, _), (_, down_end, _) = st.settling_steps()
+    (up_edge, up_end, _), (down_edge, down_end, _) = st.settling_steps()
     saves = "save ioutp ioutn " + " ".join(f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn")
     body = trimmed(MACRO_FULL_SCALE) + [saves, f"tran 5p {stop:.4e} 0 20p"]
     body += gate_measures("gate", up_edge, st.edge(1))
+    body += gate_measures("downgate", down_edge, down_edge + st.PERIOD)
 
     # final values from the same output at the end of each hold, written as
     # constant columns beside the waveform
@@ -212,16 +212,58 @@ def settling_deck():
     return lines + control(body)
 
 
+def current_nodes():
+    """Each bit's current node, the source of the device below it, and that device's Vdsat.
+
+    A master bit's node is the drain of its units' cascodes. The array may be
+    an extraction, whose inner nets a nested probe cannot reach, so the
+    cascode's source and Vdsat are read on the bias generator's replica unit,
+    the same cell at the same current and gate voltages. A slave bit's node
+    is the drain of its first sub-unit's device, whose source is master unit
+    0's output.
+    """
+    _, slave = assignment.read_table()
+    replica = "xdut.xcore.xbias.xloops.xreplica"
+    nodes = {}
+    for bit in range(10):
+        if bit in assignment.MASTER_BITS:
+            nodes[bit] = (f"xdut.xcore.ub{bit}", f"{replica}.d2", f"@m.{replica}.xmcas.msky130_fd_pr__nfet_01v8[vdsat]")
+        else:
+            unit = assignment.units_of_bit(slave, bit)[0]
+            device = f"@m.xdut.xcore.xslave.xs{unit}.xm1.msky130_fd_pr__nfet_01v8[vdsat]"
+            nodes[bit] = (f"xdut.xcore.sb{bit}", "xdut.xcore.slave_in", device)
+    return nodes
+
+
+def dip_measures(name, start, stop):
+    """Each current node before the edge and its lowest point until the next."""
+    lines = []
+    for bit, (node, below, _) in current_nodes().items():
+        lines += [
+            f"meas tran {name}node{bit} find v({node}) at={start:.4e}",
+            f"meas tran {name}below{bit} find v({below}) at={start:.4e}",
+            f"meas tran {name}lowest{bit} min v({node}) from={start:.4e} to={stop:.4e}",
+        ]
+    return lines
+
+
 def glitch_deck():
     codes = st.GLITCH_CODES
     stop = st.stop_time(codes)
+    nodes = current_nodes()
     saves = "save ioutp ioutn clk " + " ".join(f"xdut.xcore.g{side}{bit}" for bit in range(10) for side in "pn")
     saves += " " + " ".join(f"xdut.{output}{bit}" for bit in range(10) for output in ("q", "qn"))
+    saves += " " + " ".join(sorted({net for node, below, _ in nodes.values() for net in (node, below)}))
     body = trimmed(MACRO_FULL_SCALE) + [saves, f"tran 5p {stop:.4e} 0 20p"]
     for name, k in (("up", 1), ("down", 3)):
         body += gate_measures(name, st.edge(k), st.edge(k + 1))
         body += level_measures(name, st.edge(k), st.edge(k + 1))
         body += output_measures(name, st.edge(k), st.edge(k + 1))
+        body += dip_measures(name, st.edge(k), st.edge(k + 1))
+
+    # Vdsat at the last point, with code 511 held
+    for bit, (_, _, vdsat) in nodes.items():
+        body += [f"let vdsat{bit} = {vdsat}", f'echo "vdsat{bit} = $&vdsat{bit}"']
     body += [
         'echo "vdda_level = $&vdda_level"',
         "let diff = v(ioutn) - v(ioutp)",

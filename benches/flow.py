@@ -1,6 +1,8 @@
 """Flow bench: the kit's stock OpenROAD flow on the input register, then its
-violations and its worst slack at the slow and fast corners."""
+violations, its worst slack at the slow and fast corners, and the lines in
+which its netlist differs from the one that the macro simulates."""
 
+import difflib
 import os
 import re
 import subprocess
@@ -9,6 +11,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+
+import netlist  # noqa: E402
+
 CONFIG = ROOT / "flow/config.mk"
 LIBERTY_HOME = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNERS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
@@ -106,8 +112,19 @@ def main():
     results, reports, logs = (folder / kind / place for kind in ("results", "reports", "logs"))
 
     start = time.monotonic()
-    flow(folder, ["finish", "drc"])
+    flow(folder, ["finish", "drc", str(results / "6_final.cdl")])
     print(f"flow_minutes = {(time.monotonic() - start) / 60:.2f}")
+
+    # the macro simulates the committed netlist, which must be this flow's
+    try:
+        written = netlist.convert(read(results / "6_final.cdl")).splitlines()
+    except netlist.NetlistError as error:
+        raise FlowError(f"6_final.cdl: {error}") from error
+    committed = read(ROOT / "spice/flexsteer_register.spice").splitlines()
+    changes = [line for line in difflib.unified_diff(committed, written, lineterm="", n=0)
+               if line[:1] in "+-" and not line.startswith(("+++", "---"))]
+    (folder / "register_netlist.diff").write_text("\n".join(changes) + "\n")
+    print(f"register_netlist_changes = {len(changes)}")
 
     routing = route_violations(reports, logs)
     antenna = antenna_violations(reports, logs)

@@ -59,6 +59,9 @@ def settling():
     print(f"settle_down_ns = {down * 1e9:.4f}")
     print(f"settle_ns = {max(up, down) * 1e9:.4f}")
     print(f"gate_ns = {(max(crossings('gate')) - up_edge) * 1e9:.4f}")
+    last_up, last_down = max(crossings("gate")), max(crossings("downgate"))
+    gate_to_band = max(up_edge + up - last_up, down_edge + down - last_down)
+    print(f"gate_to_band_ns = {gate_to_band * 1e9:.4f}")
 
 
 NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
@@ -106,6 +109,20 @@ def glitch():
     levels = np.array(crossings("uplevel") + crossings("downlevel")) / logged("vdda_level")
     print(f"crossing_low = {levels.min():.3f}")
     print(f"crossing_high = {levels.max():.3f}")
+    current_node_dips()
+
+
+def current_node_dips():
+    """Each bit's largest current-node dip over both edges, against its static Vds - Vdsat."""
+    left = []
+    for bit in range(10):
+        dip = max(logged(f"{name}node{bit}") - logged(f"{name}lowest{bit}") for name in ("up", "down"))
+        vds = min(logged(f"{name}node{bit}") - logged(f"{name}below{bit}") for name in ("up", "down"))
+        margin = vds - logged(f"vdsat{bit}")
+        print(f"dip{bit}_mv = {dip * 1e3:.2f}")
+        print(f"margin{bit}_mv = {margin * 1e3:.2f}")
+        left.append(margin - dip)
+    print(f"dip_margin_mv = {min(left) * 1e3:.2f}")
 
 
 def startup():

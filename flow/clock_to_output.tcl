@@ -6,11 +6,9 @@ read_verilog $::env(TIMING_NETLIST)
 link_design flexsteer_register
 set ::clock_tree_built 1
 read_sdc $::env(TIMING_SDC)
-if {[info exists ::env(TIMING_SPEF)]} {
-  read_spef $::env(TIMING_SPEF)
-}
+read_spef $::env(TIMING_SPEF)
 
-# the budget is judged without the flow's 5% derate, which is reported beside it
+# with and without the flow's 5% late derate
 foreach derate {1.00 1.05} {
   set_timing_derate -late $derate
   foreach edge {rise fall} {

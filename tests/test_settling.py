@@ -29,6 +29,7 @@ def write_run(folder, tau_up, tau_down, tail_lsb=0.0, tail_tau=1e-9, scale=1.0, 
     values = [diff, high, low][:columns]
     np.savetxt(folder / "settling.txt", np.column_stack([array for value in values for array in (t, value)]))
     lines = [f"gate{bit} = {up_edge + GATE - 0.01e-9 * bit:.6e}" for bit in range(gates)]
+    lines += [f"downgate{bit} = {down_edge + GATE - 0.01e-9 * bit:.6e}" for bit in range(gates)]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -47,6 +48,8 @@ def test_single_pole_known_answer(tmp_path, monkeypatch, capsys):
     assert result["settle_down_ns"] == pytest.approx(0.7 + 0.5 * math.log(2046), abs=0.01)
     assert result["settle_ns"] == result["settle_down_ns"]
     assert result["gate_ns"] == pytest.approx(0.9, abs=1e-6)
+    # the last gate crossing of the slower step to its band
+    assert result["gate_to_band_ns"] == pytest.approx(0.7 + 0.5 * math.log(2046) - 0.9, abs=0.01)
 
 
 def test_slow_tail_counts(tmp_path, monkeypatch, capsys):
