@@ -396,6 +396,137 @@ more with VDDD low and at 0.52 on the 0 to 1 edges with VDDA low, so both
 orders were added to the crossings configuration as ``ss_vdda_low`` and
 ``ss_vddd_low`` and run on the glitch bench (table below).
 
+Current-node dip
+~~~~~~~~~~~~~~~~
+
+On a midscale edge both switches of a pair are nearly off while their gates
+cross, so each bit's current node (the master cascode drains ``ub5`` to
+``ub9``, the slave nodes ``sb0`` to ``sb4``) falls and recovers. The glitch
+bench gives each bit's largest dip and its static Vds - Vdsat. With the driver
+described in the drivers chapter, the master nodes dipped by 117 to 129 mV
+against a margin of 36.7 mV at ss, 85 C, VDDA 1.62 V and VDDD 1.98 V, with
+the gates crossing at 0.68 to 0.74 of VDDA (glitch bench, extracted master
+array, trim code 24). The slave nodes dipped by 9 to 11 mV. The row missed at
+the four points with VDDA at 1.62 V, by 16.0 to 92.5 mV.
+
+The changes below were first tried on copies of the glitch deck that
+``signoff sim`` wrote for that point, with the driver or the core replaced
+and the driver nodes and switch currents saved (development runs, extracted
+master array, code 24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 12 32
+
+   * - Change
+     - Least margin less dip (mV)
+     - Worst master dip (mV)
+     - Glitch (pV-s)
+     - Result and cause
+   * - None
+     - -92.5
+     - 129.2
+     - 2.33
+     - Crossing at 0.68 to 0.74 of VDDA.
+   * - Upper NMOS of each output stack (M20, M25) gated by the other
+       output, so a gate falls only once its partner has risen
+     - -21.3
+     - 58.1
+     - 10.35
+     - Crossing at 0.88 of VDDA. The falling gate floats until its partner
+       passes the NMOS threshold, and the rising current node couples it up
+       to 1.77 V. It is then released early and falls while the rising gate
+       is still 65 mV under VDDA. Bit 9's current moved 35 ps after that of
+       bits 5 to 8 on its 0 to 1 edge, and the slave bits' current 200 ps
+       after the master bits'. Not adopted.
+   * - Lower NMOS (M21, M26) gated by the other output instead
+     - -36.7
+     - 73.5
+     - 10.49
+     - Crossing at 0.86 of VDDA. Not adopted.
+   * - Upper NMOS gated, output PMOS from 12 to 20 um
+     - +10.1
+     - 26.7
+     - 12.57
+     - Crossing at 0.92 of VDDA. The dip is met, but the glitch is 2.5 times
+       the 5 pV-s goal. Not adopted.
+   * - Capacitor of 60, 150 or 300 fF for each master unit on its bit's
+       current node, driver unchanged (ideal capacitor)
+     - -28.8, -1.3, +14.2
+     - 65.6, 38.0, 22.5
+     - 2.75, 2.88, 2.86
+     - The crossing does not move. The dip falls with the node
+       capacitance, and the glitch stays near the 2.33 pV-s of the
+       unchanged driver, because every master node has the same
+       capacitance for each unit.
+
+The capacitor was then run on the benches as the recorded attempt: one
+``sky130_fd_pr__cap_mim_m3_1`` of 11.2 by 11.2 um for each master unit on its
+bit's current node in ``flexsteer_core``, 0.26 pF nominal and 0.29 pF at the
+high capacitance corner that the ss runs use. The figures are from the
+glitch bench at the eight points of the row (extracted master array, code
+24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temp (C), VDDA, VDDD (V)
+     - Least margin less dip (mV)
+     - Worst bit's dip / margin (mV)
+     - Glitch (pV-s)
+     - Crossing level
+   * - -40, 1.62, 1.62
+     - +106.9
+     - 21.1 / 128.0
+     - 3.44
+     - 0.71 to 0.75
+   * - -40, 1.62, 1.98
+     - +101.9
+     - 25.7 / 127.6
+     - 3.51
+     - 0.62 to 0.70
+   * - -40, 1.98, 1.62
+     - +437.2
+     - 13.4 / 450.6
+     - 5.19
+     - 0.79 to 0.87
+   * - -40, 1.98, 1.98
+     - +432.1
+     - 17.9 / 450.0
+     - 3.88
+     - 0.69 to 0.76
+   * - 85, 1.62, 1.62
+     - +19.1
+     - 17.9 / 37.0
+     - 4.53
+     - 0.77 to 0.80
+   * - 85, 1.62, 1.98
+     - +13.7
+     - 23.0 / 36.8
+     - 2.86
+     - 0.69 to 0.75
+   * - 85, 1.98, 1.62
+     - +280.8
+     - 12.0 / 292.9
+     - 1.25
+     - 0.84 to 0.88
+   * - 85, 1.98, 1.98
+     - +273.9
+     - 17.9 / 291.8
+     - 1.52
+     - 0.74 to 0.80
+
+The worst bit is bit 8 at every point. The glitch at the tt, ss and ff
+corners was 0.66, 3.44 and 3.75 pV-s. The settling at ss rose from 4.65 to
+5.13 ns (settling bench on the same commit with and without the capacitors).
+The latest gate crossing stayed at 1.25 ns after the clock edge, and the
+time from it to the band grew from 3.40 to 3.88 ns. After a full-scale step
+every current node returns to its static level through its own switch, with
+the node capacitance over the switch's transconductance as time constant,
+and the output carries that recovery current until it ends. The capacitors
+were taken out again, because the reservoir must not cost settling, and the
+row stays open.
+
 Crossings of the specification's ranges
 ---------------------------------------
 

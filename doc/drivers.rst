@@ -278,3 +278,13 @@ the supplies 0.36 V apart the crossing falls to 0.61 of VDDA with VDDA low,
 and the edge skew reaches -26.0 ps with VDDD low, where the glitch is
 4.04 pV-s against the 5 pV-s goal. Settling, function and stability were
 not run at the ss cases with the supplies apart.
+
+The crossing is too low for the master current nodes at ss with VDDA at
+1.62 V. With the gates crossing at 0.68 to 0.74 of VDDA, the cascode drains
+dip by 117 to 129 mV at 85 C and VDDD 1.98 V, against a static margin of
+36.7 mV (glitch bench, ss, extracted master array, code 24). A capacitor of
+0.29 pF for each master unit on its bit's current node held the dip inside
+the margin at every point of the row, but added 0.48 ns to the settling at
+ss (settling bench, extracted master array), and an output stage that waits for the other gate to rise lifted the
+crossing to 0.88 to 0.92 of VDDA at a glitch of 10 to 13 pV-s in
+development copies of the same deck (see the design notes). Neither was adopted.
