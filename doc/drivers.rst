@@ -285,6 +285,7 @@ dip by 117 to 129 mV at 85 C and VDDD 1.98 V, against a static margin of
 36.7 mV (glitch bench, ss, extracted master array, code 24). A capacitor of
 0.29 pF for each master unit on its bit's current node held the dip inside
 the margin at every point of the row, but added 0.48 ns to the settling at
-ss (settling bench, extracted master array), and an output stage that waits for the other gate to rise lifted the
-crossing to 0.88 to 0.92 of VDDA at a glitch of 10 to 13 pV-s in
-development copies of the same deck (see the design notes). Neither was adopted.
+ss (settling bench, extracted master array). An output stage that waits for
+the other gate to rise lifted the crossing to 0.88 to 0.92 of VDDA, at a
+glitch of 10 to 13 pV-s in development copies of the same deck (see the
+design notes). Neither was adopted.
