@@ -47,14 +47,23 @@ check: netlists decks layout test
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
-# each block's benches once at the crossings of the specification's ranges;
-# misses are recorded, a case that cannot run fails the target
-CROSSINGS := ss,ff_hot_low,tt_vdda_low,tt_vddd_low,ss_vdda_low,ss_vddd_low,ss_rc_low,ff_rc_high
+# each block's benches once at the crossings of the specification's ranges.
+# Each case runs with its own temperature and VDDA as --at values, so a row's
+# own points do not multiply it. VDDD stays the case's parameter, because the
+# bias sweep's deck has no VDDD, so the rows that sweep VDDD run at both ends. Misses are recorded, a case that cannot
+# run fails the target.
+CROSSINGS := ss,ss_hot_low,ff_hot_low,tt_vdda_low,tt_vddd_low,ss_vdda_low,ss_vddd_low,ss_rc_low,ff_rc_high
+CROSSING_BENCHES ?= $(BENCHES)
+CROSSINGS_OUT ?= build/crossings
 crossings: netlists decks layout
-	signoff sim benches/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
-	  -j $(JOBS) --out build/crossings > build/crossings.log 2>&1 \
-	  || { echo "a crossing case did not run, see build/crossings.log"; exit 1; }
-	@grep '^row ' build/crossings.log; cat build/crossings/spec/table.md
+	@mkdir -p $(CROSSINGS_OUT); status=0; \
+	for point in $$($(PYTHON) benches/crossings.py $(CROSSINGS)); do \
+	  set -- $$(echo $$point | tr : ' '); \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$1 --at temp=$$2 --at vdd=$$3 \
+	    --samples 0 -j $(JOBS) --out $(CROSSINGS_OUT)/$$1 > $(CROSSINGS_OUT)/$$1.log 2>&1 \
+	    || { echo "case $$1 did not run, see $(CROSSINGS_OUT)/$$1.log"; status=1; }; \
+	  grep '^row ' $(CROSSINGS_OUT)/$$1.log; \
+	done; exit $$status
 
 # 300-sample linearity records at tt and ss
 records: netlists layout

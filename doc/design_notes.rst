@@ -524,8 +524,11 @@ time from it to the band grew from 3.40 to 3.88 ns. After a full-scale step
 every current node returns to its static level through its own switch, with
 the node capacitance over the switch's transconductance as time constant,
 and the output carries that recovery current until it ends. The capacitors
-were taken out again, because the reservoir must not cost settling, and the
-row stays open.
+were taken out again, because the reservoir must not cost settling. With
+them the settling budget's sum at ss would also be 2.026 + 3.88 = 5.91 ns
+against its 5.7 ns (clock to gate from ``make register-timing`` on the
+unchanged driver), so the row stays open. The driver variants of the first
+table were run only at the one point of that table.
 
 Crossings of the specification's ranges
 ---------------------------------------
@@ -723,6 +726,95 @@ and the other way round, at -40 C with high resistance and capacitance. The
 other rows of the first table were not run again on the present driver. At
 ff, 85 C and 1.62 V both supplies are equal, so the headroom bench sees the
 same circuit as before (58.8 mV).
+
+On the present circuit
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` now runs each case with its own temperature and VDDA as
+``--at`` values, so that a row's own points do not multiply it, and it holds
+``ss_hot_low`` (ss, 85 C, 1.62 V on both supplies) as well. VDDD stays the
+case's parameter, because the bias sweep's deck has no VDDD, so the headroom
+row ran at both VDDD levels and the table gives the lower. The benches
+without drivers were run at all nine cases with
+``CROSSING_BENCHES="linearity rout stability headroom bias_sweep"``, without
+mismatch, on the extracted master array at the tester's code, on the tree of
+commit a6bf173 (whose driver is the present one). Every row was met. The
+function, trim, settling, glitch, start-up and model benches were not run at
+the cases on this circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ss``
+     - ``ss_hot_low``
+     - ``ff_hot_low``
+     - ``tt_vdda_low``
+     - ``tt_vddd_low``
+     - ``ss_vdda_low``
+     - ``ss_vddd_low``
+     - ``ss_rc_low``
+     - ``ff_rc_high``
+   * - Trim code
+     - 24
+     - 24
+     - 6
+     - 16
+     - 16
+     - 24
+     - 24
+     - 3
+     - 27
+   * - DNL / INL (LSB), linearity
+     - 0.010 / 0.014
+     - 0.040 / 0.060
+     - 0.013 / 0.018
+     - 0.010 / 0.015
+     - 0.010 / 0.013
+     - 0.010 / 0.014
+     - 0.010 / 0.013
+     - 0.009 / 0.014
+     - 0.006 / 0.010
+   * - Least headroom (mV), headroom
+     - 115.2
+     - 20.6
+     - 101.6
+     - 121.1
+     - 180.8
+     - 115.2
+     - 225.0
+     - 141.3
+     - 123.4
+   * - Output resistance (Mohm), rout
+     - 377
+     - 55.7
+     - 102
+     - 208
+     - 709
+     - 376
+     - 1217
+     - 341
+     - 630
+   * - Phase margin (deg), stability
+     - 69.4
+     - 67.7
+     - 72.9
+     - 68.6
+     - 66.5
+     - 69.3
+     - 65.9
+     - 73.1
+     - 64.9
+   * - Unit current after the sweep (of I_M), bias_sweep
+     - 0.876
+     - 0.895
+     - 1.151
+     - 0.997
+     - 0.998
+     - 0.876
+     - 0.877
+     - 1.167
+     - 0.869
 
 Mismatch records
 ----------------

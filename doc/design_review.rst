@@ -9,9 +9,9 @@ corners, the layout and the model. Findings 22 and
 23 came from a second reading of the plan, 24 from drawing the master
 array, 25 to 27 from building the input register's RTL, its flow and
 the datasheet, and 28 and 29 from the crossings of the specification's ranges.
-Findings 30 to 33 came from the review of the drawn array, the model, the
-register and the datasheet, and 34 to 36 from the review of the plan for the
-repairs.
+Findings 30 to 33, 37 and 38 came from the review of the drawn array, the
+model, the register and the datasheet, and 34 to 36 and 39 from the review
+of the plan for the repairs.
 
 .. list-table::
    :header-rows: 1
@@ -379,3 +379,34 @@ repairs.
      - the three readings are taken inside each bench's own ngspice run
        (about 4 to 10 s of CPU), and the jobs are bounded at eight
      - ``.ci/run`` time, and the CPU table of each bench in the design notes
+   * - 37
+     - On every edge both switches of a pair are nearly off while the gates
+       cross, so the bits' current nodes dip. At ss, 85 C with VDDA at
+       1.62 V the master nodes dip by 117 to 129 mV against a static cascode
+       margin of 36.7 mV (glitch bench, extracted array, trim code 24).
+     - medium
+     - the glitch bench prints each bit's largest dip and its static
+       Vds - Vdsat, and the own row current_node_dip holds the least
+       difference at ss, -40 and 85 C, with each supply at each end. The
+       repair is open (design notes, Current-node dip)
+     - glitch bench, row current_node_dip (in the pending list)
+   * - 38
+     - The 1.9 ns clock-to-gate allowance was one split of the 6 ns settling
+       budget, and it kept the flow's register netlist out of the macro,
+       whose clock tree gives 2.026 ns with the derate.
+     - medium
+     - the budget is the sum of the Liberty clock-to-gate time with the 5 %
+       late derate and the settling bench's time from the last gate
+       crossing to the band at ss, within 5.7 ns (5.424 ns). The macro
+       simulates the flow's netlist, and the flow bench fails when the flow
+       gives another
+     - ``make register-timing``, the settling bench, row register_netlist
+   * - 39
+     - No crossing can lie above the conduction level of the lightest
+       switches, which run in weak inversion, so a crossing level cannot be
+       the drivers' criterion.
+     - high
+     - each bit's dip is judged against that bit's own static margin at ss,
+       hot and cold. The slave bits' dips of 7 to 14 mV stay inside their
+       margins of 29 to 170 mV at every point
+     - glitch bench, row current_node_dip

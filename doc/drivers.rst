@@ -4,11 +4,12 @@ Switch drivers and input register
 Design
 ------
 
-The input register (``spice/flexsteer_register.spice``) contains ten
-``sky130_fd_sc_hd__dfrbp_1`` flops and one ``sky130_fd_sc_hd__clkbuf_4`` that
-drives all ten clock pins. RST_N goes straight to RESET_B, so reset is
-asynchronous and loads code 0 (Q low, QN high). The netlist uses the standard
-cell library, which the including deck must load.
+The input register (``spice/flexsteer_register.spice``) is the flow's netlist,
+with one ``sky130_fd_sc_hd__dfrbp_1`` for each bit behind a two-level clock
+tree of clkbuf_8 (see the input register's chapter). RST_N reaches RESET_B
+through the flow's buffers, so reset is asynchronous and loads code 0 (Q
+low, QN high). The netlist uses the standard cell library, which the
+including deck must load.
 
 Each bit has one ``flexsteer_driver`` (``cells/flexsteer_driver.sch``). The core
 feeds INP from QN and INN from Q. GP (OUTP) is high and GN (OUTN) low when the

@@ -164,88 +164,64 @@ included).
 Netlist for simulation
 ----------------------
 
-``make register`` runs the same flow in ``build/register_flow`` and writes
-its routed netlist as SPICE of kit cells. OpenROAD's ``write_cdl`` (the
-flow's ``6_final.cdl`` target) gives the cells, their pin order and their
-connections, and ``flow/netlist.py`` only renames bus bits and the supply to
-the macro's pins and orders the ports as the hand netlist does. Taps are
-kept, fill cells are not written by the flow.
+The macro's benches simulate the flow's own netlist,
+``spice/flexsteer_register.spice``. ``make register`` runs the flow in
+``build/register_flow`` and writes the file again from the routed design.
+OpenROAD's ``write_cdl`` (the flow's ``6_final.cdl`` target) gives the
+cells, their pin order and their connections, and ``flow/netlist.py`` only
+renames bus bits and the supply to the macro's pins and puts the ports in
+the macro's order. Taps are kept, and the flow writes no fill cells. The
+netlist contains the cells listed under the flow results, so Q and QN of
+each bit come from one dfrbp_1 behind a two-level clock tree of clkbuf_8,
+and every D input and RST_N pass through the flow's input and hold
+buffers. Wire parasitics of the register are not in the simulated netlist.
+They are in the timing below.
 
-The macro's benches include ``build/netlist/flexsteer_register.spice``, which
-``make netlists`` copies from the hand netlist
-(``spice/flexsteer_register.spice``, ten dfrbp_1 on one clkbuf_4) or, with
-``REGISTER=flow``, from the flow's netlist. The hand netlist stays in use,
-because the flow's clock tree takes the clock-to-gate path over its
-allowance (see below). Both netlists drive Q and QN of each bit from one
-dfrbp_1, so the drivers see the same edges.
-
-.. list-table:: Macro benches on each register netlist (extracted master array, no mismatch)
-   :header-rows: 1
-
-   * - Figure
-     - Hand netlist
-     - Flow's netlist
-   * - Code error at tt (function bench)
-     - 0.0348 LSB
-     - 0.0336 LSB
-   * - Supply current at tt (function bench)
-     - 2.479 mA
-     - 2.498 mA
-   * - Glitch at tt / ss / ff (glitch bench)
-     - 1.58 / 3.42 / 4.52 pV-s
-     - 1.04 / 3.29 / 2.94 pV-s
-   * - Bit-to-bit gate skew at tt (glitch bench)
-     - 10.2 ps
-     - 7.8 ps
-
-Every figure comes from ``signoff sim`` of the function and glitch benches on
-this tree, at each netlist in turn. The hand netlist's figures equal those of
-the last CI run of main.
+The flow bench writes the netlist from its own run in the same way and
+prints the number of lines that differ from the committed file
+(``flow.register_netlist_changes``, row register_netlist, at most 0). A
+change to the RTL, the constraints or the flow settings therefore fails the
+row until ``make register`` has been run and the new netlist committed.
 
 Slow-corner timing
 ------------------
 
-The settling budget allows 1.9 ns from the CLK pin to the last switch gate
-at the kit's slow Liberty corner. ``make register-timing`` adds two parts:
+The settling budget of the architecture is a sum at the slow corner. The
+CLK pin to the last switch gate is taken from the kit's
+``sky130_fd_sc_hd__ss_n40C_1v60`` Liberty with the 5 % late derate on the
+register, and the time from the last gate crossing to the 0.5 LSB band from
+the settling bench at ss on the extracted master array. Their sum must be
+5.7 ns or less. ``make register-timing`` prints it from three parts:
 
 - the register's latest clock-to-output delay on a falling Q or QN, from
-  OpenSTA with the kit's ``sky130_fd_sc_hd__ss_n40C_1v60`` Liberty, the
-  flow's constraints (5 fF on every output, the CLK pin driven by a buf_2)
-  and no derate. The flow's netlist is timed with its extracted parasitics,
-  the hand netlist without any (``benches/register_timing.py`` writes it as
-  Verilog of the same cells);
+  OpenSTA on the routed netlist with the flow's final constraints (5 fF on
+  every output, the CLK pin driven by a buf_2) and its extracted
+  parasitics (``flow/clock_to_output.tcl``);
 - the drivers' delay at ss, the largest time from a bit's falling flop
   output to the crossing of its switch gates, over every bit of both
-  midscale transitions of a glitch run at ss (ngspice, extracted master
-  array, no mismatch). The drivers act on the falling output in both
-  directions (see the drivers' chapter).
+  midscale transitions of a glitch run at ss. The drivers act on the
+  falling output in both directions (see the drivers' chapter);
+- the largest time, over the settling bench's step up and step down at ss,
+  from the last gate crossing of the step to its final exit from the band.
 
-.. list-table:: CLK pin to the last switch gate at the slow corner
+Both simulations run at the ss corner's own temperature and supplies
+(-40 C, 1.62 V), at the trim code that the tester picks, without mismatch.
+The target fails when the sum exceeds 5.7 ns.
+
+.. list-table:: Settling budget at the slow corner (``make register-timing``)
    :header-rows: 1
 
    * - Part
-     - Hand netlist
-     - Flow's netlist
-   * - Clock buffering and flop, Liberty ss_n40C_1v60
-     - 1.225 ns
-     - 1.491 ns
+     - Value
+   * - Clock tree and flop, Liberty ss_n40C_1v60, with the 5 % derate
+     - 1.566 ns (1.491 ns without it)
    * - Drivers, ngspice ss
-     - 0.435 ns
-     - 0.435 ns
-   * - Total
-     - 1.661 ns
-     - 1.927 ns
-   * - Total with the 5 % late derate on the register
-     - 1.722 ns
-     - 2.001 ns
+     - 0.460 ns
+   * - Last gate crossing to the band, settling bench at ss
+     - 3.398 ns
+   * - Sum
+     - 5.424 ns
 
-Against the 1.9 ns allowance the hand netlist is met with 0.24 ns to spare,
-and the flow's netlist is missed by 27 ps. Most of the difference is the
-flow's clock tree (0.51 ns for two clkbuf_8 levels against about 0.27 ns for
-one clkbuf_4). ngspice's ss corner gives 0.59 ns from the CLK pin to the
-latest falling flop output of the hand netlist, against 1.23 ns from the
-Liberty, so the transistor benches cannot show this margin. The drivers'
-delay is read from the glitch run at ss on the hand netlist (0.4354 ns in
-``make register-timing`` with the drivers' output stages on VDDA), and the
-flow's total uses the same figure. Before the drivers' supply split the same
-run gave 0.4409 ns on the hand netlist and 0.4410 ns on the flow's netlist.
+ngspice's ss corner gives 0.677 ns from the CLK pin to the latest falling
+flop output, against 1.491 ns from the Liberty, so the transistor benches
+cannot show the register's share of the budget.

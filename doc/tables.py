@@ -26,6 +26,7 @@ CORE = "spice/flexsteer_core.spice"
 REGISTER = "spice/flexsteer_register.spice"
 BIAS_CELLS = ("flexsteer_bias_reference", "flexsteer_bias_trim", "flexsteer_bias_servo",
               "flexsteer_bias_cascode", "flexsteer_master_unit")
+LEF = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 LIBERTY = (Path(os.environ.get("PDK_ROOT", "/nonexistent"))
            / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 CORNERS = ("tt", "ss", "ff")
@@ -557,11 +558,16 @@ def instances(path, cell):
 
 
 def cell_area(cell):
+    """Liberty area, or the LEF size for a cell without timing (the taps)."""
     text = LIBERTY.read_text() if LIBERTY.is_file() else ""
     match = re.search(rf'cell \("{cell}"\) \{{.*?^\s*area : ([\d.]+);', text, re.S | re.M)
+    if match:
+        return float(match[1])
+    text = LEF.read_text() if LEF.is_file() else ""
+    match = re.search(rf"^MACRO {cell}$.*?^\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.S | re.M)
     if not match:
-        raise TableError(f"no area of {cell} in {LIBERTY}")
-    return float(match[1])
+        raise TableError(f"no area of {cell} in {LIBERTY} or {LEF}")
+    return float(match[1]) * float(match[2])
 
 
 def area_block(rows, label):
@@ -589,7 +595,7 @@ def area_block(rows, label):
                 if line[:1] in ("X", "x") and line.split()[-1].startswith("sky130_fd_sc_hd__")]
     area = sum(cell_area(cell) for cell in register)
     total += area
-    lines.append(["input register", f"{number(area)} um2", f"estimate, {len(register)} standard cells' Liberty area"])
+    lines.append(["input register", f"{number(area)} um2", f"estimate, {len(register)} standard cells' Liberty area (LEF size for the taps)"])
     lines.append(["macro", f"{number(total)} um2", "estimate, sum of the above, without wiring between blocks"])
     header = ["Block", "Area", "Source"]
     return [f"Written by ``doc/tables.py`` from {label} and the netlists.", ""] + rst(header, lines)

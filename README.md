@@ -149,16 +149,13 @@ testbenches, the stock OpenROAD flow and the slow-corner timing are described
 in the input register chapter of the block descriptions. The flow needs OpenROAD-flow-scripts in `FLOW_HOME`,
 Yosys, OpenROAD, OpenSTA, KLayout and Icarus Verilog.
 
-The macro's benches still simulate the hand netlist of the register
-(`spice/flexsteer_register.spice`, ten dfrbp_1 on one clkbuf_4), not the
-flow's netlist. The flow's netlist keeps each bit's Q and QN on one dfrbp_1
-and lowers the midscale glitch, but its clock tree has two buffer levels, and
-the CLK pin to the last switch gate then takes 1.927 ns at the kit's
-ss_n40C_1v60 Liberty, over the 1.9 ns allowance of the settling budget. The
-hand netlist takes 1.661 ns by the same method. `make netlists REGISTER=flow`
-puts the flow's netlist in the benches, which then also need its kit cells in
-their cell lists. The item is listed in `signoff/pending` as
-`register_netlist`.
+The macro's benches simulate the flow's own netlist of the register
+(`spice/flexsteer_register.spice`, written by `make register`), and the flow
+bench's register_netlist row fails when a new flow run gives another netlist.
+The settling budget at the slow corner is the CLK pin to the last switch gate
+at the kit's ss_n40C_1v60 Liberty with the 5 % late derate, plus the settling
+bench's time from the last gate crossing to the 0.5 LSB band at ss, within
+5.7 ns. `make register-timing` prints the sum, 5.424 ns on this tree.
 
 The error and noise model in `flexsteer/model.py` takes every parameter from
 one ngspice run of the model bench on a probed copy of the core at the same
