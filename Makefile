@@ -50,8 +50,8 @@ check: netlists decks layout test
 # each block's benches once at the crossings of the specification's ranges.
 # Each case runs with its own temperature and VDDA as --at values, so a row's
 # own points do not multiply it. VDDD stays the case's parameter, because the
-# bias sweep's deck has no VDDD, so the rows that sweep VDDD run at both ends. Misses are recorded, a case that cannot
-# run fails the target.
+# bias sweep's deck has no VDDD, so the rows that sweep VDDD run at both ends.
+# Misses are recorded, a case that cannot run fails the target.
 CROSSINGS := ss,ss_hot_low,ff_hot_low,tt_vdda_low,tt_vddd_low,ss_vdda_low,ss_vddd_low,ss_rc_low,ff_rc_high
 CROSSING_BENCHES ?= $(BENCHES)
 CROSSINGS_OUT ?= build/crossings
