@@ -53,7 +53,7 @@ def main():
     body += tester.apply_pick() + ["op"] + dc.probe_lines(probes)
     output = dc.run_control("linearity", netlist, body)
     values = dc.probe_values(output, probes, "linearity")
-    figures = dc.printed(output, ["trim_code", "trim_line_code", "full_scale_ma"])
+    figures = dc.printed(output, ["trim_code", "trim_fit_code", "full_scale_ma"])
 
     units = [0.0] + values[:31]
     subunits = values[31:]
@@ -65,7 +65,7 @@ def main():
     spread = (sum((u - unit_mean) ** 2 for u in units[1:]) / 30) ** 0.5
     dnl, inl = measure.linearity(units, subunits, (master, slave))
     print(f"trim_code = {figures['trim_code']:.0f}")
-    print(f"trim_line_code = {figures['trim_line_code']:.4f}")
+    print(f"trim_fit_code = {figures['trim_fit_code']:.4f}")
     print(f"full_scale_ma = {figures['full_scale_ma']:.5f}")
     print(f"full_scale_trimmed_ma = {full_scale * 1e3:.5f}")
     print(f"unit_sigma_pct = {100 * spread / unit_mean:.4f}")

@@ -188,7 +188,7 @@ def read_results(folder, text, table):
     names = ["supply", "outp", "outn"]
     names += [f"{kind}_{i}" for kind in ("unit", "subunit") for i in range(32)]
     names += [f"conductance_{i}" for i in bit9_units(table)]
-    values = dc.printed(text, names + ["trim_code", "trim_line_code"], BenchError)
+    values = dc.printed(text, names + ["trim_code", "trim_fit_code"], BenchError)
     try:
         codes, swept = measure.read_columns(folder / "sweep.txt", 1)
         noise = {code: measure.read_columns(folder / f"noise_{code}.txt", 1) for code in NOISE_CODES}
@@ -296,7 +296,7 @@ def main():
     figures, curves = evaluate(values, swept, noise, transient, table)
     np.savez(folder / "model.npz", **curves)
     print(f"trim_code = {values['trim_code']:.0f}")
-    print(f"trim_line_code = {values['trim_line_code']:.4f}")
+    print(f"trim_fit_code = {values['trim_fit_code']:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

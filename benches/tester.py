@@ -62,7 +62,7 @@ def apply_pick():
 
 
 def print_pick():
-    return ['echo "trim_code = $trim_code"', 'echo "trim_line_code = $trim_line_code"']
+    return ['echo "trim_code = $trim_code"', 'echo "trim_fit_code = $trim_fit_code"']
 
 
 def pick_script(values):
@@ -78,7 +78,7 @@ def pick_script(values):
         )
     code = procedure.pick_code(probes)
     lines = ["*ng_script"] + code_alters(code)
-    lines += [f"set trim_code = {code}", f"set trim_line_code = {procedure.line_code(probes):.4f}"]
+    lines += [f"set trim_code = {code}", f"set trim_fit_code = {procedure.fit_code(probes):.4f}"]
     return "\n".join(lines) + "\n"
 
 

@@ -18,8 +18,8 @@ from flexsteer.measure import is_dead  # noqa: E402
 FULL_SCALE = decks.MACRO_FULL_SCALE
 
 
-def write_points(probes, code, line_code, trimmed):
-    """Leave the tester's readings and line in the run folder for the datasheet's curve."""
+def write_points(probes, code, fit_code, trimmed):
+    """Leave the tester's readings and fitted code in the run folder for the datasheet's curve."""
     readings = {**probes, code: trimmed}
     points = {
         "vdd": tester.TESTER_VDD,
@@ -29,8 +29,7 @@ def write_points(probes, code, line_code, trimmed):
         "probe_codes": list(procedure.PROBE_CODES),
         "readings": {str(code): value for code, value in sorted(readings.items())},
         "picked_code": code,
-        "line_code": line_code,
-        "step": procedure.line(probes)[0],
+        "fit_code": fit_code,
     }
     (Path(dc.environment("DIR")) / "trim_points.json").write_text(json.dumps(points, indent=1) + "\n")
 
@@ -59,7 +58,7 @@ def main():
     output = dc.run_control("trim", netlist, body)
 
     names = [f"tester_ma_{code}" for code in procedure.PROBE_CODES]
-    figures = dc.printed(output, names + ["trim_code", "trim_line_code", "fs_trimmed_ma", "fs_held_ma"])
+    figures = dc.printed(output, names + ["trim_code", "trim_fit_code", "fs_trimmed_ma", "fs_held_ma"])
     readings = {code: figures[f"tester_ma_{code}"] for code in procedure.PROBE_CODES}
     for name in ("fs_trimmed_ma", "fs_held_ma"):
         if is_dead(figures[name], procedure.TARGET_MA):
@@ -68,10 +67,10 @@ def main():
     for code, value in readings.items():
         print(f"reading code {code}: {value:.5f} mA")
     print(f"trim_code = {figures['trim_code']:.0f}")
-    print(f"trim_line_code = {figures['trim_line_code']:.4f}")
+    print(f"trim_fit_code = {figures['trim_fit_code']:.4f}")
     print(f"fs_trimmed_ma = {figures['fs_trimmed_ma']:.5f}")
     print(f"fs_held_ma = {figures['fs_held_ma']:.5f}")
-    write_points(readings, int(figures["trim_code"]), figures["trim_line_code"], figures["fs_trimmed_ma"])
+    write_points(readings, int(figures["trim_code"]), figures["trim_fit_code"], figures["fs_trimmed_ma"])
     return 0
 
 

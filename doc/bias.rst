@@ -468,11 +468,12 @@ trim bench's readings at code 16 over the same samples give a mean of
 
 The trim bench runs the tester procedure at 1.8 V and 27 C on the same 30
 samples at each process corner. The procedure's unrounded, unclamped code
-from the line through codes 4, 16 and 28 is the ``trim_code_margin`` row,
-judged as mean and 3 sigma within 0 to 31. Every sample's trimmed full scale
+from its fit to the readings at codes 4, 16 and 28 is the
+``trim_code_margin`` row, judged as mean and 3 sigma within 0 to 31. Every sample's trimmed full scale
 is the ``fs_trimmed_mismatch`` row, with the limits of fs_trimmed. One
-``signoff sim`` of the trim bench with 30 samples at each corner gives the
-table below.
+``signoff sim`` of the trim bench with 30 samples at each corner, made while
+the procedure still solved the line through the middle reading with the outer
+readings' step, gives the table below.
 
 ====== ============= ============ ================= ============ =====================
 Corner line code     sigma        mean - 3 sigma    picked code  trimmed full scale
@@ -506,6 +507,25 @@ step, plus the error of the line at the picked code. That line error comes
 from the mismatch of the steered legs and reached 0.22 of a code in the
 slow-corner sample that trimmed to 2.0182 mA (+0.91 %), where code 24 would
 have given about -0.45 %.
+
+On the flow's register the draws changed, and ff sample 30 trimmed to
+2.02342 mA, over the 1 % window (CI run at commit 60a9318). It read 1.968,
+2.306 and 2.730 mA at codes 4, 16 and 28. Its steps grow with the code
+faster than the mirror's, so the line through the middle reading placed
+code 5 too high, solved to 5.54 and picked 6. The procedure now solves the
+parabola through the logarithms of the three readings, which passes through
+every reading and follows that growth. The same sample solves to 5.25,
+picks 5 and trims to 1.99366 mA. The trim bench with 30 samples at each
+corner (1.8 V, 27 C, extracted master array) then gives the table below.
+
+====== ============= ============ ================= ============ =====================
+Corner fitted code   sigma        mean - 3 sigma    picked code  trimmed full scale
+       mean                       to mean + 3 sigma
+====== ============= ============ ================= ============ =====================
+tt     16.18         0.62         14.33 to 18.03    15 to 18     1.9879 to 2.0139 mA
+ss     24.38         0.60         22.59 to 26.17    23 to 26     1.9855 to 2.0154 mA
+ff     5.80          0.64         3.87 to 7.73      5 to 7       1.9876 to 2.0148 mA
+====== ============= ============ ================= ============ =====================
 
 Open points
 -----------

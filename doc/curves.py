@@ -22,6 +22,7 @@ sys.path.insert(0, str(HERE))
 import tables  # noqa: E402
 from flexsteer import measure as ms  # noqa: E402
 from flexsteer import stimulus as st  # noqa: E402
+from flexsteer import trim as procedure  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
@@ -217,14 +218,18 @@ def trim_points(path):
     try:
         points = json.loads(required(path).read_text())
         readings = {int(code): float(value) for code, value in points["readings"].items()}
-        picked, line_code, step = int(points["picked_code"]), float(points["line_code"]), float(points["step"])
+        picked, fit_code = int(points["picked_code"]), float(points["fit_code"])
         target, window = float(points["target_ma"]), float(points["window"])
         probes = [int(code) for code in points["probe_codes"]]
     except (ValueError, KeyError, TypeError) as error:
         raise CurveError(f"cannot read {path}: {error}") from error
     if any(code not in readings for code in probes + [picked]):
         raise CurveError(f"{path}: a probe or the picked code has no reading")
-    return readings, probes, picked, line_code, step, target, window
+    try:
+        procedure.fit({code: readings[code] for code in probes})
+    except procedure.TrimError as error:
+        raise CurveError(f"{path}: {error}") from error
+    return readings, probes, picked, fit_code, target, window
 
 
 def trim(spec, out, label):
@@ -233,17 +238,18 @@ def trim(spec, out, label):
     codes = np.arange(32)
     target = window = None
     for corner, path in runs.items():
-        readings, probes, picked, line_code, step, target, window = trim_points(path / "trim_points.json")
+        readings, probes, picked, fit_code, target, window = trim_points(path / "trim_points.json")
         colour = COLOURS[corner]
-        axis.plot(codes, target * np.exp(step * (codes - line_code)), color=colour, lw=0.8, ls="--")
+        fitted = procedure.curve({code: readings[code] for code in probes}, codes)
+        axis.plot(codes, fitted, color=colour, lw=0.8, ls="--")
         axis.plot(probes, [readings[code] for code in probes], "o", color=colour, mfc="none",
-                  label=f"{corner}, line code {line_code:.2f}")
+                  label=f"{corner}, fitted code {fit_code:.2f}")
         axis.plot([picked], [readings[picked]], "*", color=colour, ms=9)
     axis.axhspan(target * (1 - window), target * (1 + window), color="0.85")
     axis.set_xlim(0, 31)
     axis.set_xlabel("trim code")
     axis.set_ylabel("full scale (mA)")
-    axis.set_title("Tester procedure at 1.8 V, 27 C: readings (o), line (dashed), picked code (*)", fontsize=9)
+    axis.set_title("Tester procedure at 1.8 V, 27 C: readings (o), fit (dashed), picked code (*)", fontsize=9)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     save(figure, out / "trim.png", f"trim bench, tt, ss, ff at 1.8 V and 27 C, source: {sources(runs.values())}; {label}")

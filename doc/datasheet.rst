@@ -576,9 +576,11 @@ trims and then fails its conversion test rather than its trim.
    through the outer two, and the step per code of that line must lie
    between half and one and a half times the mirror's 1.35 % between codes 4
    and 28. Otherwise the procedure stops with an error.
-3. The line through the logarithm of the middle reading, with the outer
-   readings' step, is solved for 2.00 mA. Its unrounded code is rounded and
-   clamped to 0 to 31.
+3. The parabola through the logarithms of the three readings is solved for
+   2.00 mA on its rising side. Its unrounded code is rounded and clamped to
+   0 to 31. The parabola follows the steps' growth with the code, which on
+   the transistors is larger than the mirror's, where a line through the
+   middle reading would misplace the outer codes.
 4. Full scale is read again at the picked code, and the part passes when it
    is within 1 % of 2.00 mA.
 

@@ -955,6 +955,13 @@ supplies, and prints the code as ``trim_code``.
 - The three readings add about 4 to 10 s of CPU to a run (single runs at
   tt, less signoff's own netlist time). Each of their operating points
   starts with gmin stepping in the HSPICE mode of signoff's start-up file.
+- The pick first solved the line through the middle reading with the outer
+  readings' step. On the transistors the step grows with the code faster
+  than the mirror's, and ff sample 30 on the flow's register picked code 6
+  and trimmed to 2.02342 mA, over the window (CI run at commit 60a9318).
+  The pick now solves the parabola through the three readings' logarithms,
+  which gives code 5 and 1.99366 mA for that sample (see the bias
+  generator's chapter).
 
 Without mismatch and with the array extracted, the headroom bench at the
 tester's code gave the figures below before the output stack was

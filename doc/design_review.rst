@@ -301,8 +301,8 @@ of the plan for the repairs.
      - each trim bit steers its leg from the trim diode to the output,
        I_SET = I_REF (134 + TRIM)/(163 - TRIM), range -19.4 % to +22.5 %
        around code 16. The servo and cascode mirrors take a code-free gate
-       from a second reference leg, and the tester procedure fits a line
-       through the logarithms of its three readings.
+       from a second reference leg, and the tester procedure fits a
+       parabola through the logarithms of its three readings.
      - the trim bench at tt, ss and ff with 30 samples (fs_trimmed_mismatch
        and trim_code_margin rows) and at the crossing cases ss_rc_low and
        ff_rc_high, recorded in the design notes

@@ -1,8 +1,8 @@
 """Production trim of full-scale current.
 
-Full scale is measured at three trim codes, a code is picked from the line
-through the logarithms of the readings, and the picked code is measured again
-to verify it.
+Full scale is measured at three trim codes, a code is picked from the
+parabola through the logarithms of the readings, and the picked code is
+measured again to verify it.
 """
 
 import math
@@ -38,7 +38,7 @@ class TrimResult:
     full_scale_ma: float
     probes: dict
     passed: bool
-    line_code: float
+    fit_code: float
     step: float
 
 
@@ -50,14 +50,19 @@ def _checked(code, value):
     return float(value)
 
 
-def line(probes):
-    """Step per code of ln(full scale) through the readings, and the middle reading it passes through."""
+def _points(probes):
     if len(probes) != 3:
         raise TrimError(f"need readings at three trim codes, got {sorted(probes)}")
     points = sorted((code, _checked(code, value)) for code, value in probes.items())
-    (c0, f0), (c1, f1), (c2, f2) = points
-    if not f0 < f1 < f2:
+    if not points[0][1] < points[1][1] < points[2][1]:
         raise TrimError(f"full scale is not monotonic in the trim code: {points}")
+    return points
+
+
+def line(probes):
+    """Step per code of ln(full scale) through the outer readings, and the middle reading."""
+    points = _points(probes)
+    (c0, f0), (c1, f1), (c2, f2) = points
     span = math.log(f2 / f0)
     step = span / (c2 - c0)
     expected_middle = math.log(f0) + step * (c1 - c0)
@@ -68,15 +73,43 @@ def line(probes):
     return step, c1, f1
 
 
-def line_code(probes, target=TARGET_MA):
-    """Unrounded, unclamped code where the line through the readings meets the target."""
-    step, code, value = line(probes)
-    return code + math.log(target / value) / step
+def fit(probes):
+    """Parabola through ln(full scale) at the three codes, about the middle code.
+
+    Returns (slope, curvature, middle code, middle reading), so that
+    ln(full scale) = ln(middle reading) + slope u + curvature u^2 with u the
+    code less the middle code.
+    """
+    line(probes)
+    (c0, f0), (c1, f1), (c2, f2) = _points(probes)
+    low = math.log(f1 / f0) / (c1 - c0)
+    high = math.log(f2 / f1) / (c2 - c1)
+    curvature = (high - low) / (c2 - c0)
+    slope = low + curvature * (c1 - c0)
+    return slope, curvature, c1, f1
+
+
+def curve(probes, codes):
+    """Full scale along codes, as the fitted parabola gives it."""
+    slope, curvature, middle, value = fit(probes)
+    return [value * math.exp(slope * (code - middle) + curvature * (code - middle) ** 2) for code in codes]
+
+
+def fit_code(probes, target=TARGET_MA):
+    """Unrounded, unclamped code where the fitted parabola meets the target."""
+    slope, curvature, middle, value = fit(probes)
+    error = math.log(value / target)
+    discriminant = slope ** 2 - 4 * curvature * error
+    if discriminant < 0:
+        raise TrimError(f"the readings' curve does not reach {target} mA: {sorted(probes.items())}")
+
+    # the root on the rising side, in the form that stays exact as the curvature goes to zero
+    return middle - 2 * error / (slope + math.sqrt(discriminant))
 
 
 def pick_code(probes, target=TARGET_MA):
     """Trim code from full-scale readings at three codes, {code: mA}."""
-    code = round(line_code(probes, target))
+    code = round(fit_code(probes, target))
     return min(max(code, CODES[0]), CODES[-1])
 
 
@@ -86,4 +119,4 @@ def trim(measure, target=TARGET_MA, window=WINDOW, probe_codes=PROBE_CODES):
     code = pick_code(probes, target)
     final = _checked(code, measure(code))
     passed = abs(final / target - 1.0) <= window
-    return TrimResult(code, final, probes, passed, line_code(probes, target), line(probes)[0])
+    return TrimResult(code, final, probes, passed, fit_code(probes, target), line(probes)[0])

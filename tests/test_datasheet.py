@@ -1,5 +1,4 @@
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import curves  # noqa: E402
 import tables  # noqa: E402
 from flexsteer import measure as ms  # noqa: E402
 from flexsteer import stimulus as st  # noqa: E402
-from flexsteer.trim import mirror_ratio  # noqa: E402
+from flexsteer.trim import fit_code, mirror_ratio  # noqa: E402
 
 EXTRACTED = "* The cells of bench x\n* flexsteer_master_array, extracted by Magic\n"
 SCHEMATIC = "* The cells of bench x\n* flexsteer_master_array\n"
@@ -274,15 +273,14 @@ def test_waveform_curves(tmp_path):
 
 def trim_case(folder, spread):
     readings = {code: 2.0 * (1 + spread) * mirror_ratio(code) / mirror_ratio(16) for code in (4, 16, 28)}
-    step = math.log(readings[28] / readings[4]) / 24
-    line = 16 + math.log(2.0 / readings[16]) / step
-    picked = min(max(round(line), 0), 31)
+    fitted = fit_code(readings)
+    picked = min(max(round(fitted), 0), 31)
     readings[picked] = 2.0 * (1 + spread) * mirror_ratio(picked) / mirror_ratio(16)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "trim_points.json").write_text(json.dumps({
         "vdd": 1.8, "temp": 27, "target_ma": 2.0, "window": 0.01, "probe_codes": [4, 16, 28],
         "readings": {str(code): value for code, value in readings.items()},
-        "picked_code": picked, "line_code": line, "step": step,
+        "picked_code": picked, "fit_code": fitted,
     }))
     (folder / "cells.spice").write_text(EXTRACTED)
 
@@ -318,11 +316,10 @@ def test_trim_bench_points_read_back(tmp_path, monkeypatch):
 
     result = procedure.trim(measure)
     probes = {code: readings[code] for code in procedure.PROBE_CODES}
-    bench.write_points(probes, result.code, result.line_code, result.full_scale_ma)
-    values, probes, picked, line, step, target, window = curves.trim_points(tmp_path / "trim_points.json")
+    bench.write_points(probes, result.code, result.fit_code, result.full_scale_ma)
+    values, probes, picked, fitted, target, window = curves.trim_points(tmp_path / "trim_points.json")
     assert (probes, picked, target, window) == ([4, 16, 28], result.code, 2.0, 0.01)
-    assert values == readings and line == pytest.approx(result.line_code)
-    assert target * math.exp(step * (16 - line)) == pytest.approx(readings[16])
+    assert values == readings and fitted == pytest.approx(result.fit_code)
 
 
 def noise_log(folder, full_scale, snr):

@@ -75,7 +75,7 @@ def test_bit_level_of_the_check_codes():
 
 def stdout(table, skip=None, twice=None):
     names = ["supply", "outp", "outn"] + [f"{kind}_{i}" for kind in ("unit", "subunit") for i in range(32)]
-    names += [f"conductance_{i}" for i in bench.bit9_units(table)] + ["trim_code", "trim_line_code"]
+    names += [f"conductance_{i}" for i in bench.bit9_units(table)] + ["trim_code", "trim_fit_code"]
     lines = []
     for name in names:
         if name != skip:

@@ -32,10 +32,10 @@ def test_pick_sets_the_code_bits(spread, code):
     assert all(level in ("0", "$trim_high") for level in pins.values())
 
 
-def test_line_code_is_unrounded():
+def test_fit_code_is_unrounded():
     script = tester.pick_script(readings(-0.10))
-    line = float(re.search(r"set trim_line_code = (\S+)", script)[1])
-    assert 23.5 < line < 24.5 and line != 24
+    fitted = float(re.search(r"set trim_fit_code = (\S+)", script)[1])
+    assert 23.5 < fitted < 24.5 and fitted != 24
 
 
 @pytest.mark.parametrize("values,reason", [

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from flexsteer.trim import TrimError, line_code, mirror_ratio, mirror_step, pick_code, trim
+from flexsteer.trim import TrimError, curve, fit, fit_code, mirror_ratio, mirror_step, pick_code, trim
 
 
 def dac(spread):
@@ -65,24 +65,46 @@ def test_inconsistent_readings_fail():
         pick_code({4: 1.2, 16: 2.0, 28: 3.3})
 
 
-@pytest.mark.parametrize("spread", [0.12, -0.10, 0.0])
-def test_line_code_is_unrounded(spread):
-    # the logarithm of the law is a line to within 0.05 % of full scale
+@pytest.mark.parametrize("spread", [0.12, -0.10, 0.0, 0.17, -0.17])
+def test_fit_code_is_unrounded(spread):
     result = trim(dac(spread))
-    assert result.line_code == pytest.approx(exact_code(spread), abs=0.04)
+    assert result.fit_code == pytest.approx(exact_code(spread), abs=0.01)
     assert result.step == pytest.approx(mirror_step(), rel=1e-9)
 
 
-def test_line_code_is_unclamped():
+def test_fit_code_is_unclamped():
     low, high = trim(dac(0.30)), trim(dac(-0.25))
     assert low.code == 0 and high.code == 31
-    assert low.line_code == pytest.approx(exact_code(0.30), abs=0.2)
-    assert high.line_code == pytest.approx(exact_code(-0.25), abs=0.2)
-    assert low.line_code < 0 < 31 < high.line_code
+    assert low.fit_code == pytest.approx(exact_code(0.30), abs=0.1)
+    assert high.fit_code == pytest.approx(exact_code(-0.25), abs=0.1)
+    assert low.fit_code < 0 < 31 < high.fit_code
 
 
-def test_line_code_missing_reading_fails():
+def test_fit_follows_a_bent_law():
+    # readings of an ff part whose steps grow faster than the mirror's
+    # (trim bench, ff, mismatch sample 30): a line through code 16 with the
+    # outer readings' step gives 5.54, while code 5 reads about 1.996 mA
+    probes = {4: 1.968, 16: 2.306, 28: 2.730}
+    assert fit_code(probes) == pytest.approx(5.26, abs=0.01)
+    assert pick_code(probes) == 5
+
+
+def test_fit_passes_through_the_readings():
+    probes = {4: 1.968, 16: 2.306, 28: 2.730}
+    assert curve(probes, [4, 16, 28]) == pytest.approx([1.968, 2.306, 2.730], rel=1e-12)
+    slope, curvature, middle, value = fit(probes)
+    assert curvature > 0 and middle == 16 and value == 2.306
+    assert fit_code(probes, 2.306) == pytest.approx(16)
+
+
+def test_fit_without_curvature_is_the_line():
+    probes = {code: 2.0 * math.exp(0.0135 * (code - 10)) for code in (4, 16, 28)}
+    assert fit(probes)[1] == pytest.approx(0, abs=1e-15)
+    assert fit_code(probes) == pytest.approx(10)
+
+
+def test_fit_code_missing_reading_fails():
     with pytest.raises(TrimError):
-        line_code({4: 1.7, 28: 2.3})
+        fit_code({4: 1.7, 28: 2.3})
     with pytest.raises(TrimError):
-        line_code({4: 1.7, 16: None, 28: 2.3})
+        fit_code({4: 1.7, 16: None, 28: 2.3})

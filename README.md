@@ -129,7 +129,7 @@ prints.
 
 The full-scale trim is done on the tester by the procedure in
 `flexsteer/trim.py`, which reads full scale (both outputs' currents added,
-with RST_N low) at trim codes 4, 16 and 28, picks the code from the line
+with RST_N low) at trim codes 4, 16 and 28, picks the code from the parabola
 through the logarithms of the readings and measures that code again.
 
 Every bench whose figure follows full scale (linearity, headroom, rout,
