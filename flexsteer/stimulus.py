@@ -25,7 +25,7 @@ FUNCTION_CODES = TOGGLES + lfsr_codes(32)
 # they must follow any change of the hold.
 SETTLING_HOLD = 2
 SETTLING_CODES = [1023] * SETTLING_HOLD + [0] * SETTLING_HOLD
-GLITCH_CODES = [511, 512, 512, 511, 511]
+GLITCH_CODES = [511, 512, 512, 511]
 
 
 def edge(k):
