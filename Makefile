@@ -152,15 +152,16 @@ $(REGISTER_CDL): $(REGISTER_SOURCES)
 # register from the kit's ss_n40C_1v60 Liberty with the late derate, the
 # drivers from a glitch run at ss) plus the settling bench's time from the
 # last gate crossing to the band. The --at values are the ss corner's own, so
-# that the glitch bench's dip row does not add its other points.
+# that the glitch bench's dip row does not add its other points. signoff sim
+# also ends non-zero when a row misses, so the script decides, and it fails
+# where a run left no figures.
 TIMING := build/register_timing
-SLOW_POINT := ss_temp_-40.0_vdd_1.62_vddd_1.62
 register-timing: $(REGISTER_CDL) netlists decks layout
 	signoff sim $(CONFIG) glitch settling --corner ss --at temp=-40 --at vdd=1.62 --at vddd=1.62 \
 	  --samples 0 -j 2 --out $(TIMING) > $(TIMING).log 2>&1 \
-	  || { echo "the glitch and settling runs at ss failed, see $(TIMING).log"; exit 1; }
-	$(PYTHON) benches/register_timing.py $(REGISTER_RESULTS) $(TIMING)/spec/glitch/$(SLOW_POINT) \
-	  $(TIMING)/spec/settling/$(SLOW_POINT) $(TIMING)/sta
+	  || echo "signoff sim ended non-zero (a row missed or a run failed), see $(TIMING).log"
+	$(PYTHON) benches/register_timing.py $(REGISTER_RESULTS) $(TIMING)/spec/glitch \
+	  $(TIMING)/spec/settling $(TIMING)/sta
 
 # error model: its bench joins the typical run, and its long records
 BENCHES += model

@@ -235,10 +235,10 @@ def current_nodes():
     return nodes
 
 
-def dip_measures(name, start, stop):
+def dip_measures(name, start, stop, nodes):
     """Each current node before the edge and its lowest point until the next."""
     lines = []
-    for bit, (node, below, _) in current_nodes().items():
+    for bit, (node, below, _) in nodes.items():
         lines += [
             f"meas tran {name}node{bit} find v({node}) at={start:.4e}",
             f"meas tran {name}below{bit} find v({below}) at={start:.4e}",
@@ -259,7 +259,7 @@ def glitch_deck():
         body += gate_measures(name, st.edge(k), st.edge(k + 1))
         body += level_measures(name, st.edge(k), st.edge(k + 1))
         body += output_measures(name, st.edge(k), st.edge(k + 1))
-        body += dip_measures(name, st.edge(k), st.edge(k + 1))
+        body += dip_measures(name, st.edge(k), st.edge(k + 1), nodes)
 
     # Vdsat at the last point, with code 511 held
     for bit, (_, _, vdsat) in nodes.items():

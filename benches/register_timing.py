@@ -1,12 +1,12 @@
 """The settling budget at the slow corner, from the CLK pin to the 0.5 LSB band.
 
-Usage: python3 benches/register_timing.py FLOW_RESULTS GLITCH_RUN SETTLING_RUN OUT_FOLDER
+Usage: python3 benches/register_timing.py FLOW_RESULTS GLITCH_BENCH SETTLING_BENCH OUT_FOLDER
 
 The register's clock-to-output comes from OpenSTA on the flow's routed
 netlist, its constraints and parasitics, at the kit's ss_n40C_1v60 Liberty
 with the flow's 5 % late derate. The drivers' delay comes from a glitch run
 at ss and the time from the last gate crossing to the band from a settling
-run at ss, each given by its run folder.
+run at ss, each the one run folder under its bench's folder.
 """
 
 import os
@@ -68,19 +68,25 @@ def driver_delays(run_log):
     return max(delays) * 1e9, max(register) * 1e9
 
 
+def only_run(bench):
+    runs = [path for path in Path(bench).iterdir() if path.is_dir()]
+    if len(runs) != 1:
+        raise TimingError(f"{bench} holds {len(runs)} run folders, not one")
+    return runs[0]
+
+
 def slow_log(folder, name="run.log"):
     """A log of a run at the slow corner, checked by its ngspice temperature."""
-    folder = Path(folder)
     if "Doing analysis at TEMP = -40" not in (folder / "run.log").read_text():
         raise TimingError(f"{folder} is not a run at the slow corner (-40 C)")
     return (folder / name).read_text()
 
 
-def main(results, glitch_run, settling_run, out):
+def main(results, glitch_bench, settling_bench, out):
     results, out = Path(results), Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    driver, register_ngspice = driver_delays(slow_log(glitch_run))
-    gate_to_band = logged(slow_log(settling_run, "post.log"), "gate_to_band_ns")
+    driver, register_ngspice = driver_delays(slow_log(only_run(glitch_bench)))
+    gate_to_band = logged(slow_log(only_run(settling_bench), "post.log"), "gate_to_band_ns")
     print(f"driver_delay_ns = {driver:.4f}")
     print(f"ngspice_clock_to_falling_output_ns = {register_ngspice:.4f}")
 

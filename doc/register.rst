@@ -206,7 +206,9 @@ the settling bench at ss on the extracted master array. Their sum must be
 
 Both simulations run at the ss corner's own temperature and supplies
 (-40 C, 1.62 V), at the trim code that the tester picks, without mismatch.
-The target fails when the sum exceeds 5.7 ns.
+The target fails when the sum exceeds 5.7 ns, or when either run left no
+figures. signoff sim ends non-zero there while the current-node dip row
+misses, so its exit status alone does not stop the target.
 
 .. list-table:: Settling budget at the slow corner (``make register-timing``)
    :header-rows: 1

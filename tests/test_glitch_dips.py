@@ -15,29 +15,22 @@ def write_log(folder, dips, margin=0.1, node=0.8, below=0.5, drop=()):
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def figures(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    post.current_node_dips()
-    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return {name: float(value) for name, value in found.items()}
-
-
-def test_least_margin_is_the_deepest_dip(tmp_path, monkeypatch, capsys):
+def test_least_margin_is_the_deepest_dip(tmp_path, post_figures):
     dips = [0.01 * bit for bit in range(10)]
     dips[5] = 0.13
     write_log(tmp_path, dips)
-    result = figures(tmp_path, monkeypatch, capsys)
+    result = post_figures(post.current_node_dips, tmp_path)
     assert result["dip5_mv"] == pytest.approx(130, abs=0.01)
     assert result["margin5_mv"] == pytest.approx(100, abs=0.01)
     assert result["dip_margin_mv"] == pytest.approx(-30, abs=0.01)
 
 
-def test_dip_inside_margin_is_positive(tmp_path, monkeypatch, capsys):
+def test_dip_inside_margin_is_positive(tmp_path, post_figures):
     write_log(tmp_path, [0.04] * 10, margin=0.079)
-    assert figures(tmp_path, monkeypatch, capsys)["dip_margin_mv"] == pytest.approx(39, abs=0.01)
+    assert post_figures(post.current_node_dips, tmp_path)["dip_margin_mv"] == pytest.approx(39, abs=0.01)
 
 
-def test_missing_measure_fails(tmp_path, monkeypatch, capsys):
+def test_missing_measure_fails(tmp_path, post_figures):
     write_log(tmp_path, [0.04] * 10, drop={("down", "lowest", 7)})
     with pytest.raises(ms.MeasureError, match="downlowest7"):
-        figures(tmp_path, monkeypatch, capsys)
+        post_figures(post.current_node_dips, tmp_path)

@@ -33,16 +33,9 @@ def write_run(folder, tau_up, tau_down, tail_lsb=0.0, tail_tau=1e-9, scale=1.0, 
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def figures(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    post.settling()
-    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return {name: float(value) for name, value in found.items()}
-
-
-def test_single_pole_known_answer(tmp_path, monkeypatch, capsys):
+def test_single_pole_known_answer(tmp_path, post_figures):
     write_run(tmp_path, 0.4e-9, 0.5e-9)
-    result = figures(tmp_path, monkeypatch, capsys)
+    result = post_figures(post.settling, tmp_path)
     # a single pole leaves the 0.5 LSB band after tau ln(2046)
     assert result["settle_up_ns"] == pytest.approx(0.7 + 0.4 * math.log(2046), abs=0.01)
     assert result["settle_down_ns"] == pytest.approx(0.7 + 0.5 * math.log(2046), abs=0.01)
@@ -52,38 +45,38 @@ def test_single_pole_known_answer(tmp_path, monkeypatch, capsys):
     assert result["gate_to_band_ns"] == pytest.approx(0.7 + 0.5 * math.log(2046) - 0.9, abs=0.01)
 
 
-def test_slow_tail_counts(tmp_path, monkeypatch, capsys):
+def test_slow_tail_counts(tmp_path, post_figures):
     write_run(tmp_path, 0.3e-9, 0.3e-9, tail_lsb=5.0, tail_tau=1.8e-9)
-    result = figures(tmp_path, monkeypatch, capsys)
+    result = post_figures(post.settling, tmp_path)
     # 5 LSB on a 1.8 ns pole leave the band after 1.8 ns ln(10), long after the fast pole
     assert result["settle_up_ns"] == pytest.approx(0.7 + 1.8 * math.log(10), abs=0.02)
     assert result["settle_down_ns"] == pytest.approx(0.7 + 1.8 * math.log(10), abs=0.02)
 
 
-def test_tail_outlasting_the_hold_fails(tmp_path, monkeypatch, capsys):
+def test_tail_outlasting_the_hold_fails(tmp_path, post_figures):
     write_run(tmp_path, 0.4e-9, 0.4e-9, tail_lsb=0.4, tail_tau=15e-9)
     with pytest.raises(ms.MeasureError, match="high final value moved"):
-        figures(tmp_path, monkeypatch, capsys)
+        post_figures(post.settling, tmp_path)
 
 
 @pytest.mark.parametrize("scale", [0.0, -1.0, 0.5])
-def test_dead_reversed_or_half_step_fails(tmp_path, monkeypatch, capsys, scale):
+def test_dead_reversed_or_half_step_fails(tmp_path, post_figures, scale):
     write_run(tmp_path, 0.4e-9, 0.5e-9, scale=scale)
     with pytest.raises(ms.MeasureError, match="full-scale step"):
-        figures(tmp_path, monkeypatch, capsys)
+        post_figures(post.settling, tmp_path)
 
 
 @pytest.mark.parametrize("columns,gates", [(1, 10), (3, 9)])
-def test_missing_record_or_crossings_fail(tmp_path, monkeypatch, capsys, columns, gates):
+def test_missing_record_or_crossings_fail(tmp_path, post_figures, columns, gates):
     write_run(tmp_path, 0.4e-9, 0.5e-9, columns=columns, gates=gates)
     with pytest.raises(ms.MeasureError):
-        figures(tmp_path, monkeypatch, capsys)
+        post_figures(post.settling, tmp_path)
 
 
-def test_garbled_record_fails(tmp_path, monkeypatch, capsys):
+def test_garbled_record_fails(tmp_path, post_figures):
     write_run(tmp_path, 0.4e-9, 0.5e-9)
     text = (tmp_path / "settling.txt").read_text().splitlines()
     text[100] = text[100].replace(text[100].split()[1], "nan", 1)
     (tmp_path / "settling.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(ms.MeasureError):
-        figures(tmp_path, monkeypatch, capsys)
+        post_figures(post.settling, tmp_path)
