@@ -41,17 +41,11 @@ typical: netlists decks layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, so that the array's layout checks,
-# which take one core each, overlap the macro's simulations. Their logs are
-# printed whole once both have ended.
 check: netlists decks layout test
-	@mkdir -p build/check; rm -f build/check/*.log; pids=""; \
-	for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run -j $(JOBS) $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	cat build/check/*.log; exit $$status
+	  signoff run -j $(JOBS) $$config || status=1; \
+	done; exit $$status
 
 # each block's benches once at the crossings of the specification's ranges.
 # Each case runs with its own temperature and VDDA as --at values, so a row's
