@@ -739,8 +739,7 @@ without drivers were run at all nine cases with
 ``CROSSING_BENCHES="linearity rout stability headroom bias_sweep"``, without
 mismatch, on the extracted master array at the tester's code, on the tree of
 commit a6bf173 (whose driver is the present one). Every row was met. The
-function, trim, settling, glitch, start-up and model benches were not run at
-the cases on this circuit.
+benches with drivers were run afterwards, as described below the table.
 
 .. list-table::
    :header-rows: 1
@@ -815,6 +814,168 @@ the cases on this circuit.
      - 0.877
      - 1.167
      - 0.869
+
+The function, trim, settling, glitch, startup, startup_offset and model
+benches were then run at the nine cases on the tree of commit cb86cc9,
+without mismatch, on the extracted master array (the other blocks as
+schematics, the register as the flow's netlist), at the code that the
+tester procedure picks. Each case was one ``signoff sim`` call on
+``benches/crossings.toml`` with the case's temperature, VDDA and VDDD as
+``--at`` values, so each bench ran once at each case and the two start-up
+benches once for each ramp, 11 runs a case and 99 in all. Every run
+completed. The trim bench reads the tester's three points and the trimmed
+full scale at 1.8 V and 27 C with the case's process and wiring corner, and
+holds the picked code at the case's own supplies and temperature. Both
+start-up benches were slowest with the 100 ns ramp at every case, and with
+the 1 ms ramp full scale had settled before the supplies reached full value
+(0 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ss``
+     - ``ss_hot_low``
+     - ``ff_hot_low``
+     - ``tt_vdda_low``
+     - ``tt_vddd_low``
+     - ``ss_vdda_low``
+     - ``ss_vddd_low``
+     - ``ss_rc_low``
+     - ``ff_rc_high``
+   * - Trim code (fitted code), trim
+     - 24 (24.37)
+     - 24 (24.37)
+     - 6 (5.81)
+     - 16 (16.16)
+     - 16 (16.16)
+     - 24 (24.37)
+     - 24 (24.37)
+     - 3 (3.08)
+     - 27 (26.75)
+   * - Full scale trimmed / held (mA), trim
+     - 1.98969 / 1.95179
+     - 1.98969 / 1.99539
+     - 2.00561 / 2.00952
+     - 1.99562 / 1.99456
+     - 1.99562 / 1.99584
+     - 1.98969 / 1.95198
+     - 1.98969 / 1.95325
+     - 1.99764 / 1.96348
+     - 2.00674 / 2.02588
+   * - Code error (LSB), function
+     - 0.049
+     - 0.102
+     - 0.045
+     - 0.041
+     - 0.023
+     - 0.047
+     - 0.019
+     - 0.037
+     - 0.022
+   * - Supply current (mA), function
+     - 2.47
+     - 2.53
+     - 2.62
+     - 2.56
+     - 2.58
+     - 2.48
+     - 2.50
+     - 2.56
+     - 2.61
+   * - Settling / last gate to band (ns), settling
+     - 4.65 / 3.40
+     - 4.72 / 3.49
+     - 4.34 / 3.52
+     - 4.19 / 3.43
+     - 4.35 / 3.42
+     - 4.28 / 3.38
+     - 4.58 / 3.39
+     - 4.65 / 3.40
+     - 4.05 / 3.42
+   * - Glitch (pV-s), glitch
+     - 4.33
+     - 3.39
+     - 3.85
+     - 1.45
+     - 2.36
+     - 2.21
+     - **6.20**
+     - 4.73
+     - 3.75
+   * - Crossing level (of VDDA), glitch
+     - 0.707 to 0.738
+     - 0.762 to 0.788
+     - 0.784 to 0.830
+     - 0.665 to 0.747
+     - 0.826 to 0.864
+     - 0.611 to 0.701
+     - 0.791 to 0.867
+     - 0.706 to 0.738
+     - 0.764 to 0.817
+   * - Current-node dip margin (mV), glitch
+     - **-15.99**
+     - **-69.13**
+     - 58.29
+     - **-13.43**
+     - 365.00
+     - **-41.25**
+     - 349.56
+     - 41.18
+     - 249.45
+   * - Start-up, worst ramp (us), startup
+     - 14.5
+     - 15.8
+     - 13.0
+     - 13.1
+     - 12.7
+     - 14.6
+     - 10.2
+     - 15.6
+     - 16.0
+   * - Start-up with the amplifier offset, worst (us), startup_offset
+     - 15.0
+     - 16.2
+     - 13.4
+     - 13.5
+     - 14.5
+     - 15.0
+     - 10.5
+     - 15.5
+     - 17.8
+   * - Model DNL / INL (LSB), model
+     - 0.010 / 0.014
+     - 0.040 / 0.060
+     - 0.013 / 0.018
+     - 0.010 / 0.015
+     - 0.010 / 0.013
+     - 0.010 / 0.014
+     - 0.010 / 0.013
+     - 0.009 / 0.014
+     - 0.006 / 0.010
+
+The trimmed full scale stays within the specification's 1.98 to 2.02 mA and
+the held one within 1.92 to 2.08 mA at every case. Settling stays under the
+6 ns limit, the code error under 1 LSB, the supply current under 5.5 mA,
+both start-up figures under 20 us and the model's DNL under 0.9 LSB. The
+``--corner`` option replaces each row's own corners, so rows held at fewer
+corners in the configuration (supply current and the typical code error at
+tt, the current-node dip at ss) were also judged here at every case. Five
+figures missed:
+
+- The current-node dip row (margin at least 0 mV) missed at ``ss``
+  (-15.99 mV), ``ss_hot_low`` (-69.13 mV), ``ss_vdda_low`` (-41.25 mV) and
+  ``tt_vdda_low`` (-13.43 mV), four of the six cases with VDDA at 1.62 V.
+  The first three are points of the row's own set at ss, where the row is
+  on the pending list (see Current-node dip). ``tt_vdda_low`` lies outside
+  that set, because the row is held at ss alone. ``ss_rc_low`` and
+  ``ff_hot_low`` met it at the same supplies.
+- The midscale glitch, a stretch row with a 5 pV-s goal, was 6.20 pV-s at
+  ``ss_vddd_low``, with a load skew of 2.89 ps and an edge skew of
+  -26.93 ps, the largest of the nine cases. The same case gave 4.04 pV-s
+  at an edge skew of -26.0 ps on the glitch bench before the master
+  switches were widened, the benches moved to the tester's code and the
+  macro took the flow's register netlist (table above).
 
 Mismatch records
 ----------------
