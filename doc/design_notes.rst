@@ -530,6 +530,303 @@ against its 5.7 ns (clock to gate from ``make register-timing`` on the
 unchanged driver), so the row stays open. The driver variants of the first
 table were run only at the one point of that table.
 
+The crossing was then lifted by sizing alone, without an interlock. A wider
+B-stage NMOS (M18, M23) pulls BP or BN down sooner, so the rising gate starts
+earlier. A narrower B-stage PMOS (M17, M22) lifts BP or BN more slowly, so
+the falling gate starts later. A wider output PMOS (M19, M24) brings the
+rising gate up faster. The variants below were run on copies of the glitch
+deck at ss, 85 C, VDDA 1.62 V and VDDD 1.98 V, and some of them also on
+copies at the ss corner (-40 C, 1.62 V) and the ff corner, whose glitch
+follows in that order (development runs, extracted master array, the
+tester's code at each point). The MIM capacitors of the last two rows are
+placed as in the first attempt, one for each master unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 20 12 14
+
+   * - Change (W in um)
+     - Least margin less dip (mV)
+     - Worst master dip (mV)
+     - Glitch at the point, ss, ff (pV-s)
+     - Crossing level
+     - Result
+   * - None
+     - -92.5
+     - 129.2
+     - 2.33, 4.33, 3.74
+     - 0.68 to 0.74
+     - Reference.
+   * - B stage NMOS 3 to 6, PMOS 2.5 to 1.5
+     - -9.3
+     - 46.1
+     - 3.77
+     - 0.91 to 0.94
+     - Missed.
+   * - Output PMOS 12 to 20
+     - -19.5
+     - 56.3
+     - 3.31
+     - 0.85 to 0.90
+     - Missed.
+   * - B stage NMOS 6, PMOS 1.5, output PMOS 20
+     - +28.0
+     - 8.8
+     - 4.38, 4.35, 4.22
+     - 0.99 to 1.00
+     - Run on the benches (second attempt).
+   * - The same with the output NMOS (M20, M21, M25, M26) at 4
+     - +28.5
+     - 7.8
+     - 4.24
+     - 0.99 to 1.00
+     - No gain over the row above.
+   * - B stage NMOS 8, PMOS 1.0, output PMOS 20
+     - +28.5
+     - 7.0
+     - 7.04
+     - 1.00
+     - Glitch over the goal.
+   * - B stage NMOS 5, PMOS 2, output PMOS 20
+     - +20.9
+     - 15.9
+     - 3.15, 5.41, 4.29
+     - 0.95 to 0.98
+     - Glitch over the goal at ss.
+   * - B stage NMOS 6, PMOS 1.5, output PMOS 16
+     - +24.3
+     - 12.5
+     - 3.49
+     - 0.97 to 0.98
+     - Not run further.
+   * - Output PMOS 20, MIM capacitor of 7 by 7 um
+     - +23.5
+     - 13.3
+     - 3.92, 4.05
+     - 0.85 to 0.91
+     - Glitch 7.09 pV-s at -40 C, VDDA 1.98 V, VDDD 1.62 V.
+   * - Output PMOS 20, MIM capacitor of 6 by 6 um
+     - +20.0
+     - 16.8
+     - 3.79
+     - 0.85 to 0.91
+     - Run on the benches (third attempt).
+
+The second attempt sizes each half of ``flexsteer_driver`` as follows, and
+was run on the benches. The B-stage NMOS goes from 3 to 6 um, so BP or BN
+falls fast and the rising gate starts at once. The B-stage PMOS goes from
+2.5 to 1.5 um, so BP or BN rises slowly and the falling gate starts only once
+the rising gate is near VDDA. The output PMOS goes from 12 to 20 um in four
+fingers, so the rising gate is up before the falling gate leaves VDDA. The
+output NMOS stack is kept. The figures are from the glitch bench at the
+eight points of the row (extracted master array, code 24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temp (C), VDDA, VDDD (V)
+     - Least margin less dip (mV)
+     - Worst bit's dip / margin (mV)
+     - Glitch (pV-s)
+     - Crossing level
+   * - -40, 1.62, 1.62
+     - +119.5
+     - 8.5 / 128.0
+     - 4.35
+     - 0.997 to 0.999
+   * - -40, 1.62, 1.98
+     - +119.5
+     - 8.1 / 127.6
+     - 7.19
+     - 0.992 to 0.999
+   * - -40, 1.98, 1.62
+     - +436.0
+     - 14.6 / 450.6
+     - 9.55
+     - 0.998 to 1.000
+   * - -40, 1.98, 1.98
+     - +436.0
+     - 14.0 / 450.0
+     - 4.11
+     - 0.994 to 0.998
+   * - 85, 1.62, 1.62
+     - +28.1
+     - 8.9 / 37.0
+     - 3.79
+     - 0.996 to 0.999
+   * - 85, 1.62, 1.98
+     - +28.0
+     - 8.8 / 36.8
+     - 4.38
+     - 0.990 to 0.997
+   * - 85, 1.98, 1.62
+     - +278.2
+     - 14.7 / 292.9
+     - 3.93
+     - 0.998 to 0.999
+   * - 85, 1.98, 1.98
+     - +277.3
+     - 14.6 / 291.9
+     - 2.66
+     - 0.991 to 0.996
+
+The row is met at every point, and the worst bit is now bit 9, whose node
+dips by 8 to 15 mV. The glitch at the tt, ss and ff corners is 1.26, 4.35
+and 4.22 pV-s (glitch bench at each corner's own point, extracted master
+array), so the glitch row stays met. On the unchanged driver the same
+points gave 4.33 pV-s at ss and 3.74 pV-s at ff, and the CI run at commit
+37129c6 gave 0.61 pV-s at tt. The settling at ss is 4.81 ns against 4.65 ns
+before (settling bench, -40 C, 1.62 V, extracted master array). ``make
+register-timing`` gives a driver delay of 0.592 ns, a clock to gate of
+2.158 ns with the late derate, and 3.425 ns from the last gate crossing to
+the band, so the budget's sum is 5.583 ns against its 5.7 ns. The crossing
+is now measured where the falling gate leaves VDDA, about 130 ps later than
+before, which moves that part of the delay from gate to band into clock to
+gate. The least headroom is unchanged at 20.62 mV (headroom bench, ss,
+85 C, VDDA 1.62 V, VDDD 1.98 V), since the driver does not change the
+static levels. The change was committed, and then replaced by the third
+attempt below.
+
+With the gates crossing at VDDA the current moves as the rising gate comes
+up, so the order of the two flop edges sets the glitch alone. Where the
+supplies are apart at -40 C, the gating stage's edge skew of 10 to 24 ps
+is no longer softened by the falling gate, and the glitch rose to 7.19 pV-s
+with VDDA low and 9.55 pV-s with VDDD low, against 2.21 and 6.20 pV-s on
+the unchanged driver (table below). The glitch goal is judged at the
+corners, where it is met.
+
+The third attempt keeps the gating and B stages as they were and takes the
+output PMOS from 12 to 20 um in four fingers, which lifts the crossing to
+0.85 to 0.93 of VDDA at ss, and places one ``sky130_fd_pr__cap_mim_m3_1`` of
+6 by 6 um for each master unit on its bit's current node in
+``flexsteer_core`` (76 fF nominal, 87 fF at the high capacitance corner,
+about a third of the first attempt's). The capacitor covers the part of the
+dip that the lower crossing leaves, and it is kept this small because it
+lengthens the settling. The figures are from the glitch bench at the eight
+points of the row (extracted master array, code 24).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temp (C), VDDA, VDDD (V)
+     - Least margin less dip (mV)
+     - Worst bit's dip / margin (mV)
+     - Glitch (pV-s)
+     - Crossing level
+   * - -40, 1.62, 1.62
+     - +118.5
+     - 9.5 / 128.0
+     - 4.16
+     - 0.90 to 0.93
+   * - -40, 1.62, 1.98
+     - +109.4
+     - 18.2 / 127.6
+     - 5.77
+     - 0.82 to 0.91
+   * - -40, 1.98, 1.62
+     - +444.1
+     - 6.5 / 450.6
+     - 7.15
+     - 0.94 to 0.97
+   * - -40, 1.98, 1.98
+     - +437.8
+     - 12.2 / 450.0
+     - 2.52
+     - 0.87 to 0.92
+   * - 85, 1.62, 1.62
+     - +28.3
+     - 0.6 / 28.9 (bit 3)
+     - 5.09
+     - 0.91 to 0.93
+   * - 85, 1.62, 1.98
+     - +20.0
+     - 16.8 / 36.8
+     - 3.79
+     - 0.85 to 0.91
+   * - 85, 1.98, 1.62
+     - +286.6
+     - 6.2 / 292.9
+     - 0.28
+     - 0.95 to 0.97
+   * - 85, 1.98, 1.98
+     - +279.7
+     - 12.2 / 291.9
+     - 0.85
+     - 0.89 to 0.92
+
+The row is met at every point. The worst bit is bit 8 except at 85 C with
+both supplies at 1.62 V, where the slave node of bit 3 leaves 28.3 mV and
+bit 8 leaves 28.5 mV. The glitch at the tt, ss and ff corners is 0.76, 4.16
+and 3.60 pV-s (glitch bench at each corner's own point, extracted master
+array). The settling at ss is 4.89 ns (settling bench, -40 C, 1.62 V,
+extracted master array). ``make register-timing`` gives a driver delay of
+0.471 ns, a clock to gate of 2.037 ns with the late derate, and 3.628 ns
+from the last gate crossing to the band, so the budget's sum is 5.664 ns
+against its 5.7 ns. The time from the last gate crossing to the band grew
+from 3.398 to 3.628 ns, most of it for the capacitors. The least headroom is
+unchanged at 20.62 mV (headroom bench, ss, 85 C, VDDA 1.62 V, VDDD 1.98 V).
+
+The glitch at the row's points is compared below (glitch bench, extracted
+master array, code 24). The figures of the unchanged driver at the points
+other than ss and ff come from development runs on copies of the same
+deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temp (C), VDDA, VDDD (V)
+     - Unchanged driver (pV-s)
+     - Second attempt (pV-s)
+     - Third attempt (pV-s)
+   * - -40, 1.62, 1.62 (ss corner)
+     - 4.33
+     - 4.35
+     - 4.16
+   * - -40, 1.62, 1.98
+     - 2.21
+     - 7.19
+     - 5.77
+   * - -40, 1.98, 1.62
+     - 6.20
+     - 9.55
+     - 7.15
+   * - -40, 1.98, 1.98
+     - 3.88
+     - 4.11
+     - 2.52
+   * - 85, 1.62, 1.62
+     - 3.39
+     - 3.79
+     - 5.09
+   * - 85, 1.62, 1.98
+     - 2.33
+     - 4.38
+     - 3.79
+   * - 85, 1.98, 1.62
+     - 0.98
+     - 3.93
+     - 0.28
+   * - 85, 1.98, 1.98
+     - 1.93
+     - 2.66
+     - 0.85
+   * - ff corner (85, 1.98, 1.98)
+     - 3.74
+     - 4.22
+     - 3.60
+
+Both attempts meet the row and keep the settling budget, the settling row
+and the headroom row. The third attempt was kept in place of the second. Its
+glitch at the ss and ff corners is below that of the unchanged driver, and
+its largest glitch at the row's points is 7.15 pV-s against 9.55 pV-s. With
+the crossing below VDDA the falling gate still takes part in the transfer
+of the current, so the flop's edge order moves the glitch less than when
+the rising gate alone moves it. The price is a thinner budget (36 ps left
+against 117 ps), a smaller dip margin (20.0 mV against 28.0 mV) and 31
+capacitors in the core. The glitch exceeds the 5 pV-s goal at three of the
+row's points, against one on the unchanged driver. None of them is a
+corner of the glitch row, which is met.
+
 Crossings of the specification's ranges
 ---------------------------------------
 

@@ -52,7 +52,7 @@ bias generator's servo are tied to VDDA for the same reason.
      - Its PMOS sets when the falling gate starts, and so the crossing level.
    * - Output
      - VDDA
-     - PMOS 12 (4 fingers) over two NMOS of 5 (2 fingers) in series
+     - PMOS 20 (4 fingers) over two NMOS of 5 (2 fingers) in series
      - Three-transistor inverter with a high threshold after Chin and Wu,
        "A 10-b 125-MHz CMOS digital-to-analog converter with
        threshold-voltage compensated current sources", section II.C and
@@ -80,8 +80,11 @@ CN stack) and of M14, which holds CN high against that stack until NQN has
 risen, set the 0 to 1 crossing against the 1 to 0 crossing.
 
 The fast rise and slow fall of the output stages, with the falling gate
-starting late, make the gates of a pair cross high, at 0.75 to 0.85 of VDDA
-in the glitch bench at tt, ss and ff.
+starting late, make the gates of a pair cross high, at 0.89 to 0.94 of VDDA
+at tt, 0.90 to 0.93 at ss and 0.91 to 0.94 at ff (glitch bench, extracted
+master array). Each master unit also has a MIM capacitor of 6 by 6 um on its
+bit's current node in ``flexsteer_core``, which holds the node while the
+gates cross (see the design notes).
 
 Equal loads
 ~~~~~~~~~~~
@@ -145,7 +148,9 @@ two crossing delays), the edge skew (a bit's 0 to 1 delay less its 1 to 0
 delay, where it is largest) and the crossing level as a share of VDDA. The
 runs below were made on copies of the benches with the trim pins at the code
 that the tester's procedure picks at each corner (16 at tt, 24 at ss, 7 at
-ff).
+ff). They were run with the output PMOS at 12 um and without the
+current-node capacitors. The glitch bench's figures on the present drivers
+are given in the design notes under Current-node dip.
 
 .. list-table:: Glitch bench
    :header-rows: 1
@@ -280,13 +285,10 @@ and the edge skew reaches -26.0 ps with VDDD low, where the glitch is
 4.04 pV-s against the 5 pV-s goal. Settling, function and stability were
 not run at the ss cases with the supplies apart.
 
-The crossing is too low for the master current nodes at ss with VDDA at
-1.62 V. With the gates crossing at 0.68 to 0.74 of VDDA, the cascode drains
-dip by 117 to 129 mV at 85 C and VDDD 1.98 V, against a static margin of
-36.7 mV (glitch bench, ss, extracted master array, code 24). A capacitor of
-0.29 pF for each master unit on its bit's current node held the dip inside
-the margin at every point of the row, but added 0.48 ns to the settling at
-ss (settling bench, extracted master array). An output stage that waits for
-the other gate to rise lifted the crossing to 0.88 to 0.92 of VDDA, at a
-glitch of 10 to 13 pV-s in development copies of the same deck (see the
-design notes). Neither was adopted.
+The current-node dip row is met at its eight points with the output PMOS
+at 20 um and a capacitor of 76 fF for each master unit on its current node,
+with 20.0 mV left at ss, 85 C, VDDA 1.62 V and VDDD 1.98 V (glitch bench,
+extracted master array). The settling budget's sum at ss is then 5.664 ns
+against its 5.7 ns. The glitch exceeds its 5 pV-s goal at three points of
+the row that are not corners of the glitch row, by up to 2.15 pV-s at -40 C
+with VDDD 0.36 V below VDDA (see the design notes).
