@@ -758,11 +758,11 @@ The row is met at every point. The worst bit is bit 8 except at 85 C with
 both supplies at 1.62 V, where the slave node of bit 3 leaves 28.3 mV and
 bit 8 leaves 28.5 mV. The glitch at the tt, ss and ff corners is 0.76, 4.16
 and 3.60 pV-s (glitch bench at each corner's own point, extracted master
-array). The settling at ss is 4.89 ns (settling bench, -40 C, 1.62 V,
-extracted master array). ``make register-timing`` gives a driver delay of
-0.471 ns, a clock to gate of 2.037 ns with the late derate, and 3.628 ns
-from the last gate crossing to the band, so the budget's sum is 5.664 ns
-against its 5.7 ns. The time from the last gate crossing to the band grew
+array). The settling is 4.45, 4.89 and 4.10 ns at tt, ss and ff (settling
+bench at each corner's own point, extracted master array). ``make
+register-timing`` gives a driver delay of 0.471 ns, a clock to gate of
+2.037 ns with the late derate, and 3.628 ns from the last gate crossing to
+the band, so the budget's sum is 5.664 ns against its 5.7 ns. The time from the last gate crossing to the band grew
 from 3.398 to 3.628 ns, most of it for the capacitors. The least headroom is
 unchanged at 20.62 mV (headroom bench, ss, 85 C, VDDA 1.62 V, VDDD 1.98 V).
 
@@ -824,8 +824,39 @@ of the current, so the flop's edge order moves the glitch less than when
 the rising gate alone moves it. The price is a thinner budget (36 ps left
 against 117 ps), a smaller dip margin (20.0 mV against 28.0 mV) and 31
 capacitors in the core. The glitch exceeds the 5 pV-s goal at three of the
-row's points, against one on the unchanged driver. None of them is a
+row's points at ss, against one on the unchanged driver. None of them is a
 corner of the glitch row, which is met.
+
+The row's points were also run at tt and ff with the third attempt (glitch
+bench, extracted master array). The dip leaves at least 78.0 mV at tt and
+149.8 mV at ff. At -40 C with VDDA at 1.62 V the glitch exceeds the goal at
+both corners, mostly on the 511 to 512 edge, as in the table below. The
+unchanged driver's figures come from development runs on copies of the same
+decks without the capacitors, except ff with both supplies at 1.62 V, which
+is the glitch bench's own run on the unchanged driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temp (C), VDDA, VDDD (V)
+     - Unchanged driver (pV-s)
+     - Third attempt (pV-s)
+   * - tt, -40, 1.62, 1.62
+     - 2.28
+     - 6.34
+   * - tt, -40, 1.62, 1.98
+     - 1.76
+     - 5.39
+   * - ff, -40, 1.62, 1.62
+     - 4.35
+     - 7.11
+   * - ff, -40, 1.62, 1.98
+     - 3.60
+     - 6.82
+
+At the other six points of each corner the third attempt's glitch is 0.90
+to 3.19 pV-s at tt and 0.27 to 3.89 pV-s at ff. The second attempt was not
+run at these points.
 
 Crossings of the specification's ranges
 ---------------------------------------

@@ -289,6 +289,7 @@ The current-node dip row is met at its eight points with the output PMOS
 at 20 um and a capacitor of 76 fF for each master unit on its current node,
 with 20.0 mV left at ss, 85 C, VDDA 1.62 V and VDDD 1.98 V (glitch bench,
 extracted master array). The settling budget's sum at ss is then 5.664 ns
-against its 5.7 ns. The glitch exceeds its 5 pV-s goal at three points of
-the row that are not corners of the glitch row, by up to 2.15 pV-s at -40 C
-with VDDD 0.36 V below VDDA (see the design notes).
+against its 5.7 ns. The glitch is met at the corners of its row, but it
+exceeds the 5 pV-s goal at seven of the dip row's points at tt, ss and ff,
+six of them at -40 C and six with VDDA at 1.62 V, with 7.15 pV-s at most
+(see the design notes).
