@@ -1305,6 +1305,132 @@ figures missed:
   switches were widened, the benches moved to the tester's code and the
   macro took the flow's register netlist (table above).
 
+The function, settling, glitch, start-up and model benches were run again
+at the nine cases on the drivers of the third current-node dip attempt
+(output PMOS of 20 um and a 76 fF capacitor for each master unit), on the
+tree of commit ac1bd3f, without mismatch, on the extracted master array at
+the tester's code, with each case's VDDD as an ``--at`` value. The trim and
+start-up offset benches were not run again. The trim bench reads full scale
+with the register in reset. The start-up offset bench read at most 1.8 us
+above the start-up bench on the earlier drivers (17.8 us at ``ff_rc_high``
+against the 20 us limit), and the start-up bench moved by 0.7 us at most
+with the new drivers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ss``
+     - ``ss_hot_low``
+     - ``ff_hot_low``
+     - ``tt_vdda_low``
+     - ``tt_vddd_low``
+     - ``ss_vdda_low``
+     - ``ss_vddd_low``
+     - ``ss_rc_low``
+     - ``ff_rc_high``
+   * - Code error (LSB), function
+     - 0.052
+     - 0.113
+     - 0.048
+     - 0.050
+     - 0.024
+     - 0.054
+     - 0.022
+     - 0.038
+     - 0.023
+   * - Supply current (mA), function
+     - 2.47
+     - 2.53
+     - 2.63
+     - 2.57
+     - 2.60
+     - 2.49
+     - 2.51
+     - 2.57
+     - 2.62
+   * - Settling / last gate to band (ns), settling
+     - 4.89 / 3.63
+     - 5.11 / 3.87
+     - 4.62 / 3.80
+     - 4.45 / 3.67
+     - 4.56 / 3.63
+     - 4.52 / 3.61
+     - 4.77 / 3.58
+     - 4.87 / 3.61
+     - 4.36 / 3.72
+   * - Glitch (pV-s), glitch
+     - 4.16
+     - **5.09**
+     - 3.77
+     - 3.93
+     - 1.01
+     - **5.77**
+     - **7.15**
+     - 4.83
+     - 3.55
+   * - Crossing level (of VDDA), glitch
+     - 0.90 to 0.93
+     - 0.91 to 0.93
+     - 0.93 to 0.96
+     - 0.85 to 0.92
+     - 0.95 to 0.97
+     - 0.82 to 0.91
+     - 0.94 to 0.97
+     - 0.90 to 0.93
+     - 0.91 to 0.94
+   * - Edge skew (ps), glitch
+     - -12.4
+     - 8.3
+     - 10.9
+     - 12.4
+     - -6.8
+     - 12.7
+     - -26.0
+     - -12.4
+     - 5.9
+   * - Current-node dip margin (mV), glitch
+     - 118.5
+     - 28.3
+     - 153.5
+     - 118.0
+     - 446.2
+     - 109.4
+     - 444.1
+     - 182.1
+     - 349.7
+   * - Start-up, worst ramp (us), startup
+     - 14.5
+     - 15.8
+     - 13.0
+     - 13.1
+     - 12.7
+     - 14.6
+     - 10.9
+     - 15.6
+     - 15.9
+   * - Model DNL / INL (LSB), model
+     - 0.010 / 0.014
+     - 0.040 / 0.060
+     - 0.013 / 0.018
+     - 0.010 / 0.015
+     - 0.010 / 0.013
+     - 0.010 / 0.014
+     - 0.010 / 0.013
+     - 0.009 / 0.014
+     - 0.006 / 0.010
+
+Every row was met at every case, the current-node dip included, with
+28.3 mV left at ``ss_hot_low``. Settling is slowest at ``ss_hot_low``,
+5.11 ns with 3.87 ns from the last gate crossing to the band, against 4.72
+and 3.49 ns on the earlier drivers. The settling budget's sum is held at the
+ss corner (-40 C), where it is 5.664 ns. The midscale glitch exceeds its
+5 pV-s goal at three cases (bold). At ``ss_vddd_low`` it reads 7.15 pV-s
+against 6.20 pV-s on the earlier drivers, at the same edge skew of
+-26 ps. With the gates crossing near VDDA, the step follows the rising gate
+alone, so the skew between a bit's two flop edges is no longer softened by
+the falling gate. The glitch misses are on the pending list.
+
 Mismatch records
 ----------------
 

@@ -388,8 +388,10 @@ of the plan for the repairs.
      - the glitch bench prints each bit's largest dip and its static
        Vds - Vdsat, and the own row current_node_dip holds the least
        difference at ss, -40 and 85 C, with each supply at each end. The
-       repair is open (design notes, Current-node dip)
-     - glitch bench, row current_node_dip (in the pending list)
+       output PMOS of each driver is 20 um, which lifts the crossing to
+       0.85 to 0.93 of VDDA at ss, and each master unit has a 6 by 6 um MIM
+       capacitor on its bit's current node (design notes, Current-node dip)
+     - glitch bench, row current_node_dip
    * - 38
      - The 1.9 ns clock-to-gate allowance was one split of the 6 ns settling
        budget, and it kept the flow's register netlist out of the macro,
@@ -397,7 +399,7 @@ of the plan for the repairs.
      - medium
      - the budget is the sum of the Liberty clock-to-gate time with the 5 %
        late derate and the settling bench's time from the last gate
-       crossing to the band at ss, within 5.7 ns (5.424 ns). The macro
+       crossing to the band at ss, within 5.7 ns. The macro
        simulates the flow's netlist, and the flow bench fails when the flow
        gives another
      - ``make register-timing``, the settling bench, row register_netlist

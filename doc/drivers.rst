@@ -255,41 +255,32 @@ repeated.
 
 The supply current at tt is 2.552 mA at code 16, of which 2.515 mA is VDDA
 and 0.037 mA VDDD (function bench), against 2.531 mA in the CI run at commit
-0bba70b. The drivers' gating, B and output
-stages draw from VDDA, so VDDD carries only the register, its clock buffer
-and the drivers' first two stages. The latest gate crossing at ss, 1.15 ns
-with the heavier switch gates, stays inside the 1.9 ns allowance from the
-clock pin to the switch gates. Note that
-ngspice's ss corner is faster than the kit's ss_n40C_1v60 Liberty figures
-for dfrbp_1, and the Liberty path was not checked here.
+0bba70b. The drivers' gating, B and output stages draw from VDDA, so VDDD
+carries only the register, its clock buffer and the drivers' first two
+stages. The register's and the drivers' share of the settling budget is
+timed by ``make register-timing`` (see the input register's chapter).
 
 Open issues
 -----------
 
-The glitch misses the 5 pV-s goal at ff by 0.04 pV-s since the output stack's
-re-division, and is met at tt and ss. It was met at the five crossing cases
-above before the re-division, and they have not been repeated. The bit-to-bit
-skew exceeds the 10 ps allowance at ss by 3.3 ps and at ff by 0.3 ps, at two
-of the crossing cases by 2 to 3 ps, and at ss with VDDD below VDDA by 16 ps.
-The edge skew, which is common to every bit, sets it. Most of it
-comes from the flop, whose QN falls 9.5 ps after its Q at ff, 85 C, 1.62 V
-and 10.0 ps before it at ss (glitch bench), so one set of driver sizes
-leaves -13.2 ps at ss and, before the re-division, +13.3 ps at ff, 85 C,
-1.62 V. The load skew is
-4.7 ps at most, at ss.
-
-The gating stage takes its inputs at VDDD level, so the crossing level and
-the edge skew still move with the difference of the supplies. At ss with
-the supplies 0.36 V apart the crossing falls to 0.61 of VDDA with VDDA low,
-and the edge skew reaches -26.0 ps with VDDD low, where the glitch is
-4.04 pV-s against the 5 pV-s goal. Settling, function and stability were
-not run at the ss cases with the supplies apart.
+The midscale glitch meets its 5 pV-s goal at the tt, ss and ff corners
+(0.76, 4.16 and 3.60 pV-s, glitch bench, extracted master array), but not
+at every point of the dip row or the crossing cases. It reads 7.15 pV-s at
+ss, -40 C, VDDA 1.98 V and VDDD 1.62 V, 5.77 pV-s at ss, -40 C with VDDA
+low, 5.09 pV-s at ss, 85 C, 1.62 V, and 6.34 and 7.11 pV-s at tt and ff at
+-40 C and 1.62 V on both supplies. With the gates crossing near VDDA the
+current follows the rising gate alone, so the edge skew between a bit's two
+flop edges reaches the output unsoftened. The edge skew is common to every
+bit and sets the bit-to-bit skew, 14.3 ps at ss and 6.7 ps at ff against
+the 10 ps allowance, and -26.0 ps at ss with VDDD 0.36 V below VDDA. Most
+of it comes from the flop, whose QN and Q fall about 10 ps apart, in
+opposite order at ss and ff. The gating stage takes its inputs at VDDD
+level, so the crossing level and the edge skew still move with the
+difference of the supplies.
 
 The current-node dip row is met at its eight points with the output PMOS
 at 20 um and a capacitor of 76 fF for each master unit on its current node,
 with 20.0 mV left at ss, 85 C, VDDA 1.62 V and VDDD 1.98 V (glitch bench,
 extracted master array). The settling budget's sum at ss is then 5.664 ns
-against its 5.7 ns. The glitch is met at the corners of its row, but it
-exceeds the 5 pV-s goal at seven of the dip row's points at tt, ss and ff,
-six of them at -40 C and six with VDDA at 1.62 V, with 7.15 pV-s at most
-(see the design notes).
+against its 5.7 ns, with 36 ps to spare (see the design notes, Current-node
+dip).

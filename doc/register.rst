@@ -207,10 +207,10 @@ the settling bench at ss on the extracted master array. Their sum must be
 Both simulations run at the ss corner's own temperature and supplies
 (-40 C, 1.62 V), at the trim code that the tester picks, without mismatch.
 The target fails when the sum exceeds 5.7 ns, or when either run left no
-figures. signoff sim ends non-zero there while the current-node dip row
-misses, so its exit status alone does not stop the target.
+figures. signoff sim also ends non-zero when a row of those runs misses, so
+its exit status alone does not stop the target.
 
-.. list-table:: Settling budget at the slow corner (``make register-timing``)
+.. list-table:: Settling budget at the slow corner (``make register-timing`` at commit ac1bd3f)
    :header-rows: 1
 
    * - Part
@@ -218,11 +218,11 @@ misses, so its exit status alone does not stop the target.
    * - Clock tree and flop, Liberty ss_n40C_1v60, with the 5 % derate
      - 1.566 ns (1.491 ns without it)
    * - Drivers, ngspice ss
-     - 0.460 ns
+     - 0.471 ns
    * - Last gate crossing to the band, settling bench at ss
-     - 3.398 ns
+     - 3.628 ns
    * - Sum
-     - 5.424 ns
+     - 5.664 ns
 
 ngspice's ss corner gives 0.677 ns from the CLK pin to the latest falling
 flop output, against 1.491 ns from the Liberty, so the transistor benches

@@ -50,37 +50,37 @@ xsw5_0 ub5 gp5 gn5 IOUTP IOUTN VSS flexsteer_switch
 * crossing at 0.85 to 0.9 of vdda it holds the node inside the cascode's
 * static margin at ss with vdda low. 6 um square is 76 ff nominal, 87 ff
 * at the high cap corner, kept small because it slows the settling
-xres9_0 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_1 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_2 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_3 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_4 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_5 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_6 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_7 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_8 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_9 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_10 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_11 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_12 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_13 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_14 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres9_15 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres8_0 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres8_1 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres8_2 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres8_3 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres8_4 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres8_5 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres8_6 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres8_7 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres7_0 ub7 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres7_1 ub7 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres7_2 ub7 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres7_3 ub7 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres6_0 ub6 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres6_1 ub6 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xres5_0 ub5 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_0 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_1 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_2 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_3 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_4 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_5 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_6 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_7 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_8 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_9 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_10 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_11 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_12 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_13 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_14 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap9_15 ub9 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap8_0 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap8_1 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap8_2 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap8_3 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap8_4 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap8_5 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap8_6 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap8_7 ub8 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap7_0 ub7 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap7_1 ub7 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap7_2 ub7 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap7_3 ub7 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap6_0 ub6 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap6_1 ub6 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcap5_0 ub5 VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * slave switches: bits 3 and 4 repeat the cell to run at bit 2's current
 * density, so their sub-units keep bit 2's Vds
