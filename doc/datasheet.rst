@@ -149,7 +149,7 @@ percent.
 
 .. begin electrical: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 37129c6.
+Written by ``doc/tables.py`` from the CI run at commit 864d502.
 
 .. list-table::
    :header-rows: 1
@@ -197,16 +197,16 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
    * - Full-scale settling to 0.5 LSB
      - tt, ss, ff
      -
-     - 4.168
-     - 4.549
+     - 4.449
+     - 4.886
      - ns
      - extraction
      - settling
    * - Glitch at midscale
      - tt, ss, ff
      -
-     - 0.6054
-     - 5.045
+     - 0.7612
+     - 4.159
      - pV-s
      - extraction
      - glitch
@@ -221,24 +221,24 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
    * - Supply current, both supplies, loads included
      - tt
      -
-     - 2.5509
-     - 2.5509
+     - 2.5805
+     - 2.5805
      - mA
      - extraction
      - function
    * - Code error, whole macro at 100 MS/s, typical
      - tt
      -
-     - 0.0237
-     - 0.0237
+     - 0.0259
+     - 0.0259
      - LSB
      - extraction
      - function
    * - Code error, whole macro at 100 MS/s
      - tt, ss, ff
      -
-     - 0.0237
-     - 0.0459
+     - 0.0259
+     - 0.0523
      - LSB
      - extraction
      - function
@@ -254,26 +254,50 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - tt, ss, ff at ramps of 100 ns, 10 us and 1 ms
      -
      -
-     - 14.52
+     - 14.53
      - us
      - extraction
      - startup
    * - Model INL against transistors
      - tt, 5 samples
      -
-     - 0.00473
-     - 0.005724
+     - 0.006126
+     - 0.007834
      - LSB
      - model
      - model
    * - SFDR at 4.9 MHz
      - tt, 5 samples
-     - 70.67
-     - 73.67
+     - 70.84
+     - 71.93
      -
      - dBc
      - model
      - model
+   * - Start-up with 3 sigma of the reference amplifier's offset, each sign
+     - tt, ss, ff at ramps of 100 ns, 10 us and 1 ms
+     -
+     -
+     - 15
+     - us
+     - extraction
+     - startup_offset
+   * - DNL of the model over all 1024 codes, without mismatch, every corner
+     - tt, ss, ff
+     -
+     - 0.00774
+     - 0.01104
+     - LSB
+     - model
+     - model
+   * - Least margin left on a midscale transition: each bit's static Vds - Vdsat of its cascode or slave device less its current node's largest dip, at the tester's code
+     - ss at 1.62 and 1.98 V, -40 and 85 C
+     - 19.96
+     -
+     -
+     - mV
+     - extraction
+     - glitch
    * - Least Vds - Vdsat of a bit 9 path and unit 0's slave path
      - tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C
      - 20.62
@@ -324,17 +348,17 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - linearity
    * - Full scale after the tester procedure, every sample
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
-     - 1.9829
-     - 1.9999
-     - 2.0182
+     - 1.9855
+     - 1.9998
+     - 2.0154
      - mA
      - extraction
      - trim
    * - Unrounded trim code, mean and 3 sigma
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
-     - 4.225
-     - 16.23
-     - 26.38
+     - 3.872
+     - 16.18
+     - 26.17
      - code
      - extraction
      - trim
@@ -346,22 +370,6 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - %
      - extraction
      - linearity
-   * - Start-up with 3 sigma of the reference amplifier's offset, each sign
-     - tt, ss, ff at ramps of 100 ns, 10 us and 1 ms
-     -
-     -
-     - 15
-     - us
-     - extraction
-     - startup_offset
-   * - DNL of the model over all 1024 codes, without mismatch, every corner
-     - tt, ss, ff
-     -
-     - 0.00774
-     - 0.01104
-     - LSB
-     - model
-     - model
    * - Unit current sigma over mean, analog configuration
      - ss, 30 samples
      -
@@ -386,7 +394,7 @@ capacitance.
 
 .. begin timing: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 37129c6.
+Written by ``doc/tables.py`` from the CI run at commit 864d502.
 
 .. list-table::
    :header-rows: 1
@@ -399,30 +407,30 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - Source
      - Bench
    * - Latest switch-gate crossing after the clock edge
-     - 0.7521
-     - 1.151
-     - 0.5857
+     - 0.8203
+     - 1.258
+     - 0.6352
      - ns
      - extraction
      - settling
    * - Bit-to-bit gate skew
-     - 3.15
-     - 13.3
-     - 10.31
+     - 2.72
+     - 14.29
+     - 6.72
      - ps
      - extraction
      - glitch
    * - 0 to 1 less 1 to 0 crossing delay, largest bit
-     - 2.52
-     - -13.19
-     - 7.81
+     - -1.7
+     - -12.43
+     - 5.91
      - ps
      - extraction
      - glitch
    * - Lowest gate crossing level, share of VDDA
-     - 0.738
-     - 0.706
-     - 0.77
+     - 0.894
+     - 0.895
+     - 0.91
      -
      - extraction
      - glitch
@@ -483,7 +491,7 @@ run folders at that corner.
 
 .. begin noise: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 37129c6.
+Written by ``doc/tables.py`` from the CI run at commit 864d502.
 
 .. list-table::
    :header-rows: 1
@@ -501,15 +509,15 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - uV
      - model, .noise
    * - Output noise at midscale, 0 to 50 MHz (.noise estimate)
-     - 30.89
-     - 28.87
-     - 32.34
+     - 30.9
+     - 28.88
+     - 32.35
      - uV
      - model, .noise
    * - SNR of the 4.9 MHz tone with that noise (.noise estimate)
-     - 60.32
-     - 60.39
-     - 60.57
+     - 60.09
+     - 59.92
+     - 60.47
      - dB
      - model, .noise
 
@@ -527,7 +535,7 @@ in the kit's Liberty.
 
 .. begin areas: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 37129c6 and the netlists.
+Written by ``doc/tables.py`` from the CI run at commit 864d502 and the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -548,13 +556,13 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6 and the netlists.
      - 640.9 um2
      - estimate, device area times 3.75
    * - drivers
-     - 412.9 um2
+     - 502.8 um2
      - estimate, device area times 3.75
    * - input register
-     - 295.3 um2
-     - estimate, 11 standard cells' Liberty area
+     - 608.1 um2
+     - estimate, 68 standard cells' Liberty area (LEF size for the taps)
    * - macro
-     - 3.174e5 um2
+     - 3.178e5 um2
      - estimate, sum of the above, without wiring between blocks
 
 .. end areas
@@ -644,7 +652,7 @@ still open, with their reasons, are listed in ``signoff/pending``.
 
 .. begin rows: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 37129c6.
+Written by ``doc/tables.py`` from the CI run at commit 864d502.
 
 .. list-table::
    :header-rows: 1
@@ -681,15 +689,15 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - extraction
    * - ``settling``
      - <= 6 ns
-     - 4.549 ns
+     - 4.886 ns
      - ss
      - met
      - extraction
    * - ``glitch``
      - <= 5 pV-s
-     - 5.045 pV-s
-     - ff
-     - missed (stretch)
+     - 4.159 pV-s
+     - ss
+     - met (stretch)
      - extraction
    * - ``rout``
      - >= 5 Mohm
@@ -699,19 +707,19 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - extraction
    * - ``supply_current``
      - <= 5.5 mA
-     - 2.5509 mA
+     - 2.5805 mA
      - tt
      - met
      - extraction
    * - ``function_typical``
      - <= 1 LSB
-     - 0.0237 LSB
+     - 0.0259 LSB
      - tt
      - met
      - extraction
    * - ``function``
      - <= 1 LSB
-     - 0.0459 LSB
+     - 0.0523 LSB
      - ss
      - met
      - extraction
@@ -723,19 +731,19 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - extraction
    * - ``startup``
      - <= 20 us
-     - 14.52 us
+     - 14.53 us
      - ss, ramp of 100 ns
      - met
      - extraction
    * - ``model_inl``
      - <= 0.15 LSB
-     - 0.005724 LSB
+     - 0.007834 LSB
      - tt, sample 5
      - met
      - model
    * - ``sfdr``
      - >= 60 dBc
-     - 70.67 dBc
+     - 70.84 dBc
      - tt, sample 4
      - met (stretch)
      - model
@@ -769,6 +777,24 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      -
      - measured (stretch)
      - layout (bounding box)
+   * - ``startup_offset``
+     - <= 20 us
+     - 15 us
+     - ss, ramp of 100 ns
+     - met
+     - extraction
+   * - ``model_dnl``
+     - <= 0.9 LSB
+     - 0.01104 LSB
+     - ff
+     - met
+     - model
+   * - ``current_node_dip``
+     - >= 0 mV
+     - 19.96 mV
+     - ss, 1.62 V, VDDD 1.98 V, 85 C
+     - met
+     - extraction
    * - ``headroom``
      - >= 0 mV
      - 20.62 mV
@@ -807,13 +833,13 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - extraction
    * - ``fs_trimmed_mismatch``
      - 1.98 to 2.02 mA
-     - 1.9829 to 2.0182 mA
+     - 1.9855 to 2.0154 mA
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
      - met
      - extraction
    * - ``trim_code_margin``
      - 0 to 31 code
-     - 4.225 to 26.38 code
+     - 3.872 to 26.17 code
      - tt, ss, ff at 1.8 V, 27 C, 30 samples
      - met
      - extraction
@@ -823,18 +849,12 @@ Written by ``doc/tables.py`` from the CI run at commit 37129c6.
      - ss, sigma/mean of 30 samples
      - met
      - extraction
-   * - ``startup_offset``
-     - <= 20 us
-     - 15 us
-     - ss, ramp of 100 ns
+   * - ``register_netlist``
+     - <= 0 lines
+     - 0 lines
+     - tt
      - met
-     - extraction
-   * - ``model_dnl``
-     - <= 0.9 LSB
-     - 0.01104 LSB
-     - ff
-     - met
-     - model
+     - OpenROAD flow
    * - ``unit_match``
      - <= 0.14 %
      - 0.0768 %

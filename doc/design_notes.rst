@@ -1640,11 +1640,40 @@ configurations SIGNOFF PASS in each run).
      - 838
      - 233
      - 19.60
+   * - 4694699
+     - the flow's register netlist in every macro deck, the current-node dip
+       row (eight glitch runs at ss)
+     - 1,550
+     - 334
+     - 34.07
+   * - 864d502
+     - the glitch deck ends at 51 instead of 61 ns, the own rows with the
+       longest runs queued first, drivers with 20 um output PMOS and a
+       current-node capacitor for each master unit
+     - 1,297
+     - 335
+     - 29.67
 
 The last two runs simulate the same decks, yet took 27.85 and 19.60
 minutes. Short development runs shared the machine during parts of the
 earlier three, which does not account for the whole difference, so the CI
 time is good to about a third.
+
+At commit 4694699 the runs were spread as below (CPU seconds from each run
+folder's first and last file, CI run at that commit): trim 2,284 over 105
+runs, glitch 2,147 over 11, linearity 1,910 over 120, start-up offset 1,224
+over 9, model 1,135 over 8, function 982 over 3, start-up 682 over 9,
+settling 557 over 3 and headroom 288 over 24. The models rows took 1,512 s
+against 1,425 s for that CPU time spread over eight cores, because the
+start-up offset and the model bench's corner runs were queued last. The
+glitch deck now ends one period after the step down, where the last glitch
+window ends. At ss, 85 C, VDDA 1.62 V, VDDD 1.98 V it gave 2.328 pV-s and
+-92.49 mV of dip margin against 2.33 pV-s and -92.48 mV with the longer
+deck (drivers of that commit). A sweep of the tester's three codes in one ``.dc``
+was also tried on a copy of a trim deck. Every point still ran dynamic gmin
+stepping, and the run took 22.8 against 21.8 s, so it was dropped. A
+function deck with steps of up to 500 ps ran in 226 against 253 s at tt
+(0.0234 against 0.0232 LSB) and was not adopted.
 
 Running the drawn array's configuration beside the models one gained 13 s
 in all, while the models rows took 216 s longer, so it was dropped. The

@@ -38,7 +38,7 @@ curves are in the datasheet.
 
 <!-- begin results: written by doc/tables.py, edit the generator and not this block -->
 
-Written by `doc/tables.py` from the CI run at commit 37129c6.
+Written by `doc/tables.py` from the CI run at commit 864d502.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -46,16 +46,16 @@ Written by `doc/tables.py` from the CI run at commit 37129c6.
 | Full scale, trim code held (trim bench) | 1.92 to 2.08 mA | 1.9518 to 2.0163 mA | tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C | extraction |
 | DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.3152 LSB | worst at tt, sample 16 | extraction |
 | Endpoint INL, worst of the mismatch run (linearity bench) | <= 1.5 LSB | 0.2015 LSB | worst at tt, sample 16 | extraction |
-| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.168 / 4.549 / 4.053 ns | tt / ss / ff | extraction |
-| Glitch at midscale (glitch bench) | <= 5 pV-s, stretch | 0.6054 / 3.707 / 5.045 pV-s | tt / ss / ff | extraction |
+| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.449 / 4.886 / 4.344 ns | tt / ss / ff | extraction |
+| Glitch at midscale (glitch bench) | <= 5 pV-s, stretch | 0.7612 / 4.159 / 3.604 pV-s | tt / ss / ff | extraction |
 | Master unit output resistance with its switch (rout bench) | >= 5 Mohm | 55.66 Mohm | worst at ss, 85 C | extraction |
-| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.5509 mA | tt | extraction |
-| Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.0237 LSB | tt | extraction |
-| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.0237 / 0.0459 / 0.0294 LSB | tt / ss / ff | extraction |
+| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.5805 mA | tt | extraction |
+| Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.0259 LSB | tt | extraction |
+| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.0259 / 0.0523 / 0.0322 LSB | tt / ss / ff | extraction |
 | Worst phase margin of the bias loops (stability bench) | >= 60 deg | 67.42 / 69.35 / 69.85 deg | tt / ss / ff | extraction |
-| Start-up, ramps of 100 ns, 10 us and 1 ms (startup bench) | <= 20 us | 14.52 us | worst at ss, ramp of 100 ns | extraction |
-| Model INL against transistors (model bench) | <= 0.15 LSB | 0.005724 LSB | worst at tt, sample 5 | model |
-| SFDR at 4.9 MHz (model bench) | >= 60 dBc, stretch | 70.67 dBc | worst at tt, sample 4 | model |
+| Start-up, ramps of 100 ns, 10 us and 1 ms (startup bench) | <= 20 us | 14.53 us | worst at ss, ramp of 100 ns | extraction |
+| Model INL against transistors (model bench) | <= 0.15 LSB | 0.007834 LSB | worst at tt, sample 5 | model |
+| SFDR at 4.9 MHz (model bench) | >= 60 dBc, stretch | 70.84 dBc | worst at tt, sample 4 | model |
 | Register bench failures (logic bench) | <= 0 errors | 0 errors | tt | RTL in Icarus |
 | Register outputs unknown after reset (logic bench) | <= 0 bits | 0 bits | tt | RTL in Icarus |
 | Register flow violations (flow bench) | <= 0 violations | 0 violations | tt | OpenROAD flow |
@@ -66,26 +66,29 @@ The project adds rows of its own, judged in the same run.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
+| Start-up with 3 sigma of the reference amplifier's offset, each sign (startup_offset bench) | <= 20 us | 15 us | worst at ss, ramp of 100 ns | extraction |
+| DNL of the model over all 1024 codes, without mismatch, every corner (model bench) | <= 0.9 LSB | 0.00774 / 0.009922 / 0.01104 LSB | tt / ss / ff | model |
+| Least margin left on a midscale transition: each bit's static Vds - Vdsat of its cascode or slave device less its current node's largest dip, at the tester's code (glitch bench) | >= 0 mV | 19.96 mV | worst at ss, 1.62 V, VDDD 1.98 V, 85 C | extraction |
 | Least Vds - Vdsat of a bit 9 path and unit 0's slave path (headroom bench) | >= 0 mV | 20.62 mV | worst at ss, 1.62 V, VDDD 1.98 V, 85 C | extraction |
 | Unit current after a DC sweep of both supplies up from zero (bias_sweep bench) | 0.7 to 1.3 of I_M | 0.9978 / 0.8764 / 1.156 of I_M | tt / ss / ff | extraction |
 | DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.3908 LSB | worst at ss, sample 16 | extraction |
 | Endpoint INL, worst of the mismatch run (linearity bench) | <= 1.5 LSB | 0.252 LSB | worst at ss, sample 16 | extraction |
 | DNL, worst of the mismatch run at 85 C (linearity bench) | <= 0.9 LSB | 0.2842 LSB | worst at ss, 85 C, sample 16 | extraction |
 | Endpoint INL, worst of the mismatch run at 85 C (linearity bench) | <= 1.5 LSB | 0.2144 LSB | worst at ss, 85 C, sample 16 | extraction |
-| Full scale after the tester procedure, every sample (trim bench) | 1.98 to 2.02 mA | 1.9829 to 2.0182 mA | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
-| Unrounded trim code, mean and 3 sigma (trim bench) | 0 to 31 code | 4.225 to 26.38 code | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
+| Full scale after the tester procedure, every sample (trim bench) | 1.98 to 2.02 mA | 1.9855 to 2.0154 mA | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
+| Unrounded trim code, mean and 3 sigma (trim bench) | 0 to 31 code | 3.872 to 26.17 code | tt, ss, ff at 1.8 V, 27 C, 30 samples | extraction |
 | Untrimmed full scale at code 16, sigma over mean (linearity bench) | <= 1.5 % | 0.938 % | worst at ss | extraction |
-| Start-up with 3 sigma of the reference amplifier's offset, each sign (startup_offset bench) | <= 20 us | 15 us | worst at ss, ramp of 100 ns | extraction |
-| DNL of the model over all 1024 codes, without mismatch, every corner (model bench) | <= 0.9 LSB | 0.00774 / 0.009922 / 0.01104 LSB | tt / ss / ff | model |
+| Lines of the register netlist that the macro simulates which differ from the flow's own netlist (flow bench) | <= 0 lines | 0 lines | tt | OpenROAD flow |
 | Unit current sigma over mean, analog configuration (array_match bench) | <= 0.14 % | 0.0768 % | worst at ss | extraction |
 
 <!-- end results -->
 
 Both configurations end SIGNOFF PASS in the CI run named above (`.ci/run` in
-a clean clone with an empty HOME, 27.9 minutes on this 8-core machine with
+a clean clone with an empty HOME, 29.7 minutes on this 8-core machine with
 eight simulations side by side; the design notes give the CPU time of each
-bench under Macro and benches). The midscale glitch, a stretch row, reads
-5.045 pV-s at ff (glitch bench, source: extraction), over its 5 pV-s goal, and
+bench under Macro and benches). The midscale glitch, a stretch row, is met
+at the three corners, but reads up to 7.15 pV-s at points off them (ss,
+-40 C, VDDA 1.98 V, VDDD 1.62 V, glitch bench, source: extraction), and
 is listed in `signoff/pending`. The master array's analog configuration is DRC
 clean, LVS matched (192 devices, 38 ports), and its planted fault (an open M2
 piece) is caught by LVS. In the models configuration every row is met, and
