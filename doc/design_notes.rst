@@ -1653,6 +1653,11 @@ configurations SIGNOFF PASS in each run).
      - 1,297
      - 335
      - 29.67
+   * - 27c9cac
+     - documents only, against the row above
+     - 1,678
+     - 369
+     - 36.73
 
 The last two runs simulate the same decks, yet took 27.85 and 19.60
 minutes. Short development runs shared the machine during parts of the
@@ -1674,6 +1679,13 @@ was also tried on a copy of a trim deck. Every point still ran dynamic gmin
 stepping, and the run took 22.8 against 21.8 s, so it was dropped. A
 function deck with steps of up to 500 ps ran in 226 against 253 s at tt
 (0.0234 against 0.0232 LSB) and was not adopted.
+
+The runs at commits 864d502 and 27c9cac simulated the same decks. In the
+second, every bench took about 20 % more CPU time than at commit 4694699
+(trim 2,740 against 2,284 s, linearity 2,298 against 1,910 s, start-up
+offset 1,616 against 1,224 s), including the DC benches that the drivers'
+change does not touch, so the machine ran slower in that run. CI time
+therefore lands on either side of the 30 minutes aimed at.
 
 Running the drawn array's configuration beside the models one gained 13 s
 in all, while the models rows took 216 s longer, so it was dropped. The

@@ -85,7 +85,8 @@ The project adds rows of its own, judged in the same run.
 
 Both configurations end SIGNOFF PASS in the CI run named above (`.ci/run` in
 a clean clone with an empty HOME, 29.7 minutes on this 8-core machine with
-eight simulations side by side; the design notes give the CPU time of each
+eight simulations side by side, and 36.7 minutes in a later run of the same
+decks, listed in `signoff/pending`; the design notes give the CPU time of each
 bench under Macro and benches). The midscale glitch, a stretch row, is met
 at the three corners, but reads up to 7.15 pV-s at points off them (ss,
 -40 C, VDDA 1.98 V, VDDD 1.62 V, glitch bench, source: extraction), and
