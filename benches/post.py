@@ -4,7 +4,6 @@ Usage: python3 benches/post.py function|settling|glitch|startup
 Reads the record in $SIGNOFF_DIR and prints "name = value" lines.
 """
 
-import functools
 import os
 import re
 import sys
@@ -69,13 +68,7 @@ NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
 
 
 def run_log():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    return _read(path, path.stat().st_mtime_ns)
-
-
-@functools.lru_cache(maxsize=4)
-def _read(path, stamp):
-    return path.read_text()
+    return (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text()
 
 
 def logged(name):

@@ -2030,6 +2030,12 @@ single buffer level for ten flops, so the macro's benches keep the hand
 netlist until the register's clock tree is built by hand or the allowance
 is revised. The item stays in the pending list.
 
+``make register-timing`` stopped as soon as the current-node dip row was
+added, because ``signoff sim`` also ends non-zero when a row of its runs
+misses, and the target took that for a failed run. It now reads the one run
+folder of each bench itself and fails only where a run left no figures
+(sum 5.664 ns at commit ac1bd3f).
+
 Error model bench
 -----------------
 

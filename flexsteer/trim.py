@@ -81,7 +81,7 @@ def fit(probes):
     code less the middle code.
     """
     line(probes)
-    (c0, f0), (c1, f1), (c2, f2) = _points(probes)
+    (c0, f0), (c1, f1), (c2, f2) = sorted(probes.items())
     low = math.log(f1 / f0) / (c1 - c0)
     high = math.log(f2 / f1) / (c2 - c1)
     curvature = (high - low) / (c2 - c0)

@@ -11,7 +11,7 @@ import curves  # noqa: E402
 import tables  # noqa: E402
 from flexsteer import measure as ms  # noqa: E402
 from flexsteer import stimulus as st  # noqa: E402
-from flexsteer.trim import fit_code, mirror_ratio  # noqa: E402
+from flexsteer.trim import fit_code, mirror_ratio, pick_code  # noqa: E402
 
 EXTRACTED = "* The cells of bench x\n* flexsteer_master_array, extracted by Magic\n"
 SCHEMATIC = "* The cells of bench x\n* flexsteer_master_array\n"
@@ -274,7 +274,7 @@ def test_waveform_curves(tmp_path):
 def trim_case(folder, spread):
     readings = {code: 2.0 * (1 + spread) * mirror_ratio(code) / mirror_ratio(16) for code in (4, 16, 28)}
     fitted = fit_code(readings)
-    picked = min(max(round(fitted), 0), 31)
+    picked = pick_code(readings)
     readings[picked] = 2.0 * (1 + spread) * mirror_ratio(picked) / mirror_ratio(16)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "trim_points.json").write_text(json.dumps({
