@@ -6,7 +6,10 @@ The register's clock-to-output comes from OpenSTA on the flow's routed
 netlist, its constraints and parasitics, at the kit's ss_n40C_1v60 Liberty
 with the flow's 5 % late derate. The drivers' delay comes from a glitch run
 at ss and the time from the last gate crossing to the band from a settling
-run at ss, each the one run folder under its bench's folder.
+run at ss, each the one run folder under its bench's folder. Each flop
+output's falling arrival is added to the delay of the drivers that act on
+that output, since the drivers hold back one output's edges more than the
+other's.
 """
 
 import os
@@ -56,16 +59,26 @@ def logged(text, name):
 
 
 def driver_delays(run_log):
-    """Gate crossing after the falling flop output of its bit, which the drivers act on."""
-    delays, register = [], []
+    """Gate crossing after the falling flop output of its bit, by the register's port of that output."""
+    delays, register = {}, []
     for name, (before, after) in TRANSITIONS.items():
         clock = logged(run_log, f"{name}clk")
         for bit in range(10):
             rising = (after >> bit) & 1 and not (before >> bit) & 1
-            falling_output = logged(run_log, f"{name}{'qn' if rising else 'q'}{bit}")
-            delays.append(logged(run_log, f"{name}{bit}") - falling_output)
+            output = "qn" if rising else "q"
+            falling_output = logged(run_log, f"{name}{output}{bit}")
+            port = f"{output.upper()}[{bit}]"
+            delays[port] = max(delays.get(port, 0.0), (logged(run_log, f"{name}{bit}") - falling_output) * 1e9)
             register.append(falling_output - clock)
-    return max(delays) * 1e9, max(register) * 1e9
+    return delays, max(register) * 1e9
+
+
+def clock_to_gate(arrivals, delays, derate):
+    """Latest gate crossing over the flop outputs, each output's falling arrival with its own drivers' delay."""
+    missing = [port for port in delays if (derate, "fall", port) not in arrivals]
+    if missing:
+        raise TimingError(f"no Liberty arrival for {', '.join(missing)}")
+    return max(arrivals[(derate, "fall", port)] + delay for port, delay in delays.items())
 
 
 def only_run(bench):
@@ -85,20 +98,20 @@ def slow_log(folder, name="run.log"):
 def main(results, glitch_bench, settling_bench, out):
     results, out = Path(results), Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    driver, register_ngspice = driver_delays(slow_log(only_run(glitch_bench)))
+    delays, register_ngspice = driver_delays(slow_log(only_run(glitch_bench)))
     gate_to_band = logged(slow_log(only_run(settling_bench), "post.log"), "gate_to_band_ns")
-    print(f"driver_delay_ns = {driver:.4f}")
+    print(f"driver_delay_ns = {max(delays.values()):.4f}")
     print(f"ngspice_clock_to_falling_output_ns = {register_ngspice:.4f}")
 
     arrivals = liberty_arrivals(results / "6_final.v", results / "6_final.sdc", results / "6_final.spef", out / "sta.log")
     falling = max(value for (derate, edge, _), value in arrivals.items() if derate == 1.0 and edge == "fall")
     any_edge = max(value for (derate, _, _), value in arrivals.items() if derate == 1.0)
-    derated = max(value for (derate, edge, _), value in arrivals.items() if derate == 1.05 and edge == "fall")
-    total = derated + driver + gate_to_band
+    derated = clock_to_gate(arrivals, delays, 1.05)
+    total = derated + gate_to_band
     print(f"liberty_clock_to_falling_output_ns = {falling:.4f}")
     print(f"liberty_clock_to_output_any_edge_ns = {any_edge:.4f}")
-    print(f"clock_to_gate_ns = {falling + driver:.4f}")
-    print(f"clock_to_gate_derated_ns = {derated + driver:.4f}")
+    print(f"clock_to_gate_ns = {clock_to_gate(arrivals, delays, 1.0):.4f}")
+    print(f"clock_to_gate_derated_ns = {derated:.4f}")
     print(f"gate_to_band_ns = {gate_to_band:.4f}")
     print(f"clock_to_band_ns = {total:.4f}")
     print(f"{'met' if total <= BUDGET_NS else 'missed'} against {BUDGET_NS} ns")

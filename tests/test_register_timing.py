@@ -21,3 +21,28 @@ def test_run_away_from_the_slow_corner_fails(tmp_path):
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
     with pytest.raises(timing.TimingError, match="not a run at the slow corner"):
         timing.slow_log(tmp_path)
+
+
+def test_each_output_takes_its_own_drivers_delay():
+    arrivals = {(1.05, "fall", "Q[0]"): 1.5, (1.05, "fall", "QN[0]"): 1.4}
+    assert timing.clock_to_gate(arrivals, {"Q[0]": 0.5, "QN[0]": 0.55}, 1.05) == pytest.approx(2.0)
+    assert timing.clock_to_gate(arrivals, {"Q[0]": 0.55, "QN[0]": 0.5}, 1.05) == pytest.approx(2.05)
+
+
+def test_output_without_arrival_fails():
+    with pytest.raises(timing.TimingError, match="no Liberty arrival for QN"):
+        timing.clock_to_gate({(1.05, "fall", "Q[0]"): 1.5}, {"Q[0]": 0.5, "QN[0]": 0.5}, 1.05)
+
+
+def test_driver_delays_by_port():
+    lines = []
+    for name in ("up", "down"):
+        lines.append(f"{name}clk = 1e-9")
+        for bit in range(10):
+            lines += [f"{name}{bit} = 3e-9", f"{name}q{bit} = 2.4e-9", f"{name}qn{bit} = 2.5e-9"]
+    delays, register = timing.driver_delays("\n".join(lines))
+    # bit 9 rises on the way up and every other bit on the way down, each on QN
+    assert delays["QN[9]"] == pytest.approx(0.5) and delays["Q[9]"] == pytest.approx(0.6)
+    assert delays["QN[0]"] == pytest.approx(0.5) and delays["Q[0]"] == pytest.approx(0.6)
+    assert len(delays) == 20
+    assert register == pytest.approx(1.5)
