@@ -858,6 +858,79 @@ At the other six points of each corner the third attempt's glitch is 0.90
 to 3.19 pV-s at tt and 0.27 to 3.89 pV-s at ff. The second attempt was not
 run at these points.
 
+Register cells from their layouts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drivers' gating stage had been balanced on dfrbp_1 as the kit's SPICE
+netlist gives it, without junction areas or wiring. Once the register's kit
+cells were simulated from the kit's layouts with capacitance extracted, a
+bit going 0 to 1 crossed its gates 25.1, 86.9 and 9.7 ps before a bit going
+1 to 0 at tt, ss and ff, and the midscale glitch rose to 11.10, 33.77 and
+5.81 pV-s (glitch bench, extracted master array, commit 0313301). The cause
+is in the flop. Q falls behind the slave latch's 0.42 um hvt pull-up, which
+has no counterpart on the path by which QN falls, so Q falls 12, 61 and 0 ps
+after QN at tt, ss and ff. The repair gives the QN input inverter an hvt
+PMOS on VDDD, which slows with the flop's own pull-up.
+
+The sizes were chosen on a development deck (the register from the layouts
+and ten drivers, each on 16 master switch pairs with an ideal current sink,
+outside the configuration), whose edge skew reads 1 to 5 ps above the glitch
+bench's. The table gives its mean edge skew over the ten bits at tt, ss and
+ff, then the glitch bench's figures where it was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Driver
+     - Result
+     - Cause and fix
+   * - M1 alone as an hvt PMOS of 0.84 um (0.42 um)
+     - Development deck -7.1 / -35.7 / +3.4 ps (+67.5 / +110.8 / +46.6 ps).
+       The 0 to 1 crossing fell to 0.70 of VDDA at ss.
+     - The slow NQN edge turns M15 on long before it switches the QND
+       inverter, so CN falls ahead of CP. Not adopted.
+   * - Two inverters added ahead of the QN input stage, the first with an
+       hvt PMOS
+     - Development deck +51.5 / +55.9 / +40.1 ps with a 0.42 um hvt PMOS,
+       and the 1 to 0 crossing 9 to 22 ps later.
+     - M14 and M12, which help the 1 to 0 edge once QN has risen, lost
+       their help. Not adopted.
+   * - CN pull-down held until CP is high (one NMOS more in the CN stack)
+     - Development deck +57.5 / +64.2 / +46.4 ps, crossing at 0.99 to 1.00
+       of VDDA on the 0 to 1 edge.
+     - GN waits for GP to reach VDDA. Not adopted.
+   * - Attempt 1: M1 hvt 0.6 um, QND inverter 0.42 / 1.26 um
+     - Glitch 2.54 / 11.34 / 3.69 pV-s, edge skew +4.4 / +12.8 / +4.4 ps,
+       bits 0 to 8 at +2.7 ps at ss.
+     - The glitch's symmetric part, the mean of its two transitions, is zero
+       near -8 ps of edge skew at ss and near 0 ps at tt and ff, so the QN
+       side was held back too long at ss. Not adopted.
+   * - Attempt 2: M1 hvt 0.65 um, QND inverter 0.42 / 1.26 um (adopted)
+     - Glitch 1.68 / 3.33 / 2.43 pV-s, edge skew -8.3 / -18.8 / -2.4 ps.
+       At the 24 points of tt, ss and ff at -40 and 85 C with each supply
+       at 1.62 and 1.98 V it reads 7.73 pV-s at ss, -40 C, VDDA 1.98 V,
+       VDDD 1.62 V, 6.23 pV-s at tt at the same point and 5.22 pV-s at ss,
+       85 C with the same supplies, and 1.18 to 4.93 pV-s elsewhere. The
+       least current-node margin is 22.8 mV, at ss, 85 C, VDDA 1.62 V,
+       VDDD 1.98 V (19.96 mV before).
+     - With VDDA 0.36 V above VDDD the 0 to 1 crossing comes 10 to 12 ps
+       earlier against the 1 to 0 crossing, so the glitch's symmetric part
+       grows by 3 to 6 pV-s. In the development deck most of it is in the
+       B stage, where BP follows the rise of CP through the M9 and M10 stack
+       faster than BN follows the rise of CN through M13.
+   * - Attempt 3: the CN pull-up as two 2.6 um PMOS in series, the upper one
+       always on, so that it copies the CP stack (and with it the CP
+       pull-down as a copy of the CN stack)
+     - Development deck: the shift of the edge skew at ss, -40 C from VDDA
+       1.62 V to 1.98 V fell from -12.1 to -9.2 ps (-9.3 ps), and the spread
+       over the nine points from 31.4 to 30.7 ps.
+     - Too small a share of the supplies' effect to meet the goal at the
+       three points. Not run on the benches, not adopted.
+
+The glitch row is met at the three corners, and the three points with VDDA
+above VDDD stay in the pending list with the figures of attempt 2.
+
 Crossings of the specification's ranges
 ---------------------------------------
 

@@ -34,12 +34,15 @@ bias generator's servo are tied to VDDA for the same reason.
      - Function
    * - Input
      - VDDD
-     - inverter 0.84 / 0.42 on QN (NQN) and on Q (NQ)
-     - The same small load on both flop outputs.
+     - inverter with an hvt PMOS, 0.65 / 0.42, on QN (NQN), and inverter
+       0.84 / 0.42 on Q (NQ)
+     - The hvt PMOS holds back the 0 to 1 edge as the flop holds back its
+       own 1 to 0 edge (see below).
    * - Second
      - VDDD
-     - inverter 0.84 / 0.42 on NQN (QND) and on NQ (QD)
-     - Delayed copies of QN and Q.
+     - inverter 0.42 / 1.26 on NQN (QND), and 0.84 / 0.42 on NQ (QD)
+     - Delayed copies of QN and Q. The low threshold on the QN side takes
+       the slow NQN edge early, so CP rises before CN falls.
    * - Gating
      - VDDA
      - CP: PMOS 2.6 in series (NQ, QND), NMOS 0.84 in parallel. CN: PMOS
@@ -73,11 +76,18 @@ case, extracted array, with the whole driver on VDDA).
 The gating stage makes both gates of a pair move on a falling flop output in
 both directions. On a 0 to 1 bit edge QN falls after Q rises, and it moves CP
 through QND and CN through NQN. On a 1 to 0 edge Q falls before QN rises, and
-it moves CP through NQ and CN through QD. Both falling flop edges come through
-NMOS pull-downs in dfrbp_1, so they track over the corners, while the rising
-edges do not. The sizes of M9 and M10 (the CP stack), of M15 and M16 (the
-CN stack) and of M14, which holds CN high against that stack until NQN has
-risen, set the 0 to 1 crossing against the 1 to 0 crossing.
+it moves CP through NQ and CN through QD. In dfrbp_1 the two falling edges do
+not take the same path. Q falls behind the slave latch's 0.42 um hvt pull-up,
+which charges the node that drives both outputs, while QN falls behind an
+NMOS stack and an inverter. Simulated from the kit's layout, Q therefore falls
+12 ps after QN at tt, 61 ps after at ss and together with it at ff, measured
+from CLK (glitch bench, extracted master array). The hvt PMOS of the QN input inverter is the same kind of
+device on the same supply, so the 0 to 1 edge waits for it by an amount that
+grows with the flop's own delay at the slow corner, in the cold and at low
+VDDD. Its width sets the 0 to 1 crossing against the 1 to 0 crossing. The
+sizes of M9 and M10 (the CP stack), of M15 and M16 (the CN stack) and of
+M14, which holds CN high against that stack until NQN has risen, set the
+crossing level.
 
 The fast rise and slow fall of the output stages, with the falling gate
 starting late, make the gates of a pair cross high, at 0.89 to 0.94 of VDDA

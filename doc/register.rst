@@ -197,10 +197,12 @@ the settling bench at ss on the extracted master array. Their sum must be
   OpenSTA on the routed netlist with the flow's final constraints (5 fF on
   every output, the CLK pin driven by a buf_2) and its extracted
   parasitics (``flow/clock_to_output.tcl``);
-- the drivers' delay at ss, the largest time from a bit's falling flop
-  output to the crossing of its switch gates, over every bit of both
+- the drivers' delay at ss, for each flop output the largest time from its
+  falling edge to the crossing of its bit's switch gates, over both
   midscale transitions of a glitch run at ss. The drivers act on the
-  falling output in both directions (see the drivers' chapter);
+  falling output in both directions and hold back a falling QN more than a
+  falling Q (see the drivers' chapter), so each output's Liberty arrival is
+  added to its own drivers' delay;
 - the largest time, over the settling bench's step up and step down at ss,
   from the last gate crossing of the step to its final exit from the band.
 
@@ -210,20 +212,28 @@ The target fails when the sum exceeds 5.7 ns, or when either run left no
 figures. signoff sim also ends non-zero when a row of those runs misses, so
 its exit status alone does not stop the target.
 
-.. list-table:: Settling budget at the slow corner (``make register-timing`` at commit ac1bd3f)
+.. list-table:: Settling budget at the slow corner (``make register-timing`` at commit 91b9191)
    :header-rows: 1
 
    * - Part
      - Value
-   * - Clock tree and flop, Liberty ss_n40C_1v60, with the 5 % derate
+   * - Clock tree and flop to a falling Q, Liberty ss_n40C_1v60, with the
+       5 % derate
      - 1.566 ns (1.491 ns without it)
-   * - Drivers, ngspice ss
-     - 0.471 ns
+   * - Drivers from a falling Q, ngspice ss
+     - 0.490 ns
+   * - Clock tree and flop to a falling QN, with the derate
+     - 1.451 ns
+   * - Drivers from a falling QN, ngspice ss
+     - 0.539 ns
+   * - CLK pin to the last switch gate, the later of the two paths
+     - 2.052 ns
    * - Last gate crossing to the band, settling bench at ss
-     - 3.628 ns
+     - 3.620 ns
    * - Sum
-     - 5.664 ns
+     - 5.673 ns
 
-ngspice's ss corner gives 0.677 ns from the CLK pin to the latest falling
-flop output, against 1.491 ns from the Liberty, so the transistor benches
-cannot show the register's share of the budget.
+ngspice's ss corner, with the register's cells from their layouts, gives
+1.125 ns from the CLK pin to the latest falling flop output, against
+1.491 ns from the Liberty, so the transistor benches cannot show the
+register's share of the budget.
