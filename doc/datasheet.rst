@@ -132,13 +132,14 @@ Electrical characteristics
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, high resistance and
 capacitance) and ff (1.98 V, 85 C, low resistance and capacitance), with
 VDDD equal to VDDA. In every bench the master array is its capacitance
-extraction from the Magic layout and the other blocks are schematics with
-junction areas and estimated wire loads (source: extraction). The error
-model's figures have the model as their source. Every figure that follows
-full scale is taken at the trim code that the tester's procedure picks for
-the simulated part and sample, as a shipped part runs. Without mismatch the
-procedure picks code 16 at tt, 24 at ss and 6 at ff (trim bench at 1.8 V and
-27 C, source: extraction).
+extraction from the Magic layout, the register's kit cells are simulated
+from the kit's own layouts with their capacitance extracted, and the other
+blocks are schematics with junction areas and estimated wire loads (source:
+extraction). The error model's figures have the model as their source. Every
+figure that follows full scale is taken at the trim code that the tester's
+procedure picks for the simulated part and sample, as a shipped part runs.
+Without mismatch the procedure picks code 16 at tt, 24 at ss and 6 at ff
+(trim bench at 1.8 V and 27 C, source: extraction).
 
 Min and Max are the least and greatest figure over every corner, condition
 and mismatch sample that the row was judged at, and each is given only where
@@ -149,7 +150,7 @@ percent.
 
 .. begin electrical: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 864d502.
+Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
 
 .. list-table::
    :header-rows: 1
@@ -197,16 +198,16 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
    * - Full-scale settling to 0.5 LSB
      - tt, ss, ff
      -
-     - 4.449
-     - 4.886
+     - 4.686
+     - 5.35
      - ns
      - extraction
      - settling
    * - Glitch at midscale
      - tt, ss, ff
      -
-     - 0.7612
-     - 4.159
+     - 1.681
+     - 3.329
      - pV-s
      - extraction
      - glitch
@@ -221,24 +222,24 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
    * - Supply current, both supplies, loads included
      - tt
      -
-     - 2.5805
-     - 2.5805
+     - 2.6119
+     - 2.6119
      - mA
      - extraction
      - function
    * - Code error, whole macro at 100 MS/s, typical
      - tt
      -
-     - 0.0259
-     - 0.0259
+     - 0.0263
+     - 0.0263
      - LSB
      - extraction
      - function
    * - Code error, whole macro at 100 MS/s
      - tt, ss, ff
      -
-     - 0.0259
-     - 0.0523
+     - 0.0263
+     - 0.0607
      - LSB
      - extraction
      - function
@@ -261,15 +262,15 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
    * - Model INL against transistors
      - tt, 5 samples
      -
-     - 0.006126
+     - 0.006119
      - 0.007834
      - LSB
      - model
      - model
    * - SFDR at 4.9 MHz
      - tt, 5 samples
-     - 70.84
-     - 71.93
+     - 66.19
+     - 67.88
      -
      - dBc
      - model
@@ -292,7 +293,7 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
      - model
    * - Least margin left on a midscale transition: each bit's static Vds - Vdsat of its cascode or slave device less its current node's largest dip, at the tester's code
      - ss at 1.62 and 1.98 V, -40 and 85 C
-     - 19.96
+     - 22.77
      -
      -
      - mV
@@ -394,7 +395,7 @@ capacitance.
 
 .. begin timing: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 864d502.
+Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
 
 .. list-table::
    :header-rows: 1
@@ -407,30 +408,30 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
      - Source
      - Bench
    * - Latest switch-gate crossing after the clock edge
-     - 0.8203
-     - 1.258
-     - 0.6352
+     - 1.057
+     - 1.729
+     - 0.7896
      - ns
      - extraction
      - settling
    * - Bit-to-bit gate skew
-     - 2.72
-     - 14.29
-     - 6.72
+     - 8.9
+     - 19.62
+     - 3.04
      - ps
      - extraction
      - glitch
    * - 0 to 1 less 1 to 0 crossing delay, largest bit
-     - -1.7
-     - -12.43
-     - 5.91
+     - -8.29
+     - -18.77
+     - -2.41
      - ps
      - extraction
      - glitch
    * - Lowest gate crossing level, share of VDDA
-     - 0.894
-     - 0.895
-     - 0.91
+     - 0.901
+     - 0.861
+     - 0.919
      -
      - extraction
      - glitch
@@ -491,7 +492,7 @@ run folders at that corner.
 
 .. begin noise: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 864d502.
+Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
 
 .. list-table::
    :header-rows: 1
@@ -515,9 +516,9 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
      - uV
      - model, .noise
    * - SNR of the 4.9 MHz tone with that noise (.noise estimate)
-     - 60.09
-     - 59.92
-     - 60.47
+     - 59.35
+     - 53.31
+     - 60.58
      - dB
      - model, .noise
 
@@ -535,7 +536,7 @@ in the kit's Liberty.
 
 .. begin areas: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 864d502 and the netlists.
+Written by ``doc/tables.py`` from the CI run at commit f55b1bd and the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -556,7 +557,7 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502 and the netlists.
      - 640.9 um2
      - estimate, device area times 3.75
    * - drivers
-     - 502.8 um2
+     - 504.1 um2
      - estimate, device area times 3.75
    * - input register
      - 608.1 um2
@@ -652,7 +653,7 @@ still open, with their reasons, are listed in ``signoff/pending``.
 
 .. begin rows: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit 864d502.
+Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
 
 .. list-table::
    :header-rows: 1
@@ -689,13 +690,13 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
      - extraction
    * - ``settling``
      - <= 6 ns
-     - 4.886 ns
+     - 5.35 ns
      - ss
      - met
      - extraction
    * - ``glitch``
      - <= 5 pV-s
-     - 4.159 pV-s
+     - 3.329 pV-s
      - ss
      - met (stretch)
      - extraction
@@ -707,19 +708,19 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
      - extraction
    * - ``supply_current``
      - <= 5.5 mA
-     - 2.5805 mA
+     - 2.6119 mA
      - tt
      - met
      - extraction
    * - ``function_typical``
      - <= 1 LSB
-     - 0.0259 LSB
+     - 0.0263 LSB
      - tt
      - met
      - extraction
    * - ``function``
      - <= 1 LSB
-     - 0.0523 LSB
+     - 0.0607 LSB
      - ss
      - met
      - extraction
@@ -743,8 +744,8 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
      - model
    * - ``sfdr``
      - >= 60 dBc
-     - 70.84 dBc
-     - tt, sample 4
+     - 66.19 dBc
+     - tt, sample 1
      - met (stretch)
      - model
    * - ``logic_bench``
@@ -791,7 +792,7 @@ Written by ``doc/tables.py`` from the CI run at commit 864d502.
      - model
    * - ``current_node_dip``
      - >= 0 mV
-     - 19.96 mV
+     - 22.77 mV
      - ss, 1.62 V, VDDD 1.98 V, 85 C
      - met
      - extraction
