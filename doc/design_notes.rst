@@ -939,7 +939,7 @@ the drivers before the switch-gate level moved to VDDA and the extracted
 master array (bias generator, slave array, switches and register as
 schematics). The target now also holds ``ss_vdda_low`` and
 ``ss_vddd_low``, which have been run only on the glitch and headroom
-benches, and the whole target has not been run on the present drivers. The cases are ss at -40 C and
+benches, and the whole target has not been run on the drivers that followed. The cases are ss at -40 C and
 1.62 V, ff at 85 C and 1.62 V, tt with VDDA at 1.62 V and VDDD at 1.98 V and
 the other way round, ss transistors with low resistance and capacitance
 (-40 C, 1.62 V), and ff transistors with high resistance and capacitance
@@ -1078,7 +1078,7 @@ Three figures missed in that run:
   stretch goal, by an edge skew of 18.6 ps common to every bit.
 
 The last two were mended afterwards by the drivers' supply split and the
-narrower M14 (see the drivers' notes above). On the present driver each of
+narrower M14 (see the drivers' notes above). On that driver each of
 the following was run once at its case alone, without mismatch, on the
 extracted master array.
 
@@ -1124,12 +1124,12 @@ extracted master array.
 
 The ss cases with the supplies apart are VDDA at 1.62 V with VDDD at 1.98 V
 and the other way round, at -40 C with high resistance and capacitance. The
-other rows of the first table were not run again on the present driver. At
+other rows of the first table were not run again on that driver. At
 ff, 85 C and 1.62 V both supplies are equal, so the headroom bench sees the
 same circuit as before (58.8 mV).
 
-On the present circuit
-~~~~~~~~~~~~~~~~~~~~~~
+Before the register's cells came from their layouts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make crossings`` now runs each case with its own temperature and VDDA as
 ``--at`` values, so that a row's own points do not multiply it, and it holds
@@ -1139,7 +1139,7 @@ row ran at both VDDD levels and the table gives the lower. The benches
 without drivers were run at all nine cases with
 ``CROSSING_BENCHES="linearity rout stability headroom bias_sweep"``, without
 mismatch, on the extracted master array at the tester's code, on the tree of
-commit a6bf173 (whose driver is the present one). Every row was met. The
+commit a6bf173 (whose driver was then the committed one). Every row was met. The
 benches with drivers were run afterwards, as described below the table.
 
 .. list-table::
@@ -1589,8 +1589,8 @@ user CPU, before the model bench's sweep was made faster.
 
 Before the drivers' supply split the mean less 3 sigma of SFDR at ss fell
 below the 60 dBc stretch goal, set by the model's midscale glitch term
-(error model, Dynamic terms). With the smaller glitch of the present drivers
-it is 60.45 dBc.
+(error model, Dynamic terms). With the smaller glitch of the drivers after
+the split it was 60.45 dBc.
 
 Macro and benches
 -----------------
@@ -1731,11 +1731,20 @@ configurations SIGNOFF PASS in each run).
      - 1,678
      - 369
      - 36.73
+   * - f55b1bd
+     - the register's kit cells from their layouts, drivers with an hvt
+       PMOS on the QN input
+     - 1,034
+     - 238
+     - 23.37
 
-The last two runs simulate the same decks, yet took 27.85 and 19.60
-minutes. Short development runs shared the machine during parts of the
-earlier three, which does not account for the whole difference, so the CI
-time is good to about a third.
+The run at commit f55b1bd printed its CPU time, 8,898 s (8,427 s user and
+471 s system, children included), against the 7,000 s that would keep CI
+inside 120 minutes on a 2-core machine. The runs at commits 37129c6 and
+7620e52 simulate the same decks, yet took 27.85 and 19.60 minutes. Short
+development runs shared the machine during parts of the earlier three,
+which does not account for the whole difference, so the CI time is good to
+about a third.
 
 At commit 4694699 the runs were spread as below (CPU seconds from each run
 folder's first and last file, CI run at that commit): trim 2,284 over 105

@@ -11,7 +11,8 @@ array, 25 to 27 from building the input register's RTL, its flow and
 the datasheet, and 28 and 29 from the crossings of the specification's ranges.
 Findings 30 to 33, 37 and 38 came from the review of the drawn array, the
 model, the register and the datasheet, and 34 to 36 and 39 from the review
-of the plan for the repairs.
+of the plan for the repairs. Finding 49 came from glitch runs with the
+register's kit cells simulated from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +413,9 @@ of the plan for the repairs.
        hot and cold. The slave bits' dips of 7 to 14 mV stay inside their
        margins of 29 to 170 mV at every point
      - glitch bench, row current_node_dip
+   * - 49
+     - The kit cells' schematics hid Q falling 61 ps after QN at ss. From
+       their layouts the glitch read 11.1 / 33.8 / 5.8 pV-s at tt / ss / ff.
+     - medium
+     - cells from their layouts, an hvt PMOS in the QN input inverter
+     - glitch bench

@@ -79,19 +79,19 @@ through QND and CN through NQN. On a 1 to 0 edge Q falls before QN rises, and
 it moves CP through NQ and CN through QD. In dfrbp_1 the two falling edges do
 not take the same path. Q falls behind the slave latch's 0.42 um hvt pull-up,
 which charges the node that drives both outputs, while QN falls behind an
-NMOS stack and an inverter. Simulated from the kit's layout, Q therefore falls
-12 ps after QN at tt, 61 ps after at ss and together with it at ff, measured
-from CLK (glitch bench, extracted master array). The hvt PMOS of the QN input inverter is the same kind of
-device on the same supply, so the 0 to 1 edge waits for it by an amount that
-grows with the flop's own delay at the slow corner, in the cold and at low
-VDDD. Its width sets the 0 to 1 crossing against the 1 to 0 crossing. The
-sizes of M9 and M10 (the CP stack), of M15 and M16 (the CN stack) and of
-M14, which holds CN high against that stack until NQN has risen, set the
-crossing level.
+NMOS stack and an inverter. Simulated from the kit's layout, Q therefore
+falls 12 ps after QN at tt, 61 ps after at ss and together with it at ff,
+measured from CLK (glitch bench, extracted master array). The QN input
+inverter takes an hvt PMOS of the same kind on the same supply, so the 0 to
+1 edge is held back by a delay that grows, as the flop's does, at the slow
+corner, in the cold and at low VDDD. Its width sets the 0 to 1 crossing
+against the 1 to 0 crossing. The sizes of M9 and M10 (the CP stack), of M15
+and M16 (the CN stack) and of M14, which holds CN high against that stack
+until NQN has risen, set the crossing level.
 
 The fast rise and slow fall of the output stages, with the falling gate
-starting late, make the gates of a pair cross high, at 0.89 to 0.94 of VDDA
-at tt, 0.90 to 0.93 at ss and 0.91 to 0.94 at ff (glitch bench, extracted
+starting late, make the gates of a pair cross high, at 0.90 to 0.93 of VDDA
+at tt, 0.86 to 0.91 at ss and 0.92 to 0.94 at ff (glitch bench, extracted
 master array). Each master unit also has a MIM capacitor of 6 by 6 um on its
 bit's current node in ``flexsteer_core``, which holds the node while the
 gates cross (see the design notes).
@@ -150,19 +150,17 @@ notes).
 Results
 -------
 
-The figures come from the glitch, settling and function benches of the models
-configuration, on the extracted master array without mismatch (source:
-extraction). The glitch bench steps 511 to 512 and back and prints the crossing
-of every pair, the load skew (the spread over the bits of the mean of a bit's
-two crossing delays), the edge skew (a bit's 0 to 1 delay less its 1 to 0
-delay, where it is largest) and the crossing level as a share of VDDA. The
-runs below were made on copies of the benches with the trim pins at the code
-that the tester's procedure picks at each corner (16 at tt, 24 at ss, 7 at
-ff). They were run with the output PMOS at 12 um and without the
-current-node capacitors. The glitch bench's figures on the present drivers
-are given in the design notes under Current-node dip.
+The figures come from the glitch bench of the models configuration, on the
+extracted master array without mismatch, with the register's kit cells
+simulated from their layouts (source: extraction), at the trim code that the
+tester's procedure picks (16 at tt, 24 at ss, 6 at ff). The glitch bench
+steps 511 to 512 and back and prints the crossing of every pair, the
+bit-to-bit skew, the load skew (the spread over the bits of the mean of a
+bit's two crossing delays), the edge skew (a bit's 0 to 1 delay less its 1
+to 0 delay, where it is largest) and the crossing level as a share of VDDA.
+Settling, code error and supply current are in the datasheet.
 
-.. list-table:: Glitch bench
+.. list-table:: Glitch bench at the corners, drivers of commit 295a805
    :header-rows: 1
 
    * - Corner
@@ -171,126 +169,69 @@ are given in the design notes under Current-node dip.
      - Load skew (ps)
      - Edge skew (ps)
      - Crossing level
-   * - tt, 1.8 V, 27 C, code 16
-     - +0.58 / -0.53
-     - 3.2
+   * - tt, 1.8 V, 27 C
+     - -0.00 / +1.68
+     - 8.9
+     - 3.6
+     - -8.3
+     - 0.90 to 0.93
+   * - ss, 1.62 V, -40 C
+     - -3.02 / +3.33
+     - 19.6
+     - 6.0
+     - -18.8
+     - 0.86 to 0.91
+   * - ff, 1.98 V, 85 C
+     - +1.27 / -2.43
      - 3.0
-     - +2.5
-     - 0.74 to 0.80
-   * - ss, 1.62 V, -40 C, code 24
-     - +0.26 / +3.72
-     - 13.3
-     - 4.7
-     - -13.2
-     - 0.71 to 0.74
-   * - ff, 1.98 V, 85 C, code 7
-     - -0.13 / -5.04
-     - 10.3
-     - 3.3
-     - +7.8
-     - 0.77 to 0.81
+     - 2.9
+     - -2.4
+     - 0.92 to 0.94
 
-The same runs on the switches before the output stack's re-division (2.75 um
-on every bit, 11 dummy pairs on bits 0 to 5) gave -0.48 / +0.72, -1.73 / +4.06
-and -1.44 / -3.54 pV-s. The wider switches move the antisymmetric part of the
-glitch, which follows the gate-to-drain coupling of the switches of bits 0 to
-8 less that of bit 9 (see the design notes), so it eased ss and raised ff
-over the 5 pV-s goal by 0.04 pV-s. At code 16, where the committed benches
-still run, the glitch bench gives 3.29 pV-s at ss and 5.20 pV-s at ff. The
-heavier gates also lowered the crossing by 0.02 to 0.04 of VDDA.
+The edge skew is common to bits 0 to 8, and bit 9 reads 3 to 10 ps more
+positive. The mean of the glitch's two transitions is zero near -8 ps of
+edge skew at ss and near 0 ps at tt and ff, so the QN input inverter was
+sized on the glitch rather than on the edge skew (see the design notes,
+Register cells from their layouts).
 
-The crossing cases below were run alone with the crossings configuration on
-the switches before the re-division, at trim code 16, and have not been
-repeated.
+Each corner was also run at -40 and 85 C with each supply at 1.62 and
+1.98 V (24 points, outside CI). The table gives the largest glitch of each
+corner's eight points.
 
-.. list-table:: Glitch bench at the crossing cases, before the re-division
+.. list-table:: Glitch bench off the corners, drivers of commit 295a805
    :header-rows: 1
 
    * - Corner
-     - Glitch up / down (pV-s)
-     - Bit-to-bit skew (ps)
-     - Load skew (ps)
-     - Edge skew (ps)
-     - Crossing level
-   * - ff, 1.62 V, 85 C
-     - -4.37 / -4.06
-     - 12.9
-     - 1.4
-     - +13.3
-     - 0.81 to 0.87
-   * - tt, VDDA 1.62 V, VDDD 1.98 V
-     - -3.26 / -0.55
-     - 12.1
-     - 1.2
-     - +12.8
-     - 0.67 to 0.78
-   * - tt, VDDA 1.98 V, VDDD 1.62 V
-     - +1.24 / +1.30
-     - 7.0
-     - 2.0
-     - -7.0
-     - 0.86 to 0.90
-   * - ss, VDDA 1.62 V, VDDD 1.98 V, -40 C
-     - -3.80 / +2.28
-     - 7.9
-     - 1.2
-     - +10.0
-     - 0.61 to 0.73
-   * - ss, VDDA 1.98 V, VDDD 1.62 V, -40 C
-     - +3.27 / +4.04
-     - 25.9
-     - 2.0
-     - -26.0
-     - 0.83 to 0.91
+     - Largest glitch (pV-s)
+     - At temp, VDDA, VDDD
+     - Edge skew there (ps)
+   * - tt
+     - 6.23
+     - -40 C, 1.98 V, 1.62 V
+     - -21.6
+   * - ss
+     - 7.73
+     - -40 C, 1.98 V, 1.62 V
+     - -30.5
+   * - ff
+     - 4.49
+     - -40 C, 1.62 V, 1.98 V
+     - +3.1
 
-.. list-table:: Settling and function benches
-   :header-rows: 1
-
-   * - Corner
-     - Settling (ns)
-     - Latest gate crossing after the clock edge (ns)
-     - Code error (LSB)
-   * - tt, code 16
-     - 4.17
-     - 0.75
-     - 0.025
-   * - ss, code 24
-     - 4.55
-     - 1.15
-     - 0.047
-   * - ff, code 7
-     - 4.05
-     - 0.59
-     - 0.029
-
-The supply current at tt is 2.552 mA at code 16, of which 2.515 mA is VDDA
-and 0.037 mA VDDD (function bench), against 2.531 mA in the CI run at commit
-0bba70b. The drivers' gating, B and output stages draw from VDDA, so VDDD
-carries only the register, its clock buffer and the drivers' first two
-stages. The register's and the drivers' share of the settling budget is
-timed by ``make register-timing`` (see the input register's chapter).
+With VDDA 0.36 V above VDDD the 0 to 1 crossing comes 10 to 12 ps earlier
+against the 1 to 0 crossing than with equal supplies. In the development
+deck most of it is in the B stage, where BP follows the rise of CP through
+the M9 and M10 stack faster than BN follows the rise of CN through M13. The
+least current-node margin over the
+24 points is 22.8 mV, at ss, 85 C, VDDA 1.62 V, VDDD 1.98 V.
 
 Open issues
 -----------
 
-The midscale glitch meets its 5 pV-s goal at the tt, ss and ff corners
-(0.76, 4.16 and 3.60 pV-s, glitch bench, extracted master array), but not
-at every point of the dip row or the crossing cases. It reads 7.15 pV-s at
-ss, -40 C, VDDA 1.98 V and VDDD 1.62 V, 5.77 pV-s at ss, -40 C with VDDA
-low, 5.09 pV-s at ss, 85 C, 1.62 V, and 6.34 and 7.11 pV-s at tt and ff at
--40 C and 1.62 V on both supplies. With the gates crossing near VDDA the
-current follows the rising gate alone, so the edge skew between a bit's two
-flop edges reaches the output unsoftened. The edge skew is common to every
-bit and sets the bit-to-bit skew, 14.3 ps at ss and 6.7 ps at ff against
-the 10 ps allowance, and -26.0 ps at ss with VDDD 0.36 V below VDDA. Most
-of it comes from the flop, whose QN and Q fall about 10 ps apart, in
-opposite order at ss and ff. The gating stage takes its inputs at VDDD
-level, so the crossing level and the edge skew still move with the
-difference of the supplies.
-
-The current-node dip row is met at its eight points with the output PMOS
-at 20 um and a capacitor of 76 fF for each master unit on its current node,
-with 20.0 mV left at ss, 85 C, VDDA 1.62 V and VDDD 1.98 V (glitch bench,
-extracted master array). The settling budget's sum at ss is then 5.664 ns
-against its 5.7 ns, with 36 ps to spare (see the design notes, Current-node
-dip).
+The midscale glitch misses its 5 pV-s goal at three points with VDDA above
+VDDD: 7.73 pV-s at ss, -40 C, 6.23 pV-s at tt, -40 C and 5.22 pV-s at ss,
+85 C, each with VDDA at 1.98 V and VDDD at 1.62 V (glitch bench, extracted
+master array). The gating stage takes its inputs at VDDD level, so the edge
+skew still moves with the difference of the supplies. The architecture's
+latch in each driver, clocked on VDDA from the CLK falling edge, is not
+built. Both are listed in ``signoff/pending``.

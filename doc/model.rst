@@ -172,47 +172,53 @@ while ``inl_error_lsb`` stayed at 0.0044 LSB.
 Results
 -------
 
-Model bench, ``signoff sim signoff/flexsteer.toml model --samples 0``, one
-run at each corner with no mismatch, master array extracted and the other
-blocks schematic (source: model for DNL, INL, SFDR and SNR, extraction for
-the rest). Noise figures are .noise estimates.
+Model bench in the CI run at commit f55b1bd, one run at each corner with no
+mismatch, master array extracted and the other blocks schematic (source:
+model for DNL, INL, SFDR and SNR, extraction for the rest). Noise figures
+are .noise estimates.
 
 ============================== ========== ========== ==========
 Figure                         tt         ss         ff
 ============================== ========== ========== ==========
-model INL error (LSB)          0.0043     0.0066     0.0049
-DNL (LSB)                      0.053      0.098      0.044
-INL (LSB)                      0.030      0.054      0.026
-SFDR (dBc)                     71.3       65.4       72.9
-SNR estimate (dB)              60.5       59.1       60.7
-noise at 1023 (uV rms)         134.9      128.2      144.5
-noise at 512 (uV rms)          30.8       28.2       33.1
-full scale (mA)                1.9545     1.7174     2.2605
-bit 9 unit rout (Mohm)         571        434        453
-step delay (ns)                0.398      0.611      0.310
-time constant (ns)             0.410      0.383      0.415
-glitch into 512 (pV-s)         -3.57      -8.30      -2.92
-glitch out of 512 (pV-s)       -7.44      -10.79     -7.65
+model INL error (LSB)          0.0037     0.0064     0.0039
+DNL (LSB)                      0.0077     0.0099     0.0110
+INL (LSB)                      0.0117     0.0138     0.0142
+SFDR (dBc)                     67.5       55.8       72.6
+SNR estimate (dB)              59.8       53.3       60.6
+noise at 1023 (uV rms)         137.4      141.0      136.3
+noise at 512 (uV rms)          30.8       28.9       32.3
+full scale (mA)                1.9956     1.9518     2.0163
+bit 9 unit rout (Mohm)         567        437        401
+step delay (ns)                0.467      0.749      0.362
+time constant (ns)             0.438      0.438      0.438
+glitch into 512 (pV-s)         -6.87      -31.49     -2.00
+glitch out of 512 (pV-s)       -10.49     -34.14     -7.83
 ============================== ========== ========== ==========
 
-The glitch term sets SFDR. With both glitch areas set to zero, the ss run's
-own curve gives 82.4 dBc (the same run's files evaluated again). Both
-midscale glitches are negative, so they repeat at twice the tone's frequency,
-and the largest spurs are its even harmonics (9.79 MHz at -65.4 dBc at ss).
+The glitch term sets SFDR, and at ss it misses the 60 dBc stretch goal,
+which the sfdr row judges at tt only. The bench drives every Q and QN
+through a buf_2 with coincident edges, while the drivers' QN input inverter
+holds back the 0 to 1 edge to match the flop's late Q edge (drivers
+chapter). Without the flop the 0 to 1 crossings come late, so the bench's
+midscale glitch at ss reads -31.5 and -34.1 pV-s, against -3.02 and
++3.33 pV-s from the glitch bench on the whole macro. The model's dynamic
+terms are listed in ``signoff/pending`` until the bench drives its core
+through the register as the macro does. Both midscale glitches are
+negative, so they repeat at twice the tone's frequency, and the largest
+spurs are its even harmonics.
 
-Over the mismatch run of the model_inl and sfdr rows
-(``signoff sim signoff/flexsteer.toml model --corner tt --samples 5``,
-samples 1 to 5, same sources), every sample agrees with its transistors to
-within 0.010 LSB:
+Over the mismatch run of the model_inl and sfdr rows (the same CI run,
+samples 1 to 5 at tt), every sample agrees with its transistors to within
+0.008 LSB:
 
 ====== =============== ========= ========= ========== ========
 Sample INL error (LSB) DNL (LSB) INL (LSB) SFDR (dBc) SNR (dB)
 ====== =============== ========= ========= ========== ========
-1      0.0100          0.220     0.171     68.6       60.0
-2      0.0045          0.279     0.161     71.5       60.2
-3      0.0055          0.232     0.170     79.2       60.8
-4      0.0063          0.330     0.181     71.0       60.4
-5      0.0086          0.125     0.105     72.5       60.5
+1      0.0048          0.193     0.124     66.2       59.4
+2      0.0046          0.253     0.163     70.9       60.4
+3      0.0056          0.087     0.073     67.7       59.9
+4      0.0077          0.177     0.138     67.6       59.8
+5      0.0078          0.128     0.102     67.1       59.6
 ====== =============== ========= ========= ========== ========
 
 The model bench's netlist differs from the linearity bench's, so its sample
