@@ -59,7 +59,10 @@ def logged(text, name):
 
 
 def driver_delays(run_log):
-    """Gate crossing after the falling flop output of its bit, by the register's port of that output."""
+    """Gate crossing after the falling flop output of its bit, by the register's port of that output.
+
+    Every bit moves one way in each transition, so each port is timed once.
+    """
     delays, register = {}, []
     for name, (before, after) in TRANSITIONS.items():
         clock = logged(run_log, f"{name}clk")
@@ -68,7 +71,7 @@ def driver_delays(run_log):
             output = "qn" if rising else "q"
             falling_output = logged(run_log, f"{name}{output}{bit}")
             port = f"{output.upper()}[{bit}]"
-            delays[port] = max(delays.get(port, 0.0), (logged(run_log, f"{name}{bit}") - falling_output) * 1e9)
+            delays[port] = (logged(run_log, f"{name}{bit}") - falling_output) * 1e9
             register.append(falling_output - clock)
     return delays, max(register) * 1e9
 
