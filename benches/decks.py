@@ -255,7 +255,7 @@ def glitch_deck():
     saves += " " + " ".join(f"xdut.{output}{bit}" for bit in range(10) for output in ("q", "qn"))
     saves += " " + " ".join(sorted({net for node, below, _ in nodes.values() for net in (node, below)}))
     body = trimmed(MACRO_FULL_SCALE) + [saves, f"tran 5p {stop:.4e} 0 20p"]
-    for name, k in (("up", 1), ("down", 3)):
+    for name, k in st.GLITCH_EDGES.items():
         body += gate_measures(name, st.edge(k), st.edge(k + 1))
         body += level_measures(name, st.edge(k), st.edge(k + 1))
         body += output_measures(name, st.edge(k), st.edge(k + 1))

@@ -88,36 +88,42 @@ def crossings(name):
 
 def glitch():
     t, diff = record("glitch.txt", 1)
-    up, down = crossings("up"), crossings("down")
-    areas = []
-    for k, start in ((1, up[9]), (3, down[9])):
+    codes, edges = st.GLITCH_CODES, st.GLITCH_EDGES
+    cross = {name: crossings(name) for name in edges}
+    areas = {}
+    for name, k in edges.items():
         before = np.interp(st.edge(k), t, diff)
         after = np.interp(st.edge(k + 1) - st.SAMPLE_LEAD, t, diff)
-        areas.append(ms.glitch_area(t, diff, st.edge(k), start, before, after, LOAD_TAU))
-    print(f"glitch_up_pvs = {areas[0] * 1e12:.4f}")
-    print(f"glitch_down_pvs = {areas[1] * 1e12:.4f}")
-    print(f"glitch_pvs = {max(abs(a) for a in areas) * 1e12:.4f}")
-    skew = max(max(up) - min(up), max(down) - min(down))
-    print(f"skew_ps = {skew * 1e12:.2f}")
+        areas[name] = ms.glitch_area(t, diff, st.edge(k), cross[name][9], before, after, LOAD_TAU)
+        print(f"glitch_{name}_pvs = {areas[name] * 1e12:.4f}")
+    print(f"glitch_pvs = {max(abs(a) for a in areas.values()) * 1e12:.4f}")
 
-    codes = st.GLITCH_CODES
-    rising = [(codes[1] >> bit) & 1 and not (codes[0] >> bit) & 1 for bit in range(10)]
-    load, direction = ms.crossing_skews(up, down, st.edge(1), st.edge(3), rising)
-    print(f"load_skew_ps = {load * 1e12:.2f}")
-    print(f"edge_skew_ps = {direction * 1e12:.2f}")
+    # skews of each pair of transitions, the first after reset and the repeated
+    skews, loads, directions = [], [], []
+    for up, down in (("up", "down"), ("upagain", "downagain")):
+        skews.append(max(max(cross[up]) - min(cross[up]), max(cross[down]) - min(cross[down])))
+        k = edges[up]
+        rising = [(codes[k] >> bit) & 1 and not (codes[k - 1] >> bit) & 1 for bit in range(10)]
+        load, direction = ms.crossing_skews(cross[up], cross[down], st.edge(k), st.edge(edges[down]), rising)
+        loads.append(load)
+        directions.append(direction)
+        print(f"edge_skew_{up}_ps = {direction * 1e12:.2f}")
+    print(f"skew_ps = {max(skews) * 1e12:.2f}")
+    print(f"load_skew_ps = {max(loads) * 1e12:.2f}")
+    print(f"edge_skew_ps = {max(directions, key=abs) * 1e12:.2f}")
 
-    levels = np.array(crossings("uplevel") + crossings("downlevel")) / logged("vdda_level")
+    levels = np.array([level for name in edges for level in crossings(f"{name}level")]) / logged("vdda_level")
     print(f"crossing_low = {levels.min():.3f}")
     print(f"crossing_high = {levels.max():.3f}")
     current_node_dips()
 
 
 def current_node_dips():
-    """Each bit's largest current-node dip over both edges, against its static Vds - Vdsat."""
+    """Each bit's largest current-node dip over the midscale edges, against its static Vds - Vdsat."""
     left = []
     for bit in range(10):
-        dip = max(logged(f"{name}node{bit}") - logged(f"{name}lowest{bit}") for name in ("up", "down"))
-        vds = min(logged(f"{name}node{bit}") - logged(f"{name}below{bit}") for name in ("up", "down"))
+        dip = max(logged(f"{name}node{bit}") - logged(f"{name}lowest{bit}") for name in st.GLITCH_EDGES)
+        vds = min(logged(f"{name}node{bit}") - logged(f"{name}below{bit}") for name in st.GLITCH_EDGES)
         margin = vds - logged(f"vdsat{bit}")
         print(f"dip{bit}_mv = {dip * 1e3:.2f}")
         print(f"margin{bit}_mv = {margin * 1e3:.2f}")

@@ -199,13 +199,14 @@ def glitch(spec, out, label):
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), sharey=True)
     for corner, path in runs.items():
         t, diff = ms.read_columns(required(path / "glitch.txt"), 1)
-        for axis, edge, name in ((axes[0], 1, "glitch_up_pvs"), (axes[1], 3, "glitch_down_pvs")):
-            area = tables.printed(path / "post.log", name)
+        for axis, transition in zip(axes, ("upagain", "downagain")):
+            edge = st.GLITCH_EDGES[transition]
+            area = tables.printed(path / "post.log", f"glitch_{transition}_pvs")
             before = np.interp(st.edge(edge), t, diff)
             window = (t >= st.edge(edge) - 0.5e-9) & (t <= st.edge(edge) + 6e-9)
             axis.plot((t[window] - st.edge(edge)) * 1e9, (diff[window] - before) / ms.LSB_V,
                       color=COLOURS[corner], lw=0.9, label=f"{corner}, {area:+.2f} pV-s")
-    for axis, title in zip(axes, ("Code 511 to 512", "Code 512 to 511")):
+    for axis, title in zip(axes, ("Code 511 to 512, repeated", "Code 512 to 511, repeated")):
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("time after the clock edge (ns)")
         axis.grid(alpha=0.3)

@@ -25,7 +25,11 @@ FUNCTION_CODES = TOGGLES + lfsr_codes(32)
 # they must follow any change of the hold.
 SETTLING_HOLD = 2
 SETTLING_CODES = [1023] * SETTLING_HOLD + [0] * SETTLING_HOLD
-GLITCH_CODES = [511, 512, 512, 511]
+# The midscale transitions are taken twice: first straight after reset, when
+# bit 9 has not yet moved, and again once every bit has moved both ways, as
+# in a running part.
+GLITCH_CODES = [511, 512, 511, 512, 511]
+GLITCH_EDGES = {"up": 1, "down": 2, "upagain": 3, "downagain": 4}
 
 
 def edge(k):

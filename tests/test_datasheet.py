@@ -256,7 +256,7 @@ def waveform_case(folder, tau=0.42e-9, delay=0.7e-9):
     high, low = np.full_like(t, 511.5 * ms.LSB_V), np.full_like(t, -511.5 * ms.LSB_V)
     np.savetxt(folder / "settling.txt", np.column_stack([t, settle, t, high, t, low]))
     np.savetxt(folder / "glitch.txt", np.column_stack([t, output([511] + st.GLITCH_CODES)]))
-    (folder / "post.log").write_text("settle_ns = 3.9\nglitch_up_pvs = -1.2\nglitch_down_pvs = 0.4\n")
+    (folder / "post.log").write_text("settle_ns = 3.9\nglitch_upagain_pvs = -1.2\nglitch_downagain_pvs = 0.4\n")
     (folder / "cells.spice").write_text(EXTRACTED)
 
 
@@ -267,7 +267,7 @@ def test_waveform_curves(tmp_path):
         waveform_case(spec / "glitch" / corner)
     assert curves.main([str(spec), str(out), "--only", "settling,glitch", "--label", "a test case"]) == 0
     assert (out / "settling.png").stat().st_size > 1000
-    (spec / "glitch" / "ff" / "post.log").write_text("glitch_up_pvs = -1.2\n")
+    (spec / "glitch" / "ff" / "post.log").write_text("glitch_upagain_pvs = -1.2\n")
     assert curves.main([str(spec), str(out), "--only", "glitch", "--label", "a test case"]) == 1
 
 

@@ -2,13 +2,15 @@ import pytest
 
 from benches import post
 from flexsteer import measure as ms
+from flexsteer import stimulus as st
 
 
 def write_log(folder, dips, margin=0.1, node=0.8, below=0.5, drop=()):
-    """Equal nodes and margins; bit k dips by dips[k] on the down edge only."""
+    """Equal nodes and margins; bit k dips by dips[k] on the repeated down edge only."""
     lines = []
     for bit in range(10):
-        for name, dip in (("up", 0.0), ("down", dips[bit])):
+        for name in st.GLITCH_EDGES:
+            dip = dips[bit] if name == "downagain" else 0.0
             values = {"node": node, "below": below, "lowest": node - dip}
             lines += [f"{name}{kind}{bit} = {value:.6e}" for kind, value in values.items() if (name, kind, bit) not in drop]
         lines.append(f"vdsat{bit} = {node - below - margin:.6e}")
@@ -31,6 +33,6 @@ def test_dip_inside_margin_is_positive(tmp_path, post_figures):
 
 
 def test_missing_measure_fails(tmp_path, post_figures):
-    write_log(tmp_path, [0.04] * 10, drop={("down", "lowest", 7)})
-    with pytest.raises(ms.MeasureError, match="downlowest7"):
+    write_log(tmp_path, [0.04] * 10, drop={("downagain", "lowest", 7)})
+    with pytest.raises(ms.MeasureError, match="downagainlowest7"):
         post_figures(post.current_node_dips, tmp_path)
