@@ -19,11 +19,15 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from flexsteer import stimulus as st  # noqa: E402
+
 BUDGET_NS = 5.7
 NUMBER = r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?"
 
-# the glitch bench's two transitions
-TRANSITIONS = {"up": (511, 512), "down": (512, 511)}
+# the glitch bench's transitions, each with the codes before and after it
+TRANSITIONS = {name: (st.GLITCH_CODES[k - 1], st.GLITCH_CODES[k]) for name, k in st.GLITCH_EDGES.items()}
 
 
 class TimingError(RuntimeError):
@@ -59,10 +63,7 @@ def logged(text, name):
 
 
 def driver_delays(run_log):
-    """Gate crossing after the falling flop output of its bit, by the register's port of that output.
-
-    Every bit moves one way in each transition, so each port is timed once.
-    """
+    """Latest gate crossing after the falling flop output of its bit, by the register's port of that output."""
     delays, register = {}, []
     for name, (before, after) in TRANSITIONS.items():
         clock = logged(run_log, f"{name}clk")
@@ -71,7 +72,8 @@ def driver_delays(run_log):
             output = "qn" if rising else "q"
             falling_output = logged(run_log, f"{name}{output}{bit}")
             port = f"{output.upper()}[{bit}]"
-            delays[port] = (logged(run_log, f"{name}{bit}") - falling_output) * 1e9
+            delay = (logged(run_log, f"{name}{bit}") - falling_output) * 1e9
+            delays[port] = max(delays.get(port, delay), delay)
             register.append(falling_output - clock)
     return delays, max(register) * 1e9
 

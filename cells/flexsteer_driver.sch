@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1 L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {hvt 0.65 um on vddd, slows as the flop's hvt pull-up that delays q falling does, so a 0 to 1 edge waits as a 1 to 0 edge does} 40 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {hvt 0.6 um on vddd, slows as the flop's hvt pull-up that delays q falling does, so a 0 to 1 edge waits as a 1 to 0 edge does} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {input stage} 40 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -37,7 +37,7 @@ T {starts the falling gate} 890 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 100 0 0 {name=M18 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {strong, rising gate edge} 890 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1150 0 0 0 {name=M19 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {20 um, fast rise into 16 switch gates, crossing at 0.85 to 0.9 of vdda at ss} 1190 -20 0 0 0.2 0.2 {}
+T {20 um, fast rise into 16 switch gates, crossing at 0.89 to 0.91 of vdda at ss} 1190 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 100 0 0 {name=M20 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, slow fall for high crossing} 1190 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 200 0 0 {name=M21 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -47,7 +47,7 @@ T {starts the falling gate} 890 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 600 0 0 {name=M23 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {strong, rising gate edge} 890 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1150 500 0 0 {name=M24 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {20 um, fast rise into 16 switch gates, crossing at 0.85 to 0.9 of vdda at ss} 1190 480 0 0 0.2 0.2 {}
+T {20 um, fast rise into 16 switch gates, crossing at 0.89 to 0.91 of vdda at ss} 1190 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 600 0 0 {name=M25 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {two in series, slow fall for high crossing} 1190 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 700 0 0 {name=M26 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -158,6 +158,24 @@ C {devices/lab_pin.sym} 1170 670 0 0 {name=l101 lab=XN}
 C {devices/lab_pin.sym} 1130 700 0 0 {name=l102 lab=BN}
 C {devices/lab_pin.sym} 1170 730 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 1170 700 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 700 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds xn at vss while outn is high, so every falling edge of outn starts from one state} 1490 680 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1470 670 0 0 {name=l105 lab=XN}
+C {devices/lab_pin.sym} 1430 700 0 0 {name=l106 lab=CN}
+C {devices/lab_pin.sym} 1470 730 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 1470 700 0 0 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 200 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds xp at vss while outp is high, as m27 does for xn} 1490 180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1470 170 0 0 {name=l109 lab=XP}
+C {devices/lab_pin.sym} 1430 200 0 0 {name=l110 lab=CP}
+C {devices/lab_pin.sym} 1470 230 0 0 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 1470 200 0 0 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds as at vss while q is low, so cn falls from one state after reset and in use} 540 880 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 520 870 0 0 {name=l113 lab=AS}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l114 lab=NQ}
+C {devices/lab_pin.sym} 520 930 0 0 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 520 900 0 0 {name=l116 lab=VSS}
 C {devices/iopin.sym} -300 -180 0 0 {name=p1 lab=INP}
 C {devices/iopin.sym} -300 -160 0 0 {name=p2 lab=INN}
 C {devices/iopin.sym} -300 -140 0 0 {name=p3 lab=OUTP}

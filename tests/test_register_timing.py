@@ -36,13 +36,15 @@ def test_output_without_arrival_fails():
 
 def test_driver_delays_by_port():
     lines = []
-    for name in ("up", "down"):
+    for name in ("up", "down", "upagain", "downagain"):
+        gate = "3.1e-9" if name == "upagain" else "3e-9"
         lines.append(f"{name}clk = 1e-9")
         for bit in range(10):
-            lines += [f"{name}{bit} = 3e-9", f"{name}q{bit} = 2.4e-9", f"{name}qn{bit} = 2.5e-9"]
+            lines += [f"{name}{bit} = {gate}", f"{name}q{bit} = 2.4e-9", f"{name}qn{bit} = 2.5e-9"]
     delays, register = timing.driver_delays("\n".join(lines))
-    # bit 9 rises on the way up and every other bit on the way down, each on QN
-    assert delays["QN[9]"] == pytest.approx(0.5) and delays["Q[9]"] == pytest.approx(0.6)
-    assert delays["QN[0]"] == pytest.approx(0.5) and delays["Q[0]"] == pytest.approx(0.6)
+    # bit 9 rises on the way up and every other bit on the way down, each on
+    # QN, and each port takes its later transition
+    assert delays["QN[9]"] == pytest.approx(0.6) and delays["Q[9]"] == pytest.approx(0.6)
+    assert delays["QN[0]"] == pytest.approx(0.5) and delays["Q[0]"] == pytest.approx(0.7)
     assert len(delays) == 20
     assert register == pytest.approx(1.5)
