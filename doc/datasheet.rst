@@ -456,16 +456,16 @@ register that is timed here.
    * - CLK pin to the last switch gate at the slow corner, 5 % late derate
        on the register
      -
-     - 2.052 ns
+     - 2.064 ns
      - Liberty ss_n40C_1v60 (register, routed, with parasitics) and
        extraction at ss (drivers)
    * - Last gate crossing to the 0.5 LSB band at the slow corner
      -
-     - 3.620 ns
+     - 3.616 ns
      - settling bench, ss, extraction
    * - Sum
      - 5.7 ns
-     - 5.673 ns
+     - 5.680 ns
      - ``make register-timing``
    * - Worst setup slack at 100 MHz, slow / fast, 5 % derate
      -

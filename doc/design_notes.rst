@@ -931,6 +931,69 @@ ff, then the glitch bench's figures where it was run.
 The glitch row is met at the three corners, and the three points with VDDA
 above VDDD stay in the pending list with the figures of attempt 2.
 
+Stacked nodes between edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The glitch bench took the midscale transitions only straight after reset,
+where bit 9 makes its first 0 to 1 edge. Once every bit had moved both ways
+before them, as in a running part, the glitch read 5.87 / 7.00 / 3.62 pV-s
+at tt / ss / ff against 1.68 / 3.33 / 2.43 pV-s on the first transitions
+(glitch bench with the codes 511, 512, 512, 511, 0, 1023, 0, 511, 512, 511,
+extracted master array, drivers of commit 295a805). The cause is in the
+drivers. The middle nodes of the CN stack (AS, between M15 and M16) and of
+both output stages (XP and XN) float while their stack is off. The
+operating point leaves them at VSS, but an edge that turns the stack off
+couples them to about -0.3 V, where they stay until leakage pulls them back
+over microseconds. At ss bit 9's GN fell 12 ps sooner from XN at -0.31 V
+than from XN at VSS, and CN fell 5 ps sooner from AS at -0.26 V. RS, between
+M9 and M10, floats too, but M9 returns it to VDDA when NQ falls, about
+200 ps at ss before QND turns M10 on, and the CP edge is the same after
+reset and in use.
+
+The repair holds each of the three nodes at VSS through a 0.42 um NMOS
+while its stack is off: XN from CN, XP from CP and AS from NQ. CN and CP
+turn their keepers off one B stage before the output stage turns on, so an
+output edge starts with its middle node at VSS. Every attempt below was
+judged on the repeated transitions, in development runs of the glitch bench
+with the codes above (outside the configuration), then on the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Driver
+     - Result (glitch first / repeated up, pV-s)
+     - Cause and fix
+   * - Keepers on XN and XP only
+     - ss 5.32 / 7.41
+     - AS still floats, and bit 9's 0 to 1 crossing still moves 6 ps
+       between the first edge and later ones. Not adopted.
+   * - Attempt 1: keepers on XN, XP and AS, M1 0.65 um
+     - Every edge of bit 9 the same after reset and in use to 1 ps, but the
+       glitch 8.56 / 6.50 / 4.36 pV-s at ss / tt / ff, edge skew -19.0 /
+       -11.0 / -3.5 ps
+     - XP no longer starts below VSS, so every 1 to 0 edge is 10 to 20 ps
+       slower. Not adopted as sized.
+   * - Attempt 2: as attempt 1 with M22 2.0 um or M11 1.26 um
+     - M22: ss -4.94 / -6.68 (up / down). M11: 3.16 / 3.95 / 7.11 pV-s at
+       ss / tt / ff, crossing down to 0.83 of VDDA at ss
+     - M22 moves the 0 to 1 edge too far, and M11 moves the 1 to 0 edge
+       alike at every corner, where the skew to recover grows towards ss.
+       Not adopted.
+   * - Attempt 3: as attempt 1 with M1 0.62 um or 0.6 um (0.6 adopted)
+     - 0.62 um: 3.95 / 4.96 / 3.58 pV-s. 0.6 um: 3.27 / 3.77 / 3.00 pV-s
+       at ss / tt / ff, and 5.26 pV-s at ss, -40 C, VDDA 1.98 V, VDDD
+       1.62 V (12.12 before)
+     - The hvt PMOS slows most at ss, where most of the skew was to be
+       recovered.
+
+The glitch bench as committed steps 511, 512, 511, 512, 511, so its second
+pair of transitions follows one move of every bit each way. On it the
+drivers of commit 295a805 read 6.31 / 7.21 / 3.85 pV-s at tt / ss / ff once
+the transition repeats, and those of commit e5470a6 read 3.80 / 3.19 /
+3.00 pV-s on the worst of the four transitions (``signoff sim``, extracted
+master array).
+
 Crossings of the specification's ranges
 ---------------------------------------
 

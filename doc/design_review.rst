@@ -12,7 +12,8 @@ the datasheet, and 28 and 29 from the crossings of the specification's ranges.
 Findings 30 to 33, 37 and 38 came from the review of the drawn array, the
 model, the register and the datasheet, and 34 to 36 and 39 from the review
 of the plan for the repairs. Finding 49 came from glitch runs with the
-register's kit cells simulated from their layouts.
+register's kit cells simulated from their layouts, and 52 from the glitch
+bench's repeated transitions.
 
 .. list-table::
    :header-rows: 1
@@ -419,3 +420,9 @@ register's kit cells simulated from their layouts.
      - medium
      - cells from their layouts, an hvt PMOS in the QN input inverter
      - glitch bench
+   * - 52
+     - Stacked driver nodes floated between edges, so bit 9's first 0 to 1
+       edge after reset crossed 12 ps late: 7.21 pV-s at ss once repeated.
+     - medium
+     - 0.42 um keepers on AS, XP, XN
+     - glitch bench, repeated transitions

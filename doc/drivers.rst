@@ -34,7 +34,7 @@ bias generator's servo are tied to VDDA for the same reason.
      - Function
    * - Input
      - VDDD
-     - inverter with an hvt PMOS, 0.65 / 0.42, on QN (NQN), and inverter
+     - inverter with an hvt PMOS, 0.6 / 0.42, on QN (NQN), and inverter
        0.84 / 0.42 on Q (NQ)
      - The hvt PMOS holds back the 0 to 1 edge as the flop holds back its
        own 1 to 0 edge (see below).
@@ -46,7 +46,8 @@ bias generator's servo are tied to VDDA for the same reason.
    * - Gating
      - VDDA
      - CP: PMOS 2.6 in series (NQ, QND), NMOS 0.84 in parallel. CN: PMOS
-       1.26 (QD) and 0.84 (NQN) in parallel, NMOS 2.2 in series
+       1.26 (QD) and 0.84 (NQN) in parallel, NMOS 2.2 in series, with
+       NMOS 0.42 (NQ) from their middle node AS to VSS
      - CP goes high and CN low only once Q is high and QN low. Either one
        going back returns them.
    * - B
@@ -55,7 +56,8 @@ bias generator's servo are tied to VDDA for the same reason.
      - Its PMOS sets when the falling gate starts, and so the crossing level.
    * - Output
      - VDDA
-     - PMOS 20 (4 fingers) over two NMOS of 5 (2 fingers) in series
+     - PMOS 20 (4 fingers) over two NMOS of 5 (2 fingers) in series, with
+       NMOS 0.42 from their middle node (XP, XN) to VSS, gated by CP or CN
      - Three-transistor inverter with a high threshold after Chin and Wu,
        "A 10-b 125-MHz CMOS digital-to-analog converter with
        threshold-voltage compensated current sources", section II.C and
@@ -89,9 +91,20 @@ against the 1 to 0 crossing. The sizes of M9 and M10 (the CP stack), of M15
 and M16 (the CN stack) and of M14, which holds CN high against that stack
 until NQN has risen, set the crossing level.
 
+The middle nodes of the CN stack and of both output stages would float
+while their stack is off, and an edge that turns a stack off couples its
+node below VSS, from where leakage returns it over microseconds. A driver's
+edge would then depend on how long ago its last edge was. Each of the three
+nodes is therefore held at VSS through a 0.42 um NMOS while its stack is
+off: AS from NQ, XP from CP and XN from CN. CP and CN switch their keepers
+off one B stage before the output stage turns on, so every output edge
+starts from the same state, after reset and in use alike. RS, the middle
+node of the CP stack, needs no keeper, because M9 returns it to VDDA when
+NQ falls, well before QND turns M10 on.
+
 The fast rise and slow fall of the output stages, with the falling gate
-starting late, make the gates of a pair cross high, at 0.90 to 0.93 of VDDA
-at tt, 0.86 to 0.91 at ss and 0.92 to 0.94 at ff (glitch bench, extracted
+starting late, make the gates of a pair cross high, at 0.91 to 0.94 of VDDA
+at tt, 0.89 to 0.91 at ss and 0.93 to 0.94 at ff (glitch bench, extracted
 master array). Each master unit also has a MIM capacitor of 6 by 6 um on its
 bit's current node in ``flexsteer_core``, which holds the node while the
 gates cross (see the design notes).
@@ -150,55 +163,64 @@ notes).
 Results
 -------
 
-The figures come from the glitch bench of the models configuration, on the
-extracted master array without mismatch, with the register's kit cells
-simulated from their layouts (source: extraction), at the trim code that the
-tester's procedure picks (16 at tt, 24 at ss, 6 at ff). The glitch bench
-steps 511 to 512 and back and prints the crossing of every pair, the
-bit-to-bit skew, the load skew (the spread over the bits of the mean of a
-bit's two crossing delays), the edge skew (a bit's 0 to 1 delay less its 1
-to 0 delay, where it is largest) and the crossing level as a share of VDDA.
-Settling, code error and supply current are in the datasheet.
+The figures come from ``signoff sim`` runs of the glitch bench of the
+models configuration, on the extracted master array without mismatch, with
+the register's kit cells simulated from their layouts (source: extraction),
+at the trim code that the tester's procedure picks (16 at tt, 24 at ss, 6
+at ff). The glitch bench
+steps 511 to 512 and back twice, first straight after reset, where bit 9
+makes its first 0 to 1 edge, and again once every bit has moved both ways,
+and judges the worse of the four transitions. It prints the crossing of
+every pair, the bit-to-bit skew, the load skew (the spread over the bits of
+the mean of a bit's two crossing delays), the edge skew (a bit's 0 to 1
+delay less its 1 to 0 delay, where it is largest) and the crossing level as
+a share of VDDA. Settling, code error and supply current are in the
+datasheet.
 
-.. list-table:: Glitch bench at the corners, drivers of commit 295a805
+.. list-table:: Glitch bench at the corners, drivers of commit e5470a6
    :header-rows: 1
 
    * - Corner
-     - Glitch up / down (pV-s)
+     - Glitch up / down after reset (pV-s)
+     - Glitch up / down repeated (pV-s)
      - Bit-to-bit skew (ps)
      - Load skew (ps)
      - Edge skew (ps)
      - Crossing level
    * - tt, 1.8 V, 27 C
-     - -0.00 / +1.68
-     - 8.9
-     - 3.6
-     - -8.3
-     - 0.90 to 0.93
+     - +3.75 / -0.20
+     - +3.80 / -0.20
+     - 5.9
+     - 3.9
+     - -3.0
+     - 0.91 to 0.94
    * - ss, 1.62 V, -40 C
-     - -3.02 / +3.33
-     - 19.6
-     - 6.0
-     - -18.8
-     - 0.86 to 0.91
+     - +0.16 / -3.19
+     - +0.47 / -3.19
+     - 7.2
+     - 5.9
+     - +4.3
+     - 0.89 to 0.91
    * - ff, 1.98 V, 85 C
-     - +1.27 / -2.43
-     - 3.0
-     - 2.9
-     - -2.4
-     - 0.92 to 0.94
+     - +3.00 / -2.97
+     - +3.00 / -2.97
+     - 3.1
+     - 2.8
+     - +0.5
+     - 0.93 to 0.94
 
-The edge skew is common to bits 0 to 8, and bit 9 reads 3 to 10 ps more
-positive. The mean of the glitch's two transitions is zero near -8 ps of
-edge skew at ss and near 0 ps at tt and ff, so the QN input inverter was
-sized on the glitch rather than on the edge skew (see the design notes,
-Register cells from their layouts).
+A transition that repeats reads within 0.4 pV-s of the first one after
+reset, because every stacked node starts each edge from VSS. The up and down
+transitions differ by 3.3 to 6.0 pV-s at the corners, which no setting of
+the edge skew removes. The QN input inverter was sized to centre them at
+ss, where the edge skew moves most with its width (see the design notes,
+Stacked nodes between edges).
 
 Each corner was also run at -40 and 85 C with each supply at 1.62 and
-1.98 V (24 points, outside CI). The table gives the largest glitch of each
-corner's eight points.
+1.98 V (24 points, ``signoff sim`` outside CI, drivers of commit e5470a6).
+The table gives the largest glitch of each corner's eight points.
 
-.. list-table:: Glitch bench off the corners, drivers of commit 295a805
+.. list-table:: Glitch bench off the corners, drivers of commit e5470a6
    :header-rows: 1
 
    * - Corner
@@ -206,32 +228,29 @@ corner's eight points.
      - At temp, VDDA, VDDD
      - Edge skew there (ps)
    * - tt
-     - 6.23
-     - -40 C, 1.98 V, 1.62 V
-     - -21.6
+     - 6.64
+     - -40 C, 1.98 V, 1.98 V
+     - -10.1
    * - ss
-     - 7.73
-     - -40 C, 1.98 V, 1.62 V
-     - -30.5
+     - 6.30
+     - -40 C, 1.98 V, 1.98 V
+     - -11.2
    * - ff
-     - 4.49
-     - -40 C, 1.62 V, 1.98 V
-     - +3.1
+     - 5.53
+     - -40 C, 1.98 V, 1.62 V
+     - -9.6
 
-With VDDA 0.36 V above VDDD the 0 to 1 crossing comes 10 to 12 ps earlier
-against the 1 to 0 crossing than with equal supplies. In the development
-deck most of it is in the B stage, where BP follows the rise of CP through
-the M9 and M10 stack faster than BN follows the rise of CN through M13. The
-least current-node margin over the
-24 points is 22.8 mV, at ss, 85 C, VDDA 1.62 V, VDDD 1.98 V.
+With VDDA at 1.98 V the 0 to 1 crossing comes 10 to 12 ps earlier against
+the 1 to 0 crossing than with VDDA at 1.62 V, whatever VDDD is, and eight
+of the 24 points miss the 5 pV-s goal, each with VDDA at 1.98 V. The other
+16 read 0.83 to 4.35 pV-s. The least current-node margin over the 24 points
+is 26.2 mV, at ss, 85 C, VDDA 1.62 V, VDDD 1.98 V.
 
 Open issues
 -----------
 
-The midscale glitch misses its 5 pV-s goal at three points with VDDA above
-VDDD: 7.73 pV-s at ss, -40 C, 6.23 pV-s at tt, -40 C and 5.22 pV-s at ss,
-85 C, each with VDDA at 1.98 V and VDDD at 1.62 V (glitch bench, extracted
-master array). The gating stage takes its inputs at VDDD level, so the edge
-skew still moves with the difference of the supplies. The architecture's
-latch in each driver, clocked on VDDA from the CLK falling edge, is not
-built. Both are listed in ``signoff/pending``.
+The midscale glitch misses its 5 pV-s goal with VDDA at 1.98 V at eight
+points off the corners, by up to 6.64 pV-s at tt, -40 C (glitch bench,
+extracted master array). The architecture's latch in each driver, clocked
+on VDDA from the CLK falling edge, is not built. Both are listed in
+``signoff/pending``.

@@ -198,7 +198,7 @@ the settling bench at ss on the extracted master array. Their sum must be
   every output, the CLK pin driven by a buf_2) and its extracted
   parasitics (``flow/clock_to_output.tcl``);
 - the drivers' delay at ss, for each flop output the largest time from its
-  falling edge to the crossing of its bit's switch gates, over both
+  falling edge to the crossing of its bit's switch gates, over the four
   midscale transitions of a glitch run at ss. The drivers act on the
   falling output in both directions and hold back a falling QN more than a
   falling Q (see the drivers' chapter), so each output's Liberty arrival is
@@ -212,7 +212,7 @@ The target fails when the sum exceeds 5.7 ns, or when either run left no
 figures. signoff sim also ends non-zero when a row of those runs misses, so
 its exit status alone does not stop the target.
 
-.. list-table:: Settling budget at the slow corner (``make register-timing`` at commit 91b9191)
+.. list-table:: Settling budget at the slow corner (``make register-timing`` at commit e5470a6)
    :header-rows: 1
 
    * - Part
@@ -221,17 +221,17 @@ its exit status alone does not stop the target.
        5 % derate
      - 1.566 ns (1.491 ns without it)
    * - Drivers from a falling Q, ngspice ss
-     - 0.490 ns
+     - 0.503 ns
    * - Clock tree and flop to a falling QN, with the derate
      - 1.451 ns
    * - Drivers from a falling QN, ngspice ss
-     - 0.539 ns
+     - 0.567 ns
    * - CLK pin to the last switch gate, the later of the two paths
-     - 2.052 ns
+     - 2.064 ns
    * - Last gate crossing to the band, settling bench at ss
-     - 3.620 ns
+     - 3.616 ns
    * - Sum
-     - 5.673 ns
+     - 5.680 ns
 
 ngspice's ss corner, with the register's cells from their layouts, gives
 1.125 ns from the CLK pin to the latest falling flop output, against

@@ -161,7 +161,7 @@ bench's register_netlist row fails when a new flow run gives another netlist.
 The settling budget at the slow corner is the CLK pin to the last switch gate
 at the kit's ss_n40C_1v60 Liberty with the 5 % late derate, plus the settling
 bench's time from the last gate crossing to the 0.5 LSB band at ss, within
-5.7 ns. `make register-timing` prints the sum, 5.673 ns at commit 91b9191
+5.7 ns. `make register-timing` prints the sum, 5.680 ns at commit e5470a6
 (Liberty for the register, glitch and settling benches at ss on the extracted
 array for the rest).
 
