@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from benches import dc, netcopy  # noqa: E402
 from benches.decks import (  # noqa: E402
     LEVEL_PARAMS,
+    buffered,
     LOAD,
     LOAD_CAP,
     MACRO_FULL_SCALE,
@@ -23,6 +24,7 @@ from benches.decks import (  # noqa: E402
     trimmed,
 )
 from flexsteer import measure, model  # noqa: E402
+from flexsteer import stimulus as st  # noqa: E402
 from flexsteer.assignment import read_table, subunit_net, unit_net  # noqa: E402
 
 PROBED = "flexsteer_core_probed"
@@ -32,14 +34,22 @@ NOISE_CODES = (1023, 512)
 NOISE_SWEEP = "dec 10 100 100meg"
 FULL_SCALE_A = 2.0e-3
 
-# transient: code 0, the full-scale step, down to 511, then midscale up and down
-EDGE_TIME = 100e-12
-SEQUENCE = [(1e-9, 1023), (7e-9, 511), (12e-9, 512), (17e-9, 511)]
-STEP_EDGE, STEP_END = SEQUENCE[0][0], SEQUENCE[1][0]
-GLITCH_UP, GLITCH_DOWN = SEQUENCE[2][0], SEQUENCE[3][0]
-GLITCH_WINDOW = 5e-9
-STOP = GLITCH_DOWN + GLITCH_WINDOW + 0.5e-9
+# transient through the register: the full-scale step from reset, back to
+# code 0, then midscale up and down once every bit has moved both ways
+SEQUENCE = [1023, 0, 511, 512, 511]
+STEP_EDGE, STEP_END = st.edge(0), st.edge(1)
+GLITCH_UP, GLITCH_DOWN = st.edge(3), st.edge(4)
+GLITCH_WINDOW = st.PERIOD
+STOP = st.stop_time(SEQUENCE)
 MAX_STEP = 20e-12
+
+# the core's flop inputs come from buffers at the swept code in the DC
+# analyses and from the register in the transient, each through a resistor
+# that the control script opens or closes. The register is powered for the
+# transient alone. Powered in the .noise runs, it moved the ff estimate at
+# code 1023 from 136 to 173 uV, and moving its instance in the netlist moved
+# it again, though it shares only ideal supplies with the core.
+CLOSED, OPEN = 1e-3, 1e12
 
 
 class BenchError(RuntimeError):
@@ -83,33 +93,40 @@ def bit_level(bit, high):
     return f"{high:g} * (floor({code} / {2 ** bit}) - 2 * floor({code} / {2 ** (bit + 1)}))"
 
 
-def sequence_pwl(bit, sign):
-    """PWL of one bit over the transient sequence, sign * 0 or 1 times the level."""
-    points = [(0.0, 0)]
-    previous = 0
-    for time, code in SEQUENCE:
-        old, new = (previous >> bit) & 1, (code >> bit) & 1
-        if new != old:
-            points += [(time - EDGE_TIME / 2, sign * old), (time + EDGE_TIME / 2, sign * new)]
-        previous = code
-    return " ".join(f"{t:.4e} {v}" for t, v in points)
-
-
-def data_sources(bit, high):
-    """Q and QN of one bit, each a DC part set by the swept code and a transient part.
-
-    The code source is zero in the transient, and the PWL sources are at their
-    DC value of zero in the sweep, so each analysis sees one of the two.
-    """
+def held_sources(bit, high):
+    """Q and QN of one bit at the swept code, through kit buffers, for the DC analyses."""
     lines = [
         f"bq{bit} q{bit}_dc 0 v = {bit_level(bit, high)}",
         f"bqn{bit} qn{bit}_dc 0 v = {high:g} - {bit_level(bit, high)}",
-        f"vq{bit} q{bit}_src q{bit}_dc dc 0 pwl({sequence_pwl(bit, high)})",
-        f"vqn{bit} qn{bit}_src qn{bit}_dc dc 0 pwl({sequence_pwl(bit, -high)})",
     ]
-    # through kit buffers, as the register's flops would drive them
     for name in (f"q{bit}", f"qn{bit}"):
-        lines.append(f"xb{name} {name}_src 0 0 vtb vtb {name} sky130_fd_sc_hd__buf_2")
+        lines += [
+            f"xb{name} {name}_dc 0 0 vtb vtb {name}_held sky130_fd_sc_hd__buf_2",
+            f"rheld_{name} {name}_held {name} {CLOSED:g}",
+            f"rflop_{name} {name}_flop {name} {OPEN:g}",
+            f"cw_{name} {name} 0 3f",
+        ]
+    return lines
+
+
+def register():
+    """The macro's register on its own supply, its pins fed through kit buffers, in reset at t = 0."""
+    lines = buffered("clk", st.clock_pulse(), "clk") + buffered("rst", st.reset_pwl(), "rst_n")
+    for bit in range(10):
+        lines += buffered(f"d{bit}", f"pwl({st.data_pwl(SEQUENCE, bit)})", f"d{bit}")
+    data = " ".join(f"d{bit}" for bit in range(10))
+    q = " ".join(f"q{bit}_flop" for bit in range(10))
+    qn = " ".join(f"qn{bit}_flop" for bit in range(10))
+    lines += [f"xregister clk rst_n {data}", f"+ {q}", f"+ {qn}", "+ vreg 0 flexsteer_register"]
+    return lines + ["vreg vreg 0 dc 0"]
+
+
+def flop_drive():
+    """Control lines that power the register and hand the core's flop inputs to it."""
+    lines = ["alter vreg dc = $&vddd_level"]
+    for bit in range(10):
+        for name in (f"q{bit}", f"qn{bit}"):
+            lines += [f"alter rheld_{name} = {OPEN:g}", f"alter rflop_{name} = {CLOSED:g}"]
     return lines
 
 
@@ -118,7 +135,8 @@ def netlist(probed_path, high):
     lines += [dc.NO_DIRECT_NEWTON, *LEVEL_PARAMS]
     lines.append("vcode code 0 dc 0")
     for bit in range(10):
-        lines += data_sources(bit, high)
+        lines += held_sources(bit, high)
+    lines += register()
     q = " ".join(f"q{bit}" for bit in range(10))
     qn = " ".join(f"qn{bit}" for bit in range(10))
     lines += [f"xcore {trim_nodes('')}", f"+ {q}", f"+ {qn}", f"+ ioutp ioutn vdda vddd 0 {PROBED}"]
@@ -174,8 +192,8 @@ def control(table):
             f"wrdata noise_{code}.txt onoise_spectrum",
         ]
 
+    body += ["alter vcode dc = 0"] + flop_drive()
     body += [
-        "alter vcode dc = 0",
         "save ioutp ioutn",
         f"tran 5p {STOP:.4e} 0 {MAX_STEP:.0e}",
         "let out = v(ioutn) - v(ioutp)",

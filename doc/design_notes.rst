@@ -2260,3 +2260,23 @@ Error model bench
 - The ``.tran`` (1,159 time points under the 20 ps limit, 3,540 iterations)
   is now the largest part of a run. It was not shortened, because its
   windows and step limit set the glitch figures (see the step limit above).
+- The bench drove every Q and QN through a buf_2 with coincident edges.
+  Once the drivers held a falling QN back to match the flop's late falling
+  Q, every 0 to 1 bit crossed its gates late on that drive, and with the
+  stacked-node keepers the model read 64.98 / 54.21 / 70.01 dBc of SFDR at
+  tt / ss / ff, with glitch terms of -37.9 and -40.6 pV-s at ss (``signoff
+  sim`` of the sfdr_corners row's commit, no mismatch). The transient now
+  takes Q and QN from the macro's register, clocked from CLK through kit
+  buffers, and gives 80.76 / 81.26 / 77.39 dBc, with glitch terms within
+  0.07 pV-s of the glitch bench's repeated transitions. Its longer record
+  (61 ns against 22.5 ns) and the register made a run at ss take 409 s
+  against 148 s of wall time, with other runs on the machine.
+- With the register powered through the ``.noise`` runs, the estimate at
+  code 1023 read 172.9 against 136.3 uV rms at ff, and 176.9 uV with the
+  register's instance placed after the core in the netlist (a development
+  deck of the bench's netlist with the control script cut after the
+  ``.noise``). tt and ss kept their figures. The register shares only ideal
+  supplies with the core, so no path carries its noise to the outputs, and
+  the change is taken as a numerical effect of the larger matrix. With its
+  supply held at 0 V the estimate read 136.3 uV again, so the register is
+  powered for the transient alone.

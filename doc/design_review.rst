@@ -12,8 +12,8 @@ the datasheet, and 28 and 29 from the crossings of the specification's ranges.
 Findings 30 to 33, 37 and 38 came from the review of the drawn array, the
 model, the register and the datasheet, and 34 to 36 and 39 from the review
 of the plan for the repairs. Finding 49 came from glitch runs with the
-register's kit cells simulated from their layouts, and 52 from the glitch
-bench's repeated transitions.
+register's kit cells simulated from their layouts, 50 from the model's
+SFDR at ss and 52 from the glitch bench's repeated transitions.
 
 .. list-table::
    :header-rows: 1
@@ -420,6 +420,12 @@ bench's repeated transitions.
      - medium
      - cells from their layouts, an hvt PMOS in the QN input inverter
      - glitch bench
+   * - 50
+     - The model bench drove Q and QN through buf_2 cells with coincident
+       edges, so its glitch terms were not the macro's: SFDR 54.2 dBc at ss.
+     - medium
+     - transient through the register from CLK
+     - model bench, row sfdr_corners
    * - 52
      - Stacked driver nodes floated between edges, so bit 9's first 0 to 1
        edge after reset crossed 12 ps late: 7.21 pV-s at ss once repeated.

@@ -32,11 +32,11 @@ Dynamic terms
 -------------
 
 A transition follows the load's single pole after a delay. The delay, counted
-from the middle of the driver inputs' edge, and the time constant are fitted
+from the CLK edge that loads the code, and the time constant are fitted
 with ``scipy.optimize.curve_fit`` to the bench's full-scale step from code 0
-to 1023, between the DC levels of those two codes. The register's clock to Q
-is not in this delay, because the bench drives the drivers' inputs from kit
-buffers. The mean of the output over a sample period is then
+to 1023, between the DC levels of those two codes. The delay holds the
+register's clock to output and the drivers, as in the macro. The mean of the
+output over a sample period is then
 
 .. code-block:: text
 
@@ -45,8 +45,8 @@ buffers. The mean of the output over a sample period is then
 and a transition across midscale adds its glitch area over the period. The
 glitch areas into and out of code 512 are the net areas of the bench's 511 to
 512 and 512 to 511 transitions less an ideal 1 LSB single-pole step, over
-5 ns. They are this bench's own figures, with kit buffers in place of the
-register, and not the glitch row's (glitch bench on the whole macro).
+one period from the CLK edge. Both transitions come once every bit has moved
+both ways, as the glitch bench's repeated transitions do.
 
 The spectrum is that of ``y[n]`` for a full-scale tone of 401 cycles in 8192
 samples at 100 MS/s (4.895 MHz). The tone is coherent, so no window is
@@ -79,10 +79,19 @@ checks the copy against ``flexsteer_core`` net for net once the probes are
 removed. There is one instance of the copy, so every figure below comes from
 the same mismatch draw.
 
-The driver inputs Q and QN are fed through ``sky130_fd_sc_hd__buf_2`` cells.
-Each buffer input is the sum of a behavioural level set by a swept code
-(zero in the transient) and a PWL source with 100 ps edges (zero in the DC
-analyses). The outputs have their 200 ohm and 2 pF loads. The run makes, in
+In the transient the core's Q and QN come from the macro's register
+(``spice/flexsteer_register.spice``), with the register's kit cells from
+their layouts and the top level's 3 fF wire load on each output. CLK, RST_N
+and D[9:0] are each fed through a ``sky130_fd_sc_hd__buf_2`` with 100 ps
+edges, as on the glitch bench. RST_N is low at the start, so the register
+holds code 0 at the transient's operating point. A flop has no DC state of
+its own, so the DC analyses take Q and QN from ``sky130_fd_sc_hd__buf_2``
+cells driven by a behavioural level set by the swept code, and the
+register's supply is held at 0 V until the transient (see the design
+notes, Error model bench). Each core input
+joins the two drivers through a resistor, 1 mOhm on the path in use and
+1 TOhm on the other, and the control script swaps them before the
+transient. The outputs have their 200 ohm and 2 pF loads. The run makes, in
 this order:
 
 .. list-table::
@@ -103,8 +112,8 @@ this order:
    * - .noise, twice
      - 1023 and 512
      - output noise density
-   * - .tran, 20 ps step limit
-     - 0, 1023, 511, 512, 511
+   * - .tran, 20 ps step limit, register from CLK at 100 MHz
+     - 0 in reset, then 1023, 0, 511, 512, 511
      - full-scale step, midscale transitions
 
 The start-up file that signoff writes puts ngspice in its HSPICE mode, in
@@ -112,9 +121,9 @@ which a ``.dc`` solves every point from zero. The bench leaves that mode for
 the sweep alone, so each check code starts from the last code's solution,
 and the deck sets ``.option noopiter``, because direct Newton from zero fails
 on the probed core and every operating point ends in gmin stepping anyway.
-Its simulations take 86 to 106 s of CPU for one sample at tt (``signoff sim
-signoff/flexsteer.toml model --corner tt -j 1`` with ``--samples 0`` and
-``--samples 2``).
+The command ``signoff sim signoff/flexsteer.toml model --corner tt
+--samples 0 -j 1`` takes 315 s of CPU, of which about 35 s is signoff's
+extraction and netlists.
 
 Code 33 k has ``k`` in both halves of the code, so bits 0 to 4 take every
 value at the check codes, and a slip in the slave array shows. The currents
@@ -147,7 +156,7 @@ It also writes ``model.npz`` in its run folder with the arrays ``code``,
 ``inl_model_lsb``, ``frequency_hz``, ``spectrum_dbc``, ``step_time_s``,
 ``step_simulated`` and ``step_fitted``. ``dnl_lsb[k]`` is the step from code
 ``k - 1`` to ``k``, so ``dnl_lsb[0]`` is NaN. ``step_time_s`` counts from the
-input edge.
+CLK edge.
 
 Rows
 ----
@@ -158,6 +167,8 @@ Row              Limit                                Runs                  Purp
 ``model_inl``    ``inl_error_lsb`` <= 0.15 LSB        5 samples, tt         the model against the
                                                                             transistors
 ``sfdr``         ``sfdr_dbc`` >= 60 dBc (stretch)     5 samples, tt         the specification's SFDR
+``sfdr_corners`` ``sfdr_dbc`` >= 60 dBc (stretch)     tt, ss, ff, no        the same goal at every
+                                                      mismatch              corner
 ``model_dnl``    ``dnl_lsb`` <= 0.9 LSB               tt, ss, ff, no        catches a circuit slip
                                                       mismatch              that the model follows
 ================ ==================================== ===================== =========================
@@ -172,43 +183,36 @@ while ``inl_error_lsb`` stayed at 0.0044 LSB.
 Results
 -------
 
-Model bench in the CI run at commit f55b1bd, one run at each corner with no
-mismatch, master array extracted and the other blocks schematic (source:
-model for DNL, INL, SFDR and SNR, extraction for the rest). Noise figures
-are .noise estimates.
+Model bench, one ``signoff sim`` run of the present bench at each
+corner with no mismatch, master array and the register's kit cells
+extracted and the other blocks schematic (source: model for DNL, INL, SFDR
+and SNR, extraction for the rest). Noise figures are .noise estimates.
 
 ============================== ========== ========== ==========
 Figure                         tt         ss         ff
 ============================== ========== ========== ==========
-model INL error (LSB)          0.0037     0.0064     0.0039
+model INL error (LSB)          0.0037     0.0064     0.0038
 DNL (LSB)                      0.0077     0.0099     0.0110
 INL (LSB)                      0.0117     0.0138     0.0142
-SFDR (dBc)                     67.5       55.8       72.6
-SNR estimate (dB)              59.8       53.3       60.6
+SFDR (dBc)                     80.8       81.3       77.4
+SNR estimate (dB)              61.3       61.5       61.2
 noise at 1023 (uV rms)         137.4      141.0      136.3
-noise at 512 (uV rms)          30.8       28.9       32.3
+noise at 512 (uV rms)          30.8       28.9       32.4
 full scale (mA)                1.9956     1.9518     2.0163
 bit 9 unit rout (Mohm)         567        437        401
-step delay (ns)                0.467      0.749      0.362
-time constant (ns)             0.438      0.438      0.438
-glitch into 512 (pV-s)         -6.87      -31.49     -2.00
-glitch out of 512 (pV-s)       -10.49     -34.14     -7.83
+step delay (ns)                1.101      1.798      0.824
+time constant (ns)             0.437      0.438      0.437
+glitch into 512 (pV-s)         +3.82      +0.41      +3.04
+glitch out of 512 (pV-s)       -0.24      -3.26      -3.02
 ============================== ========== ========== ==========
 
-The glitch term sets SFDR, and at ss it misses the 60 dBc stretch goal,
-which the sfdr row judges at tt only. The bench drives every Q and QN
-through a buf_2 with coincident edges, while the drivers' QN input inverter
-holds back the 0 to 1 edge to match the flop's late Q edge (drivers
-chapter). Without the flop the 0 to 1 crossings come late, so the bench's
-midscale glitch at ss reads -31.5 and -34.1 pV-s, against -3.02 and
-+3.33 pV-s from the glitch bench on the whole macro. The model's dynamic
-terms are listed in ``signoff/pending`` until the bench drives its core
-through the register as the macro does. Both midscale glitches are
-negative, so they repeat at twice the tone's frequency, and the largest
-spurs are its even harmonics.
+The glitch terms agree with the glitch bench's repeated transitions at the
+same corner to within 0.07 pV-s (drivers chapter), and the step delay
+holds the register's clock to output.
 
-Over the mismatch run of the model_inl and sfdr rows (the same CI run,
-samples 1 to 5 at tt), every sample agrees with its transistors to within
+Over the mismatch run of the model_inl and sfdr rows (the CI run at commit
+f55b1bd, samples 1 to 5 at tt, before the bench drove its core through the
+register), every sample agrees with its transistors to within
 0.008 LSB:
 
 ====== =============== ========= ========= ========== ========

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import model as bench  # noqa: E402
 from benches.netcopy import NetlistError, logical_lines, subckt_span  # noqa: E402
+from flexsteer import stimulus as st  # noqa: E402
 from flexsteer.assignment import read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,12 +58,24 @@ def test_core_that_disagrees_with_the_table_is_refused():
         bench.probed_core(CORE, (swapped, slave))
 
 
-def test_bit_9_sequence_follows_the_codes():
-    points = [float(word) for word in bench.sequence_pwl(9, 1.8).split()]
-    times, levels = points[0::2], points[1::2]
-    edges = [time for time, _ in bench.SEQUENCE]
-    assert levels == [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0]
-    assert times[1:] == pytest.approx([t + d for t in edges for d in (-50e-12, 50e-12)])
+def test_bit_9_data_follows_the_codes():
+    source = next(line for line in bench.register() if line.startswith("vd9 "))
+    points = source.split("pwl(")[1].rstrip(")").split()
+    times, levels = [float(word) for word in points[2::2]], points[1::2]
+    assert levels == ["0", "0", "{vddd}", "{vddd}", "0", "0", "{vddd}", "{vddd}", "0"]
+    edges = [st.edge(k) - st.PERIOD / 2 for k in (0, 1, 3, 4)]
+    assert times == pytest.approx([t + d for t in edges for d in (0, st.EDGE_TIME)])
+
+
+def test_transient_takes_every_flop_input_from_the_register():
+    names = [f"{kind}{bit}" for bit in range(10) for kind in ("q", "qn")]
+    drive = bench.flop_drive()
+    assert drive[0] == "alter vreg dc = $&vddd_level"
+    alters = [line.split() for line in drive[1:]]
+    opened = {words[1] for words in alters if float(words[3]) == bench.OPEN}
+    closed = {words[1] for words in alters if float(words[3]) == bench.CLOSED}
+    assert opened == {f"rheld_{name}" for name in names}
+    assert closed == {f"rflop_{name}" for name in names}
 
 
 def test_bit_level_of_the_check_codes():
