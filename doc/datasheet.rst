@@ -622,8 +622,9 @@ extraction).
 .. image:: curves/glitch.png
    :width: 100%
 
-The differential output at the midscale transitions 511 to 512 and back
-(glitch bench, tt, ss and ff, source: extraction).
+The differential output at the midscale transitions 511 to 512 and back,
+taken once every bit has moved both ways (glitch bench, tt, ss and ff,
+source: extraction).
 
 .. image:: curves/spectrum.png
    :width: 80%
