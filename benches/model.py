@@ -14,11 +14,11 @@ sys.path.insert(0, str(ROOT))
 from benches import dc, netcopy  # noqa: E402
 from benches.decks import (  # noqa: E402
     LEVEL_PARAMS,
-    buffered,
     LOAD,
     LOAD_CAP,
     MACRO_FULL_SCALE,
     NOMINAL_TRIM,
+    buffered,
     trim_nodes,
     trim_pins,
     trimmed,
