@@ -150,7 +150,7 @@ percent.
 
 .. begin electrical: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
+Written by ``doc/tables.py`` from the CI run at commit b0bedd6.
 
 .. list-table::
    :header-rows: 1
@@ -198,16 +198,16 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
    * - Full-scale settling to 0.5 LSB
      - tt, ss, ff
      -
-     - 4.686
-     - 5.35
+     - 4.699
+     - 5.37
      - ns
      - extraction
      - settling
    * - Glitch at midscale
      - tt, ss, ff
      -
-     - 1.681
-     - 3.329
+     - 3.801
+     - 3.801
      - pV-s
      - extraction
      - glitch
@@ -222,8 +222,8 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
    * - Supply current, both supplies, loads included
      - tt
      -
-     - 2.6119
-     - 2.6119
+     - 2.6122
+     - 2.6122
      - mA
      - extraction
      - function
@@ -239,7 +239,7 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - tt, ss, ff
      -
      - 0.0263
-     - 0.0607
+     - 0.0617
      - LSB
      - extraction
      - function
@@ -262,15 +262,15 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
    * - Model INL against transistors
      - tt, 5 samples
      -
-     - 0.006119
-     - 0.007834
+     - 0.005191
+     - 0.005661
      - LSB
      - model
      - model
    * - SFDR at 4.9 MHz
      - tt, 5 samples
-     - 66.19
-     - 67.88
+     - 68.06
+     - 69.66
      -
      - dBc
      - model
@@ -283,6 +283,14 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - us
      - extraction
      - startup_offset
+   * - SFDR of a 4.9 MHz tone at 100 MS/s on the model, every corner without mismatch
+     - tt, ss, ff
+     - 77.39
+     - 80.76
+     -
+     - dBc
+     - model
+     - model
    * - DNL of the model over all 1024 codes, without mismatch, every corner
      - tt, ss, ff
      -
@@ -293,7 +301,7 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - model
    * - Least margin left on a midscale transition: each bit's static Vds - Vdsat of its cascode or slave device less its current node's largest dip, at the tester's code
      - ss at 1.62 and 1.98 V, -40 and 85 C
-     - 22.77
+     - 26.22
      -
      -
      - mV
@@ -382,6 +390,17 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
 
 .. end electrical
 
+The glitch row is the worse of the midscale transitions straight after reset
+and once every bit has moved both ways, without mismatch. Off the corners it
+misses its 5 pV-s goal at eight points, each with VDDA at 1.98 V, by up to
+6.64 pV-s (tt, -40 C, glitch bench run outside CI at commit e5470a6, source:
+extraction), and the model bench's five mismatch samples at tt give glitch
+terms of up to 13.8 pV-s. The SFDR row is judged at tt over those five
+samples. Without mismatch the model reads 80.76 / 81.26 / 77.39 dBc at
+tt / ss / ff, with its bench driving the core through the register as the
+macro does (source: model). The items not met are listed in
+``signoff/pending``.
+
 Timing
 ------
 
@@ -395,7 +414,7 @@ capacitance.
 
 .. begin timing: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
+Written by ``doc/tables.py`` from the CI run at commit b0bedd6.
 
 .. list-table::
    :header-rows: 1
@@ -408,30 +427,30 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - Source
      - Bench
    * - Latest switch-gate crossing after the clock edge
-     - 1.057
-     - 1.729
-     - 0.7896
+     - 1.067
+     - 1.755
+     - 0.7951
      - ns
      - extraction
      - settling
    * - Bit-to-bit gate skew
-     - 8.9
-     - 19.62
-     - 3.04
+     - 5.85
+     - 7.19
+     - 3.06
      - ps
      - extraction
      - glitch
    * - 0 to 1 less 1 to 0 crossing delay, largest bit
-     - -8.29
-     - -18.77
-     - -2.41
+     - -2.96
+     - 4.3
+     - 0.49
      - ps
      - extraction
      - glitch
    * - Lowest gate crossing level, share of VDDA
-     - 0.901
-     - 0.861
-     - 0.919
+     - 0.909
+     - 0.889
+     - 0.926
      -
      - extraction
      - glitch
@@ -492,7 +511,7 @@ run folders at that corner.
 
 .. begin noise: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
+Written by ``doc/tables.py`` from the CI run at commit b0bedd6.
 
 .. list-table::
    :header-rows: 1
@@ -504,21 +523,21 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - Unit
      - Source
    * - Output noise at code 1023, 0 to 50 MHz (.noise estimate)
-     - 139.3
+     - 138.2
      - 141
      - 136.3
      - uV
      - model, .noise
    * - Output noise at midscale, 0 to 50 MHz (.noise estimate)
-     - 30.9
+     - 30.87
      - 28.88
      - 32.35
      - uV
      - model, .noise
    * - SNR of the 4.9 MHz tone with that noise (.noise estimate)
-     - 59.35
-     - 53.31
-     - 60.58
+     - 59.97
+     - 61.54
+     - 61.23
      - dB
      - model, .noise
 
@@ -536,7 +555,7 @@ in the kit's Liberty.
 
 .. begin areas: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit f55b1bd and the netlists.
+Written by ``doc/tables.py`` from the CI run at commit b0bedd6 and the netlists.
 
 .. list-table::
    :header-rows: 1
@@ -557,7 +576,7 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd and the netlists.
      - 640.9 um2
      - estimate, device area times 3.75
    * - drivers
-     - 504.1 um2
+     - 510.9 um2
      - estimate, device area times 3.75
    * - input register
      - 608.1 um2
@@ -654,7 +673,7 @@ still open, with their reasons, are listed in ``signoff/pending``.
 
 .. begin rows: written by doc/tables.py, edit the generator and not this block
 
-Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
+Written by ``doc/tables.py`` from the CI run at commit b0bedd6.
 
 .. list-table::
    :header-rows: 1
@@ -691,14 +710,14 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - extraction
    * - ``settling``
      - <= 6 ns
-     - 5.35 ns
+     - 5.37 ns
      - ss
      - met
      - extraction
    * - ``glitch``
      - <= 5 pV-s
-     - 3.329 pV-s
-     - ss
+     - 3.801 pV-s
+     - tt
      - met (stretch)
      - extraction
    * - ``rout``
@@ -709,7 +728,7 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - extraction
    * - ``supply_current``
      - <= 5.5 mA
-     - 2.6119 mA
+     - 2.6122 mA
      - tt
      - met
      - extraction
@@ -721,7 +740,7 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - extraction
    * - ``function``
      - <= 1 LSB
-     - 0.0607 LSB
+     - 0.0617 LSB
      - ss
      - met
      - extraction
@@ -739,14 +758,14 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - extraction
    * - ``model_inl``
      - <= 0.15 LSB
-     - 0.007834 LSB
-     - tt, sample 5
+     - 0.005661 LSB
+     - tt, sample 2
      - met
      - model
    * - ``sfdr``
      - >= 60 dBc
-     - 66.19 dBc
-     - tt, sample 1
+     - 68.06 dBc
+     - tt, sample 2
      - met (stretch)
      - model
    * - ``logic_bench``
@@ -785,6 +804,12 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - ss, ramp of 100 ns
      - met
      - extraction
+   * - ``sfdr_corners``
+     - >= 60 dBc
+     - 77.39 dBc
+     - ff
+     - met (stretch)
+     - model
    * - ``model_dnl``
      - <= 0.9 LSB
      - 0.01104 LSB
@@ -793,7 +818,7 @@ Written by ``doc/tables.py`` from the CI run at commit f55b1bd.
      - model
    * - ``current_node_dip``
      - >= 0 mV
-     - 22.77 mV
+     - 26.22 mV
      - ss, 1.62 V, VDDD 1.98 V, 85 C
      - met
      - extraction

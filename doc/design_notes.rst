@@ -1800,10 +1800,20 @@ configurations SIGNOFF PASS in each run).
      - 1,034
      - 238
      - 23.37
+   * - b0bedd6
+     - glitch bench with repeated transitions (61 ns), model bench through
+       the register (61 ns)
+     - 1,477
+     - 658
+     - 38.07
 
 The run at commit f55b1bd printed its CPU time, 8,898 s (8,427 s user and
 471 s system, children included), against the 7,000 s that would keep CI
-inside 120 minutes on a 2-core machine. The runs at commits 37129c6 and
+inside 120 minutes on a 2-core machine. The run at commit b0bedd6 printed
+13,071 s (12,551 s user and 519 s system). Its model bench runs took 2,581 s
+over eight run folders (first to last file) and the planted dead-sub-unit
+fault's three model runs 895 s, against 1,135 s over eight at commit
+4694699, and its glitch runs 1,894 s over eleven. The runs at commits 37129c6 and
 7620e52 simulate the same decks, yet took 27.85 and 19.60 minutes. Short
 development runs shared the machine during parts of the earlier three,
 which does not account for the whole difference, so the CI time is good to

@@ -183,10 +183,10 @@ while ``inl_error_lsb`` stayed at 0.0044 LSB.
 Results
 -------
 
-Model bench, one ``signoff sim`` run of the present bench at each
-corner with no mismatch, master array and the register's kit cells
-extracted and the other blocks schematic (source: model for DNL, INL, SFDR
-and SNR, extraction for the rest). Noise figures are .noise estimates.
+Model bench in the CI run at commit b0bedd6, one run at each corner with no
+mismatch, master array and the register's kit cells extracted and the other
+blocks schematic (source: model for DNL, INL, SFDR and SNR, extraction for
+the rest). Noise figures are .noise estimates.
 
 ============================== ========== ========== ==========
 Figure                         tt         ss         ff
@@ -197,7 +197,7 @@ INL (LSB)                      0.0117     0.0138     0.0142
 SFDR (dBc)                     80.8       81.3       77.4
 SNR estimate (dB)              61.3       61.5       61.2
 noise at 1023 (uV rms)         137.4      141.0      136.3
-noise at 512 (uV rms)          30.8       28.9       32.4
+noise at 512 (uV rms)          30.8       28.9       32.3
 full scale (mA)                1.9956     1.9518     2.0163
 bit 9 unit rout (Mohm)         567        437        401
 step delay (ns)                1.101      1.798      0.824
@@ -210,20 +210,26 @@ The glitch terms agree with the glitch bench's repeated transitions at the
 same corner to within 0.07 pV-s (drivers chapter), and the step delay
 holds the register's clock to output.
 
-Over the mismatch run of the model_inl and sfdr rows (the CI run at commit
-f55b1bd, samples 1 to 5 at tt, before the bench drove its core through the
-register), every sample agrees with its transistors to within
-0.008 LSB:
+Over the mismatch run of the model_inl and sfdr rows (the same CI run,
+samples 1 to 5 at tt), every sample agrees with its transistors to within
+0.006 LSB:
 
-====== =============== ========= ========= ========== ========
-Sample INL error (LSB) DNL (LSB) INL (LSB) SFDR (dBc) SNR (dB)
-====== =============== ========= ========= ========== ========
-1      0.0048          0.193     0.124     66.2       59.4
-2      0.0046          0.253     0.163     70.9       60.4
-3      0.0056          0.087     0.073     67.7       59.9
-4      0.0077          0.177     0.138     67.6       59.8
-5      0.0078          0.128     0.102     67.1       59.6
-====== =============== ========= ========= ========== ========
+====== =============== ========= ========= ========== ======== ====================
+Sample INL error (LSB) DNL (LSB) INL (LSB) SFDR (dBc) SNR (dB) Glitch in / out (pV-s)
+====== =============== ========= ========= ========== ======== ====================
+1      0.0052          0.265     0.214     68.2       60.3     +6.65 / -10.54
+2      0.0057          0.090     0.114     68.1       60.0     +13.76 / -3.55
+3      0.0050          0.144     0.125     68.5       60.5     +7.60 / -9.01
+4      0.0052          0.095     0.122     71.8       60.7     +9.49 / -0.70
+5      0.0049          0.194     0.165     71.6       60.8     -6.94 / +2.78
+====== =============== ========= ========= ========== ======== ====================
+
+With mismatch the glitch terms spread from -10.5 to +13.8 pV-s, against
++3.8 and -0.2 pV-s without it. The samples carry mismatch in every device
+of the core, the drivers included, and which devices set the spread was not
+run down. The glitch row is judged without mismatch, and these are the only
+glitch figures with it (listed in ``signoff/pending``). SFDR stays above
+68 dBc.
 
 The model bench's netlist differs from the linearity bench's, so its sample
 ``N`` is a different draw from the linearity bench's sample ``N``.

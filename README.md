@@ -39,7 +39,7 @@ curves are in the datasheet.
 
 <!-- begin results: written by doc/tables.py, edit the generator and not this block -->
 
-Written by `doc/tables.py` from the CI run at commit f55b1bd.
+Written by `doc/tables.py` from the CI run at commit b0bedd6.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -47,16 +47,16 @@ Written by `doc/tables.py` from the CI run at commit f55b1bd.
 | Full scale, trim code held (trim bench) | 1.92 to 2.08 mA | 1.9518 to 2.0163 mA | tt, ss, ff at 1.62 and 1.98 V, -40 and 85 C | extraction |
 | DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.3152 LSB | worst at tt, sample 16 | extraction |
 | Endpoint INL, worst of the mismatch run (linearity bench) | <= 1.5 LSB | 0.2015 LSB | worst at tt, sample 16 | extraction |
-| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.686 / 5.35 / 4.501 ns | tt / ss / ff | extraction |
-| Glitch at midscale (glitch bench) | <= 5 pV-s, stretch | 1.681 / 3.329 / 2.432 pV-s | tt / ss / ff | extraction |
+| Full-scale settling to 0.5 LSB (settling bench) | <= 6 ns | 4.699 / 5.37 / 4.507 ns | tt / ss / ff | extraction |
+| Glitch at midscale (glitch bench) | <= 5 pV-s, stretch | 3.801 / 3.192 / 3.004 pV-s | tt / ss / ff | extraction |
 | Master unit output resistance with its switch (rout bench) | >= 5 Mohm | 55.66 Mohm | worst at ss, 85 C | extraction |
-| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.6119 mA | tt | extraction |
+| Supply current, both supplies, loads included (function bench) | <= 5.5 mA | 2.6122 mA | tt | extraction |
 | Code error, whole macro at 100 MS/s, typical (function bench) | <= 1 LSB | 0.0263 LSB | tt | extraction |
-| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.0263 / 0.0607 / 0.0327 LSB | tt / ss / ff | extraction |
+| Code error, whole macro at 100 MS/s (function bench) | <= 1 LSB | 0.0263 / 0.0617 / 0.0328 LSB | tt / ss / ff | extraction |
 | Worst phase margin of the bias loops (stability bench) | >= 60 deg | 67.42 / 69.35 / 69.85 deg | tt / ss / ff | extraction |
 | Start-up, ramps of 100 ns, 10 us and 1 ms (startup bench) | <= 20 us | 14.53 us | worst at ss, ramp of 100 ns | extraction |
-| Model INL against transistors (model bench) | <= 0.15 LSB | 0.007834 LSB | worst at tt, sample 5 | model |
-| SFDR at 4.9 MHz (model bench) | >= 60 dBc, stretch | 66.19 dBc | worst at tt, sample 1 | model |
+| Model INL against transistors (model bench) | <= 0.15 LSB | 0.005661 LSB | worst at tt, sample 2 | model |
+| SFDR at 4.9 MHz (model bench) | >= 60 dBc, stretch | 68.06 dBc | worst at tt, sample 2 | model |
 | Register bench failures (logic bench) | <= 0 errors | 0 errors | tt | RTL in Icarus |
 | Register outputs unknown after reset (logic bench) | <= 0 bits | 0 bits | tt | RTL in Icarus |
 | Register flow violations (flow bench) | <= 0 violations | 0 violations | tt | OpenROAD flow |
@@ -68,8 +68,9 @@ The project adds rows of its own, judged in the same run.
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | Start-up with 3 sigma of the reference amplifier's offset, each sign (startup_offset bench) | <= 20 us | 15 us | worst at ss, ramp of 100 ns | extraction |
+| SFDR of a 4.9 MHz tone at 100 MS/s on the model, every corner without mismatch (model bench) | >= 60 dBc, stretch | 80.76 / 81.26 / 77.39 dBc | tt / ss / ff | model |
 | DNL of the model over all 1024 codes, without mismatch, every corner (model bench) | <= 0.9 LSB | 0.00774 / 0.009922 / 0.01104 LSB | tt / ss / ff | model |
-| Least margin left on a midscale transition: each bit's static Vds - Vdsat of its cascode or slave device less its current node's largest dip, at the tester's code (glitch bench) | >= 0 mV | 22.77 mV | worst at ss, 1.62 V, VDDD 1.98 V, 85 C | extraction |
+| Least margin left on a midscale transition: each bit's static Vds - Vdsat of its cascode or slave device less its current node's largest dip, at the tester's code (glitch bench) | >= 0 mV | 26.22 mV | worst at ss, 1.62 V, VDDD 1.98 V, 85 C | extraction |
 | Least Vds - Vdsat of a bit 9 path and unit 0's slave path (headroom bench) | >= 0 mV | 20.62 mV | worst at ss, 1.62 V, VDDD 1.98 V, 85 C | extraction |
 | Unit current after a DC sweep of both supplies up from zero (bias_sweep bench) | 0.7 to 1.3 of I_M | 0.9978 / 0.8764 / 1.156 of I_M | tt / ss / ff | extraction |
 | DNL, worst of the mismatch run (linearity bench) | <= 0.9 LSB | 0.3908 LSB | worst at ss, sample 16 | extraction |
@@ -85,14 +86,20 @@ The project adds rows of its own, judged in the same run.
 <!-- end results -->
 
 Both configurations end SIGNOFF PASS in the CI run named above (`.ci/run` in a
-clean clone with an empty HOME, 23.4 minutes and 8,898 CPU seconds on this
+clean clone with an empty HOME, 38.1 minutes and 13,071 CPU seconds on this
 8-core machine with eight simulations side by side, more than the 7,000 CPU
 seconds that would fit a 2-core machine, listed in `signoff/pending`; the
 design notes give the CPU time of each bench under Macro and benches). The
-midscale glitch, a stretch row, is met at the three corners, but reads up to
-7.73 pV-s at points off them where VDDA is above VDDD (ss, -40 C, VDDA 1.98 V,
-VDDD 1.62 V, glitch bench, source: extraction), and is listed in
-`signoff/pending`. The master array's analog configuration is DRC clean, LVS
+midscale glitch, a stretch row, is taken straight after reset and again once
+every bit has moved both ways, and the table gives the worse of the two. It
+meets its 5 pV-s goal at the three corners but misses it at eight points off
+them, each with VDDA at 1.98 V, by up to 6.64 pV-s (tt, -40 C, glitch bench
+run outside CI at commit e5470a6, source: extraction). The row is judged
+without mismatch, and the model bench's five mismatch samples at tt give
+glitch terms of up to 13.8 pV-s. Both are listed in `signoff/pending`. On the
+model, whose bench drives the core through the register as the macro does,
+SFDR reads 80.76 / 81.26 / 77.39 dBc at tt / ss / ff without mismatch and
+68.06 dBc at worst over the five samples (source: model). The master array's analog configuration is DRC clean, LVS
 matched (192 devices, 38 ports), and its planted fault (an open M2 piece) is
 caught by LVS. In the models configuration every row is met, and its three
 planted faults (swapped outputs, a dead sub-unit and swapped register outputs)
