@@ -945,7 +945,7 @@ both output stages (XP and XN) float while their stack is off. The
 operating point leaves them at VSS, but an edge that turns the stack off
 couples them to about -0.3 V, where they stay until leakage pulls them back
 over microseconds. At ss bit 9's GN fell 12 ps sooner from XN at -0.31 V
-than from XN at VSS, and CN fell 5 ps sooner from AS at -0.26 V. RS, between
+than from XN at VSS, and CN fell 6 ps sooner from AS at -0.26 V. RS, between
 M9 and M10, floats too, but M9 returns it to VDDA when NQ falls, about
 200 ps at ss before QND turns M10 on, and the CP edge is the same after
 reset and in use.

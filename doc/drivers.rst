@@ -240,7 +240,7 @@ The table gives the largest glitch of each corner's eight points.
      - -40 C, 1.98 V, 1.62 V
      - -9.6
 
-With VDDA at 1.98 V the 0 to 1 crossing comes 10 to 12 ps earlier against
+With VDDA at 1.98 V the 0 to 1 crossing comes 5 to 15 ps earlier against
 the 1 to 0 crossing than with VDDA at 1.62 V, whatever VDDD is, and eight
 of the 24 points miss the 5 pV-s goal, each with VDDA at 1.98 V. The other
 16 read 0.83 to 4.35 pV-s. The least current-node margin over the 24 points
