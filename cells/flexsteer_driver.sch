@@ -159,19 +159,19 @@ C {devices/lab_pin.sym} 1130 700 0 0 {name=l102 lab=BN}
 C {devices/lab_pin.sym} 1170 730 0 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 1170 700 0 0 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 700 0 0 {name=M27 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {holds xn at vss while outn is high, so every falling edge of outn starts from one state} 1490 680 0 0 0.2 0.2 {}
+T {minimum size, it only holds xn at vss while outn is high, so every falling edge of outn starts from one state} 1490 680 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1470 670 0 0 {name=l105 lab=XN}
 C {devices/lab_pin.sym} 1430 700 0 0 {name=l106 lab=CN}
 C {devices/lab_pin.sym} 1470 730 0 0 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 1470 700 0 0 {name=l108 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 200 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {holds xp at vss while outp is high, as m27 does for xn} 1490 180 0 0 0.2 0.2 {}
+T {minimum size, holds xp at vss while outp is high, as m27 does for xn} 1490 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1470 170 0 0 {name=l109 lab=XP}
 C {devices/lab_pin.sym} 1430 200 0 0 {name=l110 lab=CP}
 C {devices/lab_pin.sym} 1470 230 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1470 200 0 0 {name=l112 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M29 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {holds as at vss while q is low, so cn falls from one state after reset and in use} 540 880 0 0 0.2 0.2 {}
+T {minimum size, holds as at vss while q is low, so cn falls from one state after reset and in use} 540 880 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l113 lab=AS}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l114 lab=NQ}
 C {devices/lab_pin.sym} 520 930 0 0 {name=l115 lab=VSS}
