@@ -395,7 +395,7 @@ and once every bit has moved both ways, without mismatch. Off the corners it
 misses its 5 pV-s goal at eight points, each with VDDA at 1.98 V, by up to
 6.64 pV-s (tt, -40 C, glitch bench run outside CI at commit e5470a6, source:
 extraction), and the model bench's five mismatch samples at tt give glitch
-terms of up to 13.8 pV-s. The SFDR row is judged at tt over those five
+terms of up to 13.8 pV-s (source: extraction). The SFDR row is judged at tt over those five
 samples. Without mismatch the model reads 80.76 / 81.26 / 77.39 dBc at
 tt / ss / ff, with its bench driving the core through the register as the
 macro does (source: model). The items not met are listed in

@@ -96,10 +96,11 @@ meets its 5 pV-s goal at the three corners but misses it at eight points off
 them, each with VDDA at 1.98 V, by up to 6.64 pV-s (tt, -40 C, glitch bench
 run outside CI at commit e5470a6, source: extraction). The row is judged
 without mismatch, and the model bench's five mismatch samples at tt give
-glitch terms of up to 13.8 pV-s. Both are listed in `signoff/pending`. On the
-model, whose bench drives the core through the register as the macro does,
-SFDR reads 80.76 / 81.26 / 77.39 dBc at tt / ss / ff without mismatch and
-68.06 dBc at worst over the five samples (source: model). The master array's analog configuration is DRC clean, LVS
+glitch terms of up to 13.8 pV-s (source: extraction). Both are listed in
+`signoff/pending`. On the model, whose bench drives the core through the
+register as the macro does, SFDR reads 80.76 / 81.26 / 77.39 dBc at tt / ss /
+ff without mismatch and 68.06 dBc at worst over the five samples (source:
+model). The master array's analog configuration is DRC clean, LVS
 matched (192 devices, 38 ports), and its planted fault (an open M2 piece) is
 caught by LVS. In the models configuration every row is met, and its three
 planted faults (swapped outputs, a dead sub-unit and swapped register outputs)
